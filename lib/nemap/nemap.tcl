@@ -1,0 +1,111 @@
+# Nemap: layout generators for the 1.2 V devices of IHP SG13G2
+
+namespace eval nemap {
+    variable version 0.1
+    variable home [file dirname [file normalize [info script]]]
+    variable kit ihp-sg13g2
+
+    # every coordinate is in nm and sits on this grid
+    variable grid_nm 5
+}
+
+# kit and environment
+proc nemap::kit_paths {} {
+    variable kit
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "nemap: PDK_ROOT is not set; it must name the folder that holds $kit"
+    }
+    set name [expr {[info exists env(PDK)] ? $env(PDK) : ""}]
+    if {$name ne $kit} {
+        error "nemap: kit '$name' is not supported; set PDK=$kit"
+    }
+    set root [file join $env(PDK_ROOT) $kit]
+    set paths [dict create \
+        root $root \
+        magicrc [file join $root libs.tech magic $kit.magicrc] \
+        primitives [file join $root libs.ref sg13g2_pr gds sg13g2_pr.gds]]
+    foreach key {magicrc primitives} {
+        if {![file readable [dict get $paths $key]]} {
+            error "nemap: the kit file [dict get $paths $key] is missing"
+        }
+    }
+    return $paths
+}
+
+# grid
+proc nemap::on_grid {nm} {
+    variable grid_nm
+    expr {[string is integer -strict $nm] && $nm % $grid_nm == 0}
+}
+
+proc nemap::um {nm} {
+    if {![on_grid $nm]} {
+        error "nemap: coordinate $nm nm is off the 5 nm grid"
+    }
+    format %.3fum [expr {$nm / 1000.0}]
+}
+
+# description: one dict that both views are written from
+proc nemap::description {cell ports} {
+    dict create cell $cell ports $ports devices {} shapes {} labels {}
+}
+
+proc nemap::add_device {descVar name model pins params place} {
+    upvar 1 $descVar desc
+    dict lappend desc devices [dict create name $name model $model pins $pins \
+        params $params place $place]
+}
+
+proc nemap::add_shape {descVar layer x1 y1 x2 y2} {
+    upvar 1 $descVar desc
+    foreach v [list $x1 $y1 $x2 $y2] {
+        if {![on_grid $v]} {
+            error "nemap: shape on $layer at $v nm is off the 5 nm grid"
+        }
+    }
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "nemap: empty shape on $layer ($x1 $y1 $x2 $y2)"
+    }
+    dict lappend desc shapes [list $layer $x1 $y1 $x2 $y2]
+}
+
+proc nemap::add_label {descVar text layer x1 y1 x2 y2} {
+    upvar 1 $descVar desc
+    dict lappend desc labels [list $text $layer $x1 $y1 $x2 $y2]
+}
+
+# bounding box of shapes and placed cells, in nm
+proc nemap::bbox {desc} {
+    set boxes {}
+    foreach shape [dict get $desc shapes] {
+        lappend boxes [lrange $shape 1 4]
+    }
+    foreach device [dict get $desc devices] {
+        set place [dict get $device place]
+        lassign [dict get $place outline] x1 y1 x2 y2
+        set x [dict get $place x]
+        set y [dict get $place y]
+        lappend boxes [list [expr {$x + $x1}] [expr {$y + $y1}] \
+            [expr {$x + $x2}] [expr {$y + $y2}]]
+    }
+    if {[llength $boxes] == 0} {
+        error "nemap: [dict get $desc cell] is empty"
+    }
+    lassign [lindex $boxes 0] left bottom right top
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        set left [expr {min($left, $x1)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set right [expr {max($right, $x2)}]
+        set top [expr {max($top, $y2)}]
+    }
+    list $left $bottom $right $top
+}
+
+foreach part {case netlist npn_array guard_ring draw gds} {
+    source [file join $nemap::home $part.tcl]
+}
+unset part
+
+package provide nemap $nemap::version

@@ -1,0 +1,1 @@
+package ifneeded nemap 0.1 [list source [file join $dir nemap.tcl]]

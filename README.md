@@ -1,0 +1,38 @@
+# Nemap
+
+Nemap is a Tcl library of Magic layout generators for the 1.2 V devices of IHP SG13G2. Each generator draws a cell from one description and writes both its GDS and the SPICE netlist that LVS compares it with. The first block built with it is a sub-1 V current-mode bandgap reference with curvature compensation and two 10-bit trims. A class-AB rail-to-rail buffer follows at schematic level.
+
+The library so far holds the npn13G2 array generator (1:8 common-centroid tiles of 3x3, or a plain array, each in a ring of dummy units) and the ptap guard ring generator. doc/primitives.md describes the arrays and their figures.
+
+## Use
+
+On a fresh machine, from the project's root:
+
+    make          # every layout and netlist of tests/cases, one cell to a file in build/gds and build/spice
+    make test     # the tests
+
+The build needs Magic, the kit in `$PDK_ROOT/ihp-sg13g2` and tclsh. The Makefile sets `PDK=ihp-sg13g2`, which the kit's `.spiceinit` also reads. A generator can be run on one case by itself:
+
+    PDK=ihp-sg13g2 tclsh lib/nemap/build.tcl tests/cases/npn_1to8_7x7.case build
+
+In Magic, started with the kit's rc file (`$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`), the package loads with `lappend auto_path lib; package require nemap`.
+
+## Sign-off
+
+Sign-off is the command `signoff`, which the project needs and does not contain. It is configured in signoff/primitives.toml, signoff/bandgap.toml and signoff/buffer.toml, each of which includes its locked limits file:
+
+    signoff run signoff/primitives.toml
+
+Only a run whose last line is SIGNOFF PASS is signed off. What is not met or not built yet is listed with its reason in signoff/pending, which CI prints. CI is `.ci/run`.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| lib/nemap | the Tcl package `nemap` |
+| tests/cases | one parameter set a file, each built by make |
+| tests | Tcl tests, each ending on a line `N passed, N failed` |
+| benches | ngspice decks, and the scripts that write the generated ones |
+| signoff | sign-off configurations, locked limits and the pending list |
+| xschem | schematics and symbols |
+| doc | datasheets, the design review table and reports |
