@@ -171,6 +171,7 @@ proc nemap::npn_array::via_box {descVar via x1 y1 x2 y2} {
 proc nemap::npn_array::unit_wiring {descVar x y role} {
     variable track_y
     upvar 1 $descVar desc
+    substrate_ties desc $x $y
     nemap::add_shape desc metal1 [expr {$x + 1300}] [expr {$y - 1250}] \
         [expr {$x + 1600}] [expr {$y + 1260}]
     nemap::add_shape desc metal1 [expr {$x + 900}] [expr {$y + 1020}] \
@@ -192,5 +193,28 @@ proc nemap::npn_array::unit_wiring {descVar x y role} {
     foreach via {via1 via2} {
         nemap::add_shape desc $via [expr {$x + 1350}] [expr {$yc - 100}] \
             [expr {$x + 1550}] [expr {$yc + 100}]
+    }
+}
+
+# Contacts on the unit's own p+ ring make it a substrate tie beside every device. Two Via1
+# cuts at the top and bottom of the ring join it to the emitter column.
+proc nemap::npn_array::substrate_ties {descVar x y} {
+    upvar 1 $descVar desc
+    set sides {
+        {-3150 -3130 3150 -2630}
+        {-3150 3080 3150 3580}
+        {-3150 -3130 -2650 3580}
+        {2650 -3130 3150 3580}
+    }
+    foreach inset {50 150} layer {metal1 psc} {
+        foreach side $sides {
+            lassign $side x1 y1 x2 y2
+            nemap::add_shape desc $layer [expr {$x + $x1 + $inset}] [expr {$y + $y1 + $inset}] \
+                [expr {$x + $x2 - $inset}] [expr {$y + $y2 - $inset}]
+        }
+    }
+    foreach yc {-2880 3330} {
+        nemap::add_shape desc via1 [expr {$x - 400}] [expr {$y + $yc - 100}] \
+            [expr {$x + 400}] [expr {$y + $yc + 100}]
     }
 }

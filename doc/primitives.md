@@ -11,7 +11,8 @@ Every unit is its own instance, on a pitch of 6.70 um by 7.11 um (1340 and 1422 
 - a Metal1 strap to the right of the device joins base and collector;
 - the emitter's Metal2 pad lies under a 1 um Metal2 column that runs through every unit of a column to the VSS rails, which sit on Metal2 over the top and bottom of the guard ring;
 - a Via1 and Via2 stack lifts the node to one of two Metal3 tracks in the row, one for Q1 and one for Q2, and each net's tracks end on a Metal4 trunk right of the array;
-- a dummy's strap is tied to its own emitter pad, so all of its terminals sit at VSS.
+- a dummy's strap is tied to its own emitter pad, so all of its terminals sit at VSS;
+- the kit cell's own p+ ring gets a row of contacts and Metal1, and two Via1 cuts at its top and bottom join it to the emitter column, so every unit has a substrate tie within a few um.
 
 The Metal2 landing under each node via is 0.3 by 0.5 um, because a 0.3 um square breaks the Metal2 minimum area (M2.d, 0.144 um2).
 
