@@ -8,6 +8,15 @@ namespace eval harness {
 lappend auto_path [file join $harness::root lib]
 package require nemap
 
+# a fresh run folder for one test file
+proc harness::folder {name} {
+    variable root
+    set path [file join $root build tests $name]
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
+
 proc expect {condition message} {
     if {![uplevel 1 [list expr $condition]]} {
         error $message

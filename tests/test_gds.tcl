@@ -3,9 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 set root $harness::root
-set work [file join $root build tests gds]
-file delete -force $work
-file mkdir $work
+set work [harness::folder gds]
 set built [file join $root build gds npn_1to8_1x1.gds]
 
 proc copy_cut {name bytes} {

@@ -3,9 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 set root $harness::root
-set work [file join $root build tests guard_ring]
-file delete -force $work
-file mkdir $work
+set work [harness::folder guard_ring]
 
 # every side of every layer meets both sides across from its ends
 test ring_sides_meet {

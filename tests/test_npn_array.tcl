@@ -3,9 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 set root $harness::root
-set work [file join $root build tests npn_array]
-file delete -force $work
-file mkdir $work
+set work [harness::folder npn_array]
 set build [file join $root lib nemap build.tcl]
 
 # run the build on a case in a fresh output folder; returns {status output folder}
