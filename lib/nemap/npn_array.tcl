@@ -15,7 +15,7 @@ namespace eval nemap::npn_array {
     variable track_half 250
     variable trunk_width 1000
     variable trunk_gap 600
-    variable ring_margin 1000
+    variable trunk_offset 1000
 }
 
 proc nemap::npn_array::check {case} {
@@ -69,7 +69,7 @@ proc nemap::npn_array::describe {params} {
     variable track_half
     variable trunk_width
     variable trunk_gap
-    variable ring_margin
+    variable trunk_offset
 
     set pattern [dict get $params pattern]
     if {$pattern eq "1to8"} {
@@ -112,7 +112,7 @@ proc nemap::npn_array::describe {params} {
 
     # node tracks on Metal3 and one Metal4 trunk a net, right of the array
     set right [expr {($columns - 1) * $pitch_x + [lindex $outline 2]}]
-    set trunk_left [expr {$right + $ring_margin}]
+    set trunk_left [expr {$right + $trunk_offset}]
     foreach net $nets {
         set trunk_right [expr {$trunk_left + $trunk_width}]
         set low {}
