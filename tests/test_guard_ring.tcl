@@ -73,8 +73,9 @@ test draw_around_cell {
         foreach {x y} [dict get $shape xy] {
             lappend xs $x
             lappend ys $y
-            # no active of the ring inside the npn cell or its margin
-            expect {!($x > -3350 && $x < 3350 && $y > -3330 && $y < 3780)} "active at $x $y"
+            # Magic's box of the kit cell lies 70 nm inside its GDS outline, so the
+            # ring keeps at least 900 nm of the 1000 nm margin from that outline
+            expect {!($x > -4250 && $x < 4250 && $y > -4230 && $y < 4680)} "active at $x $y"
         }
     }
     expect {[llength $xs] > 0} "the ring has no active"

@@ -25,7 +25,6 @@ proc nemap::case::read {path} {
             error "nemap: $path line $number: '$key' is given twice"
         }
         dict set case $key [regexp -all -inline {\S+} $value]
-        dict set lines $key $number
     }
     if {![dict exists $case generator]} {
         error "nemap: $path has no 'generator' line"

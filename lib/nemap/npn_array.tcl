@@ -82,8 +82,6 @@ proc nemap::npn_array::describe {params} {
         set nets {Q}
     }
     set desc [nemap::description [dict get $params cell] [concat $nets VSS]]
-    dict set desc units [list $columns $rows]
-    dict set desc pitch [list $pitch_x $pitch_y]
 
     # units, each its own instance
     set count [dict create Q1 0 Q2 0 Q 0 dummy 0]

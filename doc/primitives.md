@@ -49,4 +49,4 @@ Two hand calculations bound these figures. At 27 C, n VT ln 8 with the model's n
 
 ## Guard ring
 
-The guard ring generator draws a closed ptap ring around a box, or around a cell already drawn in Magic. Its four sides are p+ active with a row of contacts and Metal1, and they overlap at the corners. The ring is 0.6 um wide by default (0.6 um is also the least width it accepts) and lies 1 um outside the box. The n-well (ntap) form is not built yet.
+The guard ring generator draws a closed ptap ring around a box, or around a cell already drawn in Magic. Its four sides are p+ active with a row of contacts and Metal1, and they overlap at the corners. The ring is 0.6 um wide by default (0.6 um is also the least width it accepts) and lies 1 um outside the box. Around a cell drawn in Magic the box is Magic's bounding box, which for the kit's npn13G2 lies 70 nm inside the cell's GDS outline, so the ring keeps 0.93 um of clearance there. The n-well (ntap) form is not built yet.
