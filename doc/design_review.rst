@@ -52,3 +52,40 @@ The plan of the reference was reviewed before design work, by reading and arithm
      - tc_trimmed_stretch
      - The Q3 to Q1 current ratio and the rppd/rsil mix are chosen by simulation so that the rsil share sharpens the correction, and the TC with R4 all rppd is recorded beside it.
      - Not built yet (pending ``nemap:r4_mix_study``, ``bandgap:spec:tc_trimmed``).
+
+Second review
+-------------
+
+Four more cases came from a second reading of the plan and the specification, with nothing simulated. Three of them held for the plan, and the plan was changed for each. The parts that they concern are not built yet, so each rule stands in the fix column and each test in signoff/pending until it runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - At -40 C a start-up that lets go once A and B reach 0.45 V leaves Q1 and Q2 at a few picoamperes while R2a and R2b already conduct. The amplifier then sees about 0.02 mV against 0.3 mV sigma of offset, and in about half the parts VREF rests near 0.35 V. A start-up bench without mismatch does not show it.
+     - startup and startup_mismatch rows
+     - Start-up senses the current in Q1 and lets go only once Q1 carries a set share of its final current. The locked row startup_mismatch runs the start-up over 10 samples at each corner, and both ramps are run at every corner and crossing.
+     - Not built yet (pending ``bandgap:spec:startup_mismatch``, ``nemap:review_s1_startup``).
+   * - S2
+     - Settling judged against the window 0.63 to 0.77 V reports about 15 us for an output that enters the window at 15 us and creeps to its final value with a 40 us time constant, and a loop that rings by 5 % passes.
+     - settling and startup rows
+     - The final value comes from an operating point at the same corner and must lie in 0.63 to 0.77 V. The settling time is the last entry into 1 % of it that holds to the end of a run of at least 200 us.
+     - Not built yet (pending ``bandgap:spec:settling``, ``nemap:review_s2_settling``), with a slow-creep and a ringing case for the settling routine.
+   * - S3
+     - Code 01 1111 1111 closes nine R2 gates. The NMOS drive follows VDD, so a trimmed part can reach about 3.3 mV/V while the mid code shows a tenth of that.
+     - line_regulation row
+     - The line bench sweeps VDD at R2 codes 0, 511, 512 and 1023 and reports each. The gate budget limits the change of the closed gates from 1.08 to 1.32 V to 0.05 % of the trimmed resistor.
+     - Not built yet (pending ``bandgap:spec:line_regulation``, ``nemap:review_s3_line_codes``).
+
+The fourth case (S4) held that a reset after alterparam draws the mismatch again, so that the sweeps of one trim search would come from different parts. It did not hold here. In ngspice 45 with the kit's mismatch libraries and a fixed seed, the run of benches/reset_study.sp (``signoff sim benches/reset_study.toml reset_study --corner tt --samples 4``, 25 December 2026) printed the same delta-Vbe after a plain reset and after an alterparam, reset and return, to the last printed digit (0.1 uV) in every sample, while the samples differed from each other (53.95 to 60.18 mV for the 1:8 tile). The trim search still carries the planned test that returns to the mid code and reproduces the first sweep within 1 uV (pending ``nemap:review_s4_mid_code``).
+
+After the first arrays
+----------------------
+
+The first signed-off arrays ran no mismatch, and the resistor arrays had no row, so a strap in series with one group would have passed. Three rows were locked for this: npn_dvbe_mismatch (delta-Vbe of the reference array over 20 samples, at most 2 % sigma/mean), res_ratio_error (each extracted resistor array's group ratio against kit devices, 0.2 %) and res_ratio_mismatch (the R2a to R2b ratio over 20 samples, 0.2 % sigma/mean). Their benches are not built yet (pending ``primitives:spec:npn_dvbe_mismatch``, ``primitives:spec:res_ratio_error``, ``primitives:spec:res_ratio_mismatch``).

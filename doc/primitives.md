@@ -34,7 +34,7 @@ A plain array takes `pattern plain` and `units M N`. Tiles run from 1 to 16 and 
 
 ## Results
 
-The figures below come from `signoff run signoff/primitives.toml` on 25 December 2026 (signoff 1.6c), which ended with SIGNOFF PASS. Each array is clean in the kit's DRC deck (main and extra rules) and matches its generated netlist in LVS. The area is the figure that the lvs check reports.
+The figures below come from `signoff run signoff/primitives.toml` in the CI run of 25 December 2026 (signoff 1.6c). Each array is clean in the kit's DRC deck (main and extra rules), matches its generated netlist in LVS and meets the row npn_dvbe_error at every corner. The run ends with SIGNOFF OPEN, because the three rows locked since (npn_dvbe_mismatch, res_ratio_error and res_ratio_mismatch) have no bench yet and stand in signoff/pending. The area is the figure that the lvs check reports.
 
 | cell | units (active, dummy) | outline | area | dVbe at tt | dVbe at slow_cold | dVbe at fast_hot | largest dVbe error |
 |---|---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The figures below come from `signoff run signoff/primitives.toml` on 25 December
 
 The specification's limit on the dVbe error is 0.2 %. The npn bench (benches/npn.sp) drives 1 uA into each node of a 1:8 array and into the same numbers of separate kit npn13G2 devices in the same deck. A plain array has no pair, so the bench builds it twice, at 1 uA and at 8 uA, and takes dVbe from that current ratio. The error is |dVbe(array) - dVbe(kit)| / dVbe(kit). With the dummies tied off and no wire resistance given to npn wires, the extracted arrays track the kit devices to numerical noise.
 
-Two hand calculations bound these figures. At 27 C, n VT ln 8 with the model's n of 1.018 gives 54.7 mV, against 55.06 mV simulated. At 120 C it gives 71.7 mV against 73.25 mV, and at -40 C 42.5 mV against 42.31 mV. The remaining differences come from the base current at 20 nA a unit and from the HBT corners. The outline of npn_1to8_1x1 from the pitch, trunks and ring is 40.30 by 38.75 um, or 1561.6 um2, and the lvs figure of 1566.4 um2 adds the 0.03 um by which the ring's pSD grows on each side.
+Two hand calculations bound these figures. At 27 C, n VT ln 8 with the model's n of 1.018 gives 54.7 mV, against 55.06 mV simulated. At 120 C it gives 71.7 mV against 73.25 mV, and at -40 C 42.5 mV against 42.31 mV. The remaining differences come from the base current at 20 nA a unit and from the HBT corners. Note that at fast_hot the reference array's dVbe is 0.6 mV above that of the single tile, and the kit devices in the same bench show the same, so it comes from the device count at these currents (2.6 nA a Q2 unit) and not from the layout. Its cause has not been studied yet. The outline of npn_1to8_1x1 from the pitch, trunks and ring is 40.30 by 38.75 um, or 1561.6 um2, and the lvs figure of 1566.4 um2 adds the 0.03 um by which the ring's pSD grows on each side.
 
 ## Guard ring
 
