@@ -20,7 +20,19 @@ test ring_sides_meet {
             "$layer: the top side misses a corner"
         expect {[lindex $west 2] <= [lindex $low 4] && [lindex $west 4] >= [lindex $high 2]} \
             "$layer: the left side does not reach both ends"
+        expect {[lindex $east 2] <= [lindex $low 4] && [lindex $east 4] >= [lindex $high 2]} \
+            "$layer: the right side does not reach both ends"
     }
+}
+
+# least width
+test ring_width_at_limit {
+    lassign [nemap::guard_ring::shapes 0 0 1000 1000 600 500] ring shapes
+    expect {[lindex $ring 4] == 600} "ring $ring"
+    expect {[llength $shapes] == 12} "[llength $shapes] shapes"
+}
+test ring_width_past_limit {
+    expect_error {nemap::guard_ring::shapes 0 0 1000 1000 595 500} "width of at least 600"
 }
 
 # the box is the union of every shape, whatever their order

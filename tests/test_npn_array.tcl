@@ -236,14 +236,4 @@ test q1_at_tile_centres {
     expect {[lsort $centres] eq [lsort {{2 2} {5 2} {2 5} {5 5} {2 8} {5 8}}]} "Q1 at $centres"
 }
 
-# guard ring
-test ring_width_at_limit {
-    lassign [nemap::guard_ring::shapes 0 0 1000 1000 600 500] ring shapes
-    expect {[lindex $ring 4] == 600} "ring $ring"
-    expect {[llength $shapes] == 12} "[llength $shapes] shapes"
-}
-test ring_width_past_limit {
-    expect_error {nemap::guard_ring::shapes 0 0 1000 1000 595 500} "width of at least 600"
-}
-
 summary
