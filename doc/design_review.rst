@@ -31,12 +31,12 @@ The plan of the reference was reviewed before design work, by reading and arithm
      - A bisection on R2 and a golden-section search on R4 take 51 to 53 sweeps against a bound of 48, only re-tilt the curve, and exit non-zero at a rail, which would make the R1 fault a crash.
      - blocks tc_trimmed and the R1 fault
      - A model of Vref(T) linear in 1/R2 and 1/R4 is fitted from three sweeps, its least box TC is found without simulation, checked with a sweep and refitted once. The bound is 16 sweeps by count, and a rail code is a valid result with status 0.
-     - Not built yet (pending ``nemap:trim_search``, ``nemap:fault_r1_scaled``).
+     - The search is built and its tests pass on synthetic Vref(T) tables (optimum inside, beyond each rail of each code, a flat curve, a bent core that the model cannot fit) through a stand-in simulator, and on a behavioural core in ngspice (tests/test_trim.tcl). It used 4 to 8 sweeps. The tc bench and the R1 fault are not built yet (pending ``bandgap:spec:tc_trimmed``, ``nemap:fault_r1_scaled``).
    * - F5
      - With the start-up device removed the core stays at 0 V. Judged against the run's own last point it reports started = 1 and a settling time of 0.
      - startup and settling rows, start-up fault
      - Started is 1 only inside a window of 0.63 to 0.77 V written in the deck at the end of the 1 ms ramp. Settling is measured against the same target, a missing crossing gives the run's length, and that measure is in may_fail.
-     - Not built yet (pending ``bandgap:spec:startup``, ``bandgap:spec:settling``, ``nemap:fault_startup_removed``, ``nemap:measure_routines``).
+     - The settling routine is built. Its target comes from the caller, a signal that ends outside the band reports the run's length, and a core that stays at 0 V is one of its tests (tests/test_measure.tcl). The startup bench and the fault are not built yet (pending ``bandgap:spec:startup``, ``bandgap:spec:settling``, ``nemap:fault_startup_removed``).
    * - F6
      - Separate rppd bodies are legal from 0.18 to 0.36 um and from 0.82 um up, so a cut from 0.82 to 0.30 um passes the deck.
      - the spacing fault
@@ -76,14 +76,14 @@ Four more cases came from a second reading of the plan and the specification, wi
      - Settling judged against the window 0.63 to 0.77 V reports about 15 us for an output that enters the window at 15 us and creeps to its final value with a 40 us time constant, and a loop that rings by 5 % passes.
      - settling and startup rows
      - The final value comes from an operating point at the same corner and must lie in 0.63 to 0.77 V. The settling time is the last entry into 1 % of it that holds to the end of a run of at least 200 us.
-     - Not built yet (pending ``bandgap:spec:settling``, ``nemap:review_s2_settling``), with a slow-creep and a ringing case for the settling routine.
+     - The settling routine takes the last entry into 1 % that holds to the end and refuses a run shorter than the caller's minimum. Its tests include a slow creep, an entry into the window followed by a 40 us creep, and 5 % ringing (tests/test_measure.tcl). The startup bench is not built yet (pending ``bandgap:spec:settling``, ``nemap:review_s2_settling``).
    * - S3
      - Code 01 1111 1111 closes nine R2 gates. The NMOS drive follows VDD, so a trimmed part can reach about 3.3 mV/V while the mid code shows a tenth of that.
      - line_regulation row
      - The line bench sweeps VDD at R2 codes 0, 511, 512 and 1023 and reports each. The gate budget limits the change of the closed gates from 1.08 to 1.32 V to 0.05 % of the trimmed resistor.
      - Not built yet (pending ``bandgap:spec:line_regulation``, ``nemap:review_s3_line_codes``).
 
-The fourth case (S4) claimed that a reset after alterparam draws the mismatch again, so that the sweeps of one trim search would come from different parts. It did not hold here. In ngspice 45 with the kit's mismatch libraries and a fixed seed, the run of benches/reset_study.sp (``signoff sim benches/reset_study.toml reset_study --corner tt --samples 4``, 25 December 2026) printed the same delta-Vbe after a plain reset and after an alterparam, reset and return, to the last printed digit (0.1 uV) in every sample, while the samples differed from each other (53.95 to 60.18 mV for the 1:8 tile). The trim search still carries the planned test that returns to the mid code and reproduces the first sweep within 1 uV (pending ``nemap:review_s4_mid_code``).
+The fourth case (S4) claimed that a reset after alterparam draws the mismatch again, so that the sweeps of one trim search would come from different parts. It did not hold here. In ngspice 45 with the kit's mismatch libraries and a fixed seed, the run of benches/reset_study.sp (``signoff sim benches/reset_study.toml reset_study --corner tt --samples 4``, 25 December 2026) printed the same delta-Vbe after a plain reset and after an alterparam, reset and return, to the last printed digit (0.1 uV) in every sample, while the samples differed from each other (53.95 to 60.18 mV for the 1:8 tile). The trim search still returns to the mid codes after its other sweeps and fails when the first sweep does not come back within 1 uV. Its tests hold that with a stand-in simulator whose output moves by 0.24 uV (passes) and 0.26 uV (fails) at each reset. It has not run on the reference in ngspice yet (pending ``nemap:review_s4_mid_code``).
 
 After the first arrays
 ----------------------

@@ -1,0 +1,351 @@
+# Measurement routines: box TC, line regulation, trim decoder, settling, tables
+
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
+package require nemap::measure
+namespace import nemap::measure::*
+
+set folder [harness::folder measure]
+
+proc close_to {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc grid {from to step} {
+    set points {}
+    set count [expr {int(round(($to - $from) / $step))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend points [expr {$from + $index * $step}]
+    }
+    return $points
+}
+
+proc write_file {name text} {
+    global folder
+    set path [file join $folder $name]
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
+# box TC
+
+test box_paper_case {
+    set tc [box_ppm 0.369e-3 713.6e-3 160]
+    puts "  box TC of 0.369 mV on 713.6 mV over 160 C: $tc ppm/C"
+    expect {[close_to $tc 3.2319 0.0005]} "$tc ppm/C"
+}
+
+# a ramp of 0.369 mV whose mean is 713.6 mV, rising and falling
+test box_table_both_senses {
+    set temps [grid -40 120 5]
+    set rising [lmap t $temps {expr {0.7134155 + 0.369e-3 * ($t + 40) / 160.0}}]
+    set falling [lreverse $rising]
+    foreach values [list $rising $falling] {
+        set tc [box_tc $temps $values]
+        expect {[close_to $tc 3.2319 0.0005]} "$tc ppm/C"
+    }
+}
+
+test box_peak_and_dip_in_either_order {
+    set temps [grid -40 120 5]
+    set bow [lmap t $temps {expr {0.7136 - 0.2e-3 * (($t - 40) / 80.0) ** 2}}]
+    set tc1 [box_tc $temps $bow]
+    set tc2 [box_tc [lreverse $temps] [lreverse $bow]]
+    set dip [lmap v $bow {expr {1.4272 - $v}}]
+    set tc3 [box_tc $temps $dip]
+    set low [tcl::mathfunc::min {*}$bow]
+    set mean [expr {[tcl::mathop::+ {*}$bow] / [llength $bow]}]
+    set hand [expr {1e6 * (0.7136 - $low) / $mean / 160}]
+    expect {[close_to $tc1 $hand 1e-9] && [close_to $tc2 $hand 1e-9]} "$tc1 and $tc2, hand $hand"
+    expect {[close_to $tc3 $tc1 0.01]} "a dip gives $tc3, the bow $tc1"
+}
+
+test box_nominal_reference {
+    set temps [grid -40 120 5]
+    set values [lmap t $temps {expr {0.7 + 0.369e-3 * ($t + 40) / 160.0}}]
+    set tc [box_tc $temps $values -reference 0.7136]
+    expect {[close_to $tc 3.2319 0.0005]} "$tc ppm/C"
+}
+
+test box_range_just_short {
+    set temps [grid -40 115 5]
+    set values [lmap t $temps {expr {0.7}}]
+    expect_error {box_tc $temps $values} "not -40 to 120"
+    set temps [grid -39.9 120 0.1]
+    set values [lmap t $temps {expr {0.7}}]
+    expect_error {box_tc $temps $values} "not -40 to 120"
+}
+
+test box_range_exact {
+    set temps [grid -40 120 160]
+    expect {[box_tc $temps {0.7 0.7001}] > 0} "two points at the ends"
+}
+
+test box_bad_input {
+    expect_error {box_tc {} {}} "covers"
+    expect_error {box_tc {-40 120} {0.7}} "sweep points"
+    expect_error {box_tc {-40 40 120} {0.7 abc 0.7}} "not a number"
+    expect_error {box_tc {-40 40 120} {0.7 NaN 0.7}} "not a number"
+    expect_error {box_tc {-40 40 120} {-0.7 -0.7 -0.7}} "must be positive"
+    expect_error {box_ppm 1e-3 0 160} "must be positive"
+    expect_error {box_ppm -1e-3 0.7 160} "negative"
+    expect_error {box_tc {-40 120} {0.7 0.7} -reference median} "not a number"
+    expect_error {box_tc {-40 120} {0.7 0.7} -span 160} "unknown option"
+}
+
+# line regulation
+
+test line_paper_case {
+    set regulation [line_mv_per_v 0.408e-3 [expr {3 - 0.95}]]
+    puts "  line regulation of 0.408 mV over 0.95 to 3 V: $regulation mV/V"
+    expect {[close_to $regulation 0.1990 0.0001]} "$regulation mV/V"
+}
+
+test line_table_both_senses {
+    set supplies [grid 0.95 3 0.05]
+    set rising [lmap s $supplies {expr {0.7136 + 0.408e-3 * ($s - 0.95) / 2.05}}]
+    foreach values [list $rising [lreverse $rising]] {
+        set regulation [line_reg $supplies $values -from 0.95 -to 3]
+        expect {[close_to $regulation 0.1990 0.0001]} "$regulation mV/V"
+    }
+}
+
+test line_not_monotonic {
+    set supplies [grid 1.08 1.32 0.01]
+    set values [lmap s $supplies {expr {0.7 + 1e-3 * sin(3.14159265 * ($s - 1.08) / 0.24)}}]
+    set regulation [line_reg $supplies $values]
+    expect {[close_to $regulation [expr {1.0 / 0.24}] 0.01]} \
+        "$regulation mV/V, the peak is 1 mV over 0.24 V though the ends are equal"
+}
+
+test line_range_just_short {
+    set supplies [grid 1.08 1.31 0.01]
+    expect_error {line_reg $supplies [lmap s $supplies {expr {0.7}}]} "not 1.08 to 1.32"
+    set supplies [grid 1.09 1.32 0.01]
+    expect_error {line_reg $supplies [lmap s $supplies {expr {0.7}}]} "not 1.08 to 1.32"
+}
+
+test line_ignores_points_outside_range {
+    set supplies [grid 0.9 1.5 0.01]
+    set values [lmap s $supplies {expr {$s < 1.08 ? 0.5 : 0.7 + 1e-3 * ($s - 1.08)}}]
+    set regulation [line_reg $supplies $values]
+    expect {[close_to $regulation 1.0 1e-6]} "$regulation mV/V"
+}
+
+test line_bad_input {
+    expect_error {line_reg {1.08 1.32} {0.7}} "sweep points"
+    expect_error {line_reg {1.08 1.2 1.32} {0.7 0.7x 0.7}} "not a number"
+    expect_error {line_mv_per_v 1e-3 0} "must be positive"
+    expect_error {line_reg {1.08 1.32} {0.7 0.7} -from 1.32 -to 1.08} "empty"
+}
+
+# trim decoder
+
+test decoder_paper_case {
+    set ohms [trim_ohms "11 1011 0010" 15.625]
+    puts "  trim of code 11 1011 0010 with a 15.625 ohm LSB: $ohms ohm"
+    expect {$ohms == 1203.125} "$ohms ohm"
+    expect {[trim_ohms 946 15.625] == 1203.125} "as an integer"
+    expect {[trim_ohms 1110110010 15.625] == 1203.125} "without spaces"
+}
+
+# a bit of 1 shorts its segment, MSB first
+test decoder_sense_and_order {
+    expect {[trim_ohms 0 1.0] == 1023} "code 0 leaves every segment in"
+    expect {[trim_ohms 1023 1.0] == 0} "code 1023 shorts every segment"
+    expect {[trim_ohms "00 0000 0001" 1.0] == 1022} "the last digit is the 1 LSB segment"
+    expect {[trim_ohms "10 0000 0000" 1.0] == 511} "the first digit is the 512 LSB segment"
+    expect {[trim_pattern 946] eq "11 1011 0010"} "pattern [trim_pattern 946]"
+}
+
+test decoder_code_limits {
+    expect {[trim_code 1023] == 1023 && [trim_code 0] == 0} "the end codes"
+    expect_error {trim_code 1024} "neither"
+    expect_error {trim_code -1} "neither"
+}
+
+test decoder_refuses {
+    foreach code {"11 1011 001" "11 1011 00100" "" "0x3b2" "3b2" "12.5" "0012" "11 1011 0012" "1 2" "946 "} {
+        if {$code eq "946 "} {
+            expect {[trim_code $code] == 946} "surrounding spaces are trimmed"
+            continue
+        }
+        expect_error [list trim_code $code] "neither"
+    }
+    expect_error {trim_ohms 946 0} "must be positive"
+    expect_error {trim_ohms 946 -15.625} "must be positive"
+    expect_error {trim_ohms 946 abc} "not a number"
+}
+
+# settling
+
+proc step_response {tau length step} {
+    set times {}
+    set values {}
+    foreach t [grid 0 $length $step] {
+        lappend times $t
+        lappend values [expr {0.7 * (1 - exp(-$t / $tau))}]
+    }
+    list $times $values
+}
+
+test settle_first_order_by_hand {
+    lassign [step_response 10e-6 200e-6 0.1e-6] times values
+    set result [settle_time $times $values -start 0 -target 0.7]
+    set hand [expr {10e-6 * log(100)}]
+    expect {[dict get $result settled] && [close_to [dict get $result time] $hand 0.01e-6]} \
+        "[dict get $result time] s, by hand $hand s"
+}
+
+test settle_from_a_later_start {
+    lassign [step_response 10e-6 200e-6 0.1e-6] times values
+    set result [settle_time $times $values -start 20e-6 -target 0.7]
+    expect {[close_to [dict get $result time] [expr {10e-6 * log(100) - 20e-6}] 0.01e-6]} \
+        "[dict get $result time] s"
+}
+
+# reaches 0.64 V at 15 us, then creeps to 0.70 V by 40 us
+test settle_slow_creep {
+    set times [grid 0 200e-6 0.5e-6]
+    set values [lmap t $times {expr {$t < 15e-6 ? 0.64 * $t / 15e-6
+        : ($t < 40e-6 ? 0.64 + 0.06 * ($t - 15e-6) / 25e-6 : 0.70)}}]
+    set result [settle_time $times $values -start 0 -target 0.70]
+    set hand [expr {15e-6 + 25e-6 * (0.693 - 0.64) / 0.06}]
+    expect {[close_to [dict get $result time] $hand 0.01e-6]} "[dict get $result time] s, by hand $hand s"
+}
+
+# enters the window 0.63 to 0.77 V at 15 us, then creeps with 40 us
+test settle_creep_after_window {
+    set times [grid 0 300e-6 0.25e-6]
+    set values [lmap t $times {expr {$t < 15e-6 ? 0.64 * $t / 15e-6
+        : 0.70 - 0.06 * exp(-($t - 15e-6) / 40e-6)}}]
+    set result [settle_time $times $values -start 0 -target 0.70]
+    set hand [expr {15e-6 + 40e-6 * log(0.06 / 0.007)}]
+    expect {[close_to [dict get $result time] $hand 0.05e-6]} "[dict get $result time] s, by hand $hand s"
+}
+
+# rings by 5 % with a 20 us decay: in 1 % once the envelope is below it
+test settle_ringing {
+    set times [grid 0 300e-6 0.05e-6]
+    set values [lmap t $times {expr {0.7 * (1 + 0.05 * exp(-$t / 20e-6) * cos(2 * 3.14159265 * $t / 10e-6))}}]
+    set result [settle_time $times $values -start 0 -target 0.7]
+    set envelope [expr {20e-6 * log(5)}]
+    expect {[dict get $result time] > $envelope - 10e-6 && [dict get $result time] <= $envelope} \
+        "[dict get $result time] s, the envelope enters 1 % at $envelope s"
+}
+
+# over from above and under from below
+test settle_last_entry_either_side {
+    set times {0 1 2 3 4 5 6}
+    set result [settle_time $times {0 0.7 0.72 0.7 0.7 0.7 0.7} -start 0 -target 0.7]
+    expect {[close_to [dict get $result time] [expr {2 + (0.72 - 0.707) / 0.02}] 1e-9]} \
+        "from above: [dict get $result time]"
+    set result [settle_time $times {0 0.7 0.68 0.7 0.7 0.7 0.7} -start 0 -target 0.7]
+    expect {[close_to [dict get $result time] [expr {2 + (0.693 - 0.68) / 0.02}] 1e-9]} \
+        "from below: [dict get $result time]"
+}
+
+test settle_band_edge {
+    set times {0 1 2 3}
+    set inside [settle_time $times {0 0.7 0.706993 0.706993} -start 0 -target 0.7]
+    expect {[dict get $inside settled]} "0.999 % off is inside"
+    set outside [settle_time $times {0 0.7 0.707007 0.707007} -start 0 -target 0.7]
+    expect {![dict get $outside settled] && [dict get $outside time] == 3} \
+        "1.001 % off at the end: [dict get $outside time]"
+}
+
+# a dead core stays at 0 V, so it never settles and reports the run's length
+test settle_dead_core {
+    set times [grid 0 200e-6 1e-6]
+    set values [lmap t $times {expr {0.0}}]
+    set result [settle_time $times $values -start 10e-6 -target 0.7]
+    expect {![dict get $result settled] && [close_to [dict get $result time] 190e-6 1e-12]} \
+        "[dict get $result time] s"
+}
+
+test settle_run_length {
+    lassign [step_response 10e-6 200e-6 1e-6] times values
+    expect {[dict get [settle_time $times $values -start 0 -target 0.7 -min_run 200e-6] settled]} \
+        "a run of 200 us"
+    lassign [step_response 10e-6 199e-6 1e-6] times values
+    expect_error {settle_time $times $values -start 0 -target 0.7 -min_run 200e-6} "less than"
+}
+
+test settle_bad_input {
+    expect_error {settle_time {0 1} {0 0.7} -start 0} "needs -target"
+    expect_error {settle_time {0 1} {0 0.7} -target 0.7} "needs -start"
+    expect_error {settle_time {0 1} {0 0.7} -start 0 -target 0} "no width"
+    expect_error {settle_time {0 1} {0 0.7} -start 0 -target 0.7 -band 1.5} "band"
+    expect_error {settle_time {0 1 2} {0 0.7} -start 0 -target 0.7} "times"
+    expect_error {settle_time {0 2 1} {0 0.7 0.7} -start 0 -target 0.7} "backwards"
+    expect_error {settle_time {0 1 2} {0 0.7 0.7} -start 3 -target 0.7} "outside the run"
+    expect_error {settle_time {0 1 2} {0 0.7 oops} -start 0 -target 0.7} "not a number"
+    expect_error {settle_time {0} {0} -start 0 -target 0.7} "two points"
+}
+
+# tables
+
+test table_wrdata {
+    set path [write_file wrdata.txt " -4.00000000e+01  7.21574746e-01 -4.00000000e+01  1.5e+00 \n\
+        -3.50000000e+01  7.21545322e-01 -3.50000000e+01  1.6e+00 \n"]
+    set table [read_table $path]
+    expect {[column $table 1] eq {0.721574746 0.721545322}} "values [column $table 1]"
+    expect {[llength [dict get $table columns]] == 4} "columns"
+}
+
+test table_wrdata_names {
+    set path [write_file names.txt "temp-sweep v(vref)\n-40 0.72\n-35 0.73\n"]
+    set table [read_table $path]
+    expect {[dict get $table names] eq {temp-sweep v(vref)}} "names [dict get $table names]"
+    set path [write_file names_short.txt "v(vref)\n-40 0.72\n-35 0.73\n"]
+    expect_error {read_table $path} "names 1 columns"
+}
+
+test table_print_pages {
+    set text "                 title\n                 DC transfer characteristic  date\n"
+    append text [string repeat - 80]\n "Index   temp-sweep      v(a)            \n" [string repeat - 80]\n
+    for {set index 0} {$index < 60} {incr index} {
+        if {$index == 54} {
+            append text "\f\nIndex   temp-sweep      v(a)            \n" [string repeat - 80]\n
+        }
+        append text "$index\t[expr {$index - 40}]\t[expr {0.7 + $index * 1e-4}]\t\n"
+    }
+    set table [read_table [write_file print.txt $text]]
+    expect {[dict get $table names] eq {temp-sweep v(a)}} "names [dict get $table names]"
+    expect {[llength [column $table 0]] == 60} "[llength [column $table 0]] rows"
+    expect {[lindex [column $table 1] 59] == 0.7059} "last value [lindex [column $table 1] 59]"
+}
+
+test table_print_lost_row {
+    set text "Index   x   v(a)\n----\n0\t1\t2\n2\t3\t4\n"
+    expect_error {read_table [write_file print_lost.txt $text]} "expected 1"
+}
+
+test table_print_second_block {
+    set text "Index   x   v(a)\n----\n0\t1\t2\n1\t3\t4\nIndex   x   v(b)\n----\n0\t1\t2\n"
+    expect_error {read_table [write_file print_block.txt $text]} "second block"
+}
+
+test table_print_stray_line {
+    set text "Index   x   v(a)\n----\n0\t1\t2\nWarning: something\n1\t3\t4\n"
+    expect_error {read_table [write_file print_stray.txt $text]} "index 'Warning:'"
+}
+
+test table_rows_limit {
+    set path [write_file three.txt "1 2\n3 4\n5 6\n"]
+    expect {[llength [column [read_table $path -min_rows 3] 0]] == 3} "three rows"
+    expect_error {read_table $path -min_rows 4} "fewer than 4"
+}
+
+test table_bad_input {
+    expect_error {read_table [file join $folder none.txt]} "missing"
+    expect_error {read_table [write_file empty.txt ""]} "0 rows"
+    expect_error {read_table [write_file ragged.txt "1 2\n3 4\n5\n"]} "line 3 has 1 values"
+    expect_error {read_table [write_file garbled.txt "1 2\n3 7.2.1e-01\n"]} "not a number"
+    expect_error {read_table [write_file nan.txt "1 2\n3 nan\n"]} "not a number"
+    expect_error {read_table [write_file width.txt "1 2\n3 4\n"] -columns 3} "expected 3"
+    expect_error {column [read_table [write_file one.txt "1 2\n3 4\n"]] 2} "no column 2"
+}
+
+summary

@@ -2,7 +2,7 @@
 
 Nemap is a Tcl library of Magic layout generators for the 1.2 V devices of IHP SG13G2. Each generator draws a cell from one description and writes both its GDS and the SPICE netlist that LVS compares it with. The first block built with it is a sub-1 V current-mode bandgap reference with curvature compensation and two 10-bit trims. A class-AB rail-to-rail buffer follows at schematic level.
 
-The library so far holds the npn13G2 array generator (1:8 common-centroid tiles of 3x3, or a plain array, each in a ring of dummy units) and the ptap guard ring generator. doc/primitives.md describes the arrays and their figures.
+The library so far holds the npn13G2 array generator (1:8 common-centroid tiles of 3x3, or a plain array, each in a ring of dummy units) and the ptap guard ring generator. doc/primitives.md describes the arrays and their figures. Two further packages serve the benches and need neither Magic nor the kit: `nemap::measure` (box TC, line regulation, trim decoder, settling time and the reader for ngspice tables) and `nemap::trim` (the search for the two trim codes). doc/measurements.md describes them.
 
 ## Use
 
