@@ -1,8 +1,4 @@
-# Stands in for "ngspice -p DECK" in the trim search's tests. The deck is a
-# Tcl dict of core parameters (see core_model.tcl), and it may plant faults:
-# garble N, fail N and die N act on the Nth dc sweep, and drift S moves the
-# output by S more at every reset, as a simulator would that drew the mismatch
-# again. It answers set, alterparam, reset, dc temp, wrdata, echo and quit.
+# Stands in for "ngspice -p DECK" in the trim search's tests, with the core of core_model.tcl
 
 source [file join [file dirname [file normalize [info script]]] core_model.tcl]
 
@@ -10,6 +6,9 @@ if {[llength $argv] != 2 || [lindex $argv 0] ne "-p"} {
     puts stderr "usage: fake_ngspice.tcl -p DECK"
     exit 2
 }
+# The deck is a Tcl dict of core parameters. Garble, fail and die act on the
+# Nth dc sweep, and drift moves the output further at every reset, as a
+# simulator would that drew the mismatch again.
 set fh [open [lindex $argv 1] r]
 set params [dict merge $core::nominal {garble 0 fail 0 die 0 drift 0} [read $fh]]
 close $fh

@@ -56,8 +56,8 @@ test box_peak_and_dip_in_either_order {
     set tc3 [box_tc $temps $dip]
     set low [tcl::mathfunc::min {*}$bow]
     set mean [expr {[tcl::mathop::+ {*}$bow] / [llength $bow]}]
-    set hand [expr {1e6 * (0.7136 - $low) / $mean / 160}]
-    expect {[close_to $tc1 $hand 1e-9] && [close_to $tc2 $hand 1e-9]} "$tc1 and $tc2, hand $hand"
+    set expected [expr {1e6 * (0.7136 - $low) / $mean / 160}]
+    expect {[close_to $tc1 $expected 1e-9] && [close_to $tc2 $expected 1e-9]} "$tc1 and $tc2, expected $expected"
     expect {[close_to $tc3 $tc1 0.01]} "a dip gives $tc3, the bow $tc1"
 }
 
@@ -190,12 +190,12 @@ proc step_response {tau length step} {
     list $times $values
 }
 
-test settle_first_order_by_hand {
+test settle_first_order_closed_form {
     lassign [step_response 10e-6 200e-6 0.1e-6] times values
     set result [settle_time $times $values -start 0 -target 0.7]
-    set hand [expr {10e-6 * log(100)}]
-    expect {[dict get $result settled] && [close_to [dict get $result time] $hand 0.01e-6]} \
-        "[dict get $result time] s, by hand $hand s"
+    set expected [expr {10e-6 * log(100)}]
+    expect {[dict get $result settled] && [close_to [dict get $result time] $expected 0.01e-6]} \
+        "[dict get $result time] s, expected $expected s"
 }
 
 test settle_from_a_later_start {
@@ -211,8 +211,8 @@ test settle_slow_creep {
     set values [lmap t $times {expr {$t < 15e-6 ? 0.64 * $t / 15e-6
         : ($t < 40e-6 ? 0.64 + 0.06 * ($t - 15e-6) / 25e-6 : 0.70)}}]
     set result [settle_time $times $values -start 0 -target 0.70]
-    set hand [expr {15e-6 + 25e-6 * (0.693 - 0.64) / 0.06}]
-    expect {[close_to [dict get $result time] $hand 0.01e-6]} "[dict get $result time] s, by hand $hand s"
+    set expected [expr {15e-6 + 25e-6 * (0.693 - 0.64) / 0.06}]
+    expect {[close_to [dict get $result time] $expected 0.01e-6]} "[dict get $result time] s, expected $expected s"
 }
 
 # enters the window 0.63 to 0.77 V at 15 us, then creeps with 40 us
@@ -221,8 +221,8 @@ test settle_creep_after_window {
     set values [lmap t $times {expr {$t < 15e-6 ? 0.64 * $t / 15e-6
         : 0.70 - 0.06 * exp(-($t - 15e-6) / 40e-6)}}]
     set result [settle_time $times $values -start 0 -target 0.70]
-    set hand [expr {15e-6 + 40e-6 * log(0.06 / 0.007)}]
-    expect {[close_to [dict get $result time] $hand 0.05e-6]} "[dict get $result time] s, by hand $hand s"
+    set expected [expr {15e-6 + 40e-6 * log(0.06 / 0.007)}]
+    expect {[close_to [dict get $result time] $expected 0.05e-6]} "[dict get $result time] s, expected $expected s"
 }
 
 # rings by 5 % with a 20 us decay: in 1 % once the envelope is below it

@@ -8,15 +8,21 @@ set root $harness::root
 set folder [harness::folder trim]
 set fake [list tclsh [file join $root tests fake_ngspice.tcl]]
 
-# a core with some parameters changed, searched through the fake simulator
-proc run_search {name changes args} {
-    global folder fake
+# a run folder holding the core with some parameters changed, as the fake's deck
+proc write_core {name changes} {
+    global folder
     set params [dict merge $core::nominal $changes]
     set path [file join $folder $name]
     file mkdir $path
     set fh [open [file join $path core.tcl] w]
     puts $fh $params
     close $fh
+    list $params $path
+}
+
+proc run_search {name changes args} {
+    global fake
+    lassign [write_core $name $changes] params path
     set result [nemap::trim::search -simulator $fake -deck [file join $path core.tcl] \
         -folder $path -r2 [core::resistor $params r2] -r4 [core::resistor $params r4] {*}$args]
     puts "  $name: codes [dict get $result codes], [format %.4f [dict get $result tc_ppm]] ppm/C, [dict get $result sweeps] sweeps"
@@ -192,12 +198,7 @@ test missing_deck {
 }
 
 test missing_simulator {
-    set params $core::nominal
-    set path [file join $folder no_simulator]
-    file mkdir $path
-    set fh [open [file join $path core.tcl] w]
-    puts $fh $params
-    close $fh
+    lassign [write_core no_simulator {}] params path
     expect_error {nemap::trim::search -simulator [file join $folder nosim] \
         -deck [file join $path core.tcl] -folder $path -r2 {1e5 10} -r4 {1e5 10}} "simulator"
 }
@@ -284,13 +285,8 @@ test conductance_by_hand {
 # as a command: status 0 at a rail, 1 when a sweep fails
 
 proc run_command {name changes} {
-    global folder fake root
-    set params [dict merge $core::nominal $changes]
-    set path [file join $folder $name]
-    file mkdir $path
-    set fh [open [file join $path core.tcl] w]
-    puts $fh $params
-    close $fh
+    global fake root
+    lassign [write_core $name $changes] params path
     set status [catch {exec tclsh [file join $root lib nemap trim.tcl] -simulator $fake \
         -deck [file join $path core.tcl] -folder $path \
         -r2 [core::resistor $params r2] -r4 [core::resistor $params r4] 2>@1} output]

@@ -32,8 +32,8 @@ proc nemap::measure::options {defaults arguments} {
     return $result
 }
 
-# rows of a swept table between from and to, which the sweep must reach
-proc nemap::measure::span_rows {xs ys from to what} {
+# values of a swept table between from and to, which the sweep must reach
+proc nemap::measure::values_in_range {xs ys from to what} {
     if {[llength $xs] != [llength $ys]} {
         error "measure: $what has [llength $xs] sweep points and [llength $ys] values"
     }
@@ -45,23 +45,23 @@ proc nemap::measure::span_rows {xs ys from to what} {
     set slack [expr {1e-6 * ($to - $from)}]
     set low Inf
     set high -Inf
-    set rows {}
+    set inside {}
     foreach x $xs y $ys {
         set x [number $x "$what sweep point"]
         set y [number $y "$what value"]
         set low [expr {min($low, $x)}]
         set high [expr {max($high, $x)}]
         if {$x >= $from - $slack && $x <= $to + $slack} {
-            lappend rows $x $y
+            lappend inside $y
         }
     }
     if {$low > $from + $slack || $high < $to - $slack} {
         error [format "measure: %s sweep covers %g to %g, not %g to %g" $what $low $high $from $to]
     }
-    if {[llength $rows] < 4} {
+    if {[llength $inside] < 2} {
         error "measure: $what has fewer than two points from $from to $to"
     }
-    return $rows
+    return $inside
 }
 
 # box TC
@@ -87,20 +87,13 @@ proc nemap::measure::box_ppm {spread reference span} {
 # value is given.
 proc nemap::measure::box_tc {temps values args} {
     set opts [options {from -40 to 120 reference mean} $args]
-    set rows [span_rows $temps $values [dict get $opts from] [dict get $opts to] "box TC"]
-    set high -Inf
-    set low Inf
-    set sum 0.0
-    foreach {t v} $rows {
-        set high [expr {max($high, $v)}]
-        set low [expr {min($low, $v)}]
-        set sum [expr {$sum + $v}]
-    }
+    set inside [values_in_range $temps $values [dict get $opts from] [dict get $opts to] "box TC"]
     set reference [dict get $opts reference]
     if {$reference eq "mean"} {
-        set reference [expr {$sum / ([llength $rows] / 2)}]
+        set reference [expr {[tcl::mathop::+ {*}$inside] / [llength $inside]}]
     }
-    box_ppm [expr {$high - $low}] $reference [expr {[dict get $opts to] - [dict get $opts from]}]
+    box_ppm [expr {[tcl::mathfunc::max {*}$inside] - [tcl::mathfunc::min {*}$inside]}] \
+        $reference [expr {[dict get $opts to] - [dict get $opts from]}]
 }
 
 # line regulation
@@ -122,14 +115,9 @@ proc nemap::measure::line_mv_per_v {change span} {
 # is not read as flat from its end points
 proc nemap::measure::line_reg {supplies values args} {
     set opts [options {from 1.08 to 1.32} $args]
-    set rows [span_rows $supplies $values [dict get $opts from] [dict get $opts to] "line"]
-    set high -Inf
-    set low Inf
-    foreach {s v} $rows {
-        set high [expr {max($high, $v)}]
-        set low [expr {min($low, $v)}]
-    }
-    line_mv_per_v [expr {$high - $low}] [expr {[dict get $opts to] - [dict get $opts from]}]
+    set inside [values_in_range $supplies $values [dict get $opts from] [dict get $opts to] "line"]
+    line_mv_per_v [expr {[tcl::mathfunc::max {*}$inside] - [tcl::mathfunc::min {*}$inside]}] \
+        [expr {[dict get $opts to] - [dict get $opts from]}]
 }
 
 # trim decoder

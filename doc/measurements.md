@@ -106,4 +106,4 @@ The search was run on synthetic Vref(T) tables from a Tcl model of the core (tes
 
 Near an R4 rail the least TC can sit a few codes inside it, because one R2 LSB moves the tilt by a visible step and the best R2 code changes along the R4 axis. In the R4 case beyond code 0 the search stopped 8 codes inside the rail at a TC 0.4 % above the least nearby. The bent core has a term in the square of the R2 code that the model cannot follow, so its model still missed the sweep by 151 uV after the refit, and the search reported the best pair swept with status 0.
 
-The tests also cover the limits of the search: a refit tolerance just above and just below the first check's error (2.84 uV), a bound of 5 sweeps that is just enough and 4 that is not, a drift at each reset of 0.24 uV (passes, 0.96 uV at the repeat) and 0.26 uV (fails), a sweep that fails, a simulator that ends, a garbled table and bad options. Deliberate errors put into copies of the routines and the search (a doubled figure, a swapped sense, max in place of min, the first settling entry in place of the last, no range check) each made at least one test fail. Those copies were run by hand in a scratch folder and are not part of the tests.
+The tests also cover the limits of the search: a refit tolerance just above and just below the first check's error (2.84 uV), a bound of 5 sweeps that is just enough and 4 that is not, a drift at each reset of 0.24 uV (passes, 0.96 uV at the repeat) and 0.26 uV (fails), a sweep that fails, a simulator that ends, a garbled table and bad options. Deliberate errors put into copies of the routines and the search (a doubled figure, a swapped sense, max in place of min, the first settling entry in place of the last, no range check) each made at least one test fail. Those copies were run once, in a scratch folder outside the project, while the search was written, and they are not part of the tests.
