@@ -77,6 +77,7 @@ test box_tc_against_meas {
     set ours [nemap::measure::box_tc [nemap::measure::column $table 0] \
         [nemap::measure::column $table 1]]
     set theirs [expr {1e6 * [figure vref_pp] / [figure vref_avg] / 160.0}]
+    puts "  box TC: ours $ours ppm/C, ngspice $theirs ppm/C"
     expect {abs($ours - $theirs) <= 1e-3 * abs($theirs)} \
         "box TC $ours ppm/C, ngspice $theirs ppm/C"
 }
@@ -89,6 +90,7 @@ test line_reg_against_meas {
     set ours [nemap::measure::line_reg [nemap::measure::column $table 0] \
         [nemap::measure::column $table 1]]
     set theirs [expr {1e3 * [figure line_pp] / 0.24}]
+    puts "  line regulation: ours $ours mV/V, ngspice $theirs mV/V"
     expect {abs($ours - $theirs) <= 1e-5 * abs($theirs)} \
         "line regulation $ours mV/V, ngspice $theirs mV/V"
 }
@@ -106,6 +108,7 @@ foreach {code pattern} {
     test trim_ohms_$code {
         set ours [nemap::measure::trim_ohms $pattern 15.625]
         set theirs [figure ladder_$code]
+        puts "  trim at $pattern: ours $ours ohm, ngspice $theirs ohm"
         expect {abs($ours - $theirs) < 0.01} \
             "code $pattern: $ours ohm, ngspice ladder $theirs ohm"
     }
