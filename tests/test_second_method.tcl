@@ -33,12 +33,7 @@ proc figure {name} {
     if {[llength $values] != 1} {
         error "ngspice printed $name [llength $values] times"
     }
-    set value [lindex $values 0]
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]
-            || [string match -nocase *inf* $value]} {
-        error "ngspice figure $name '$value' is not a number"
-    }
-    expr {double($value)}
+    nemap::measure::number [lindex $values 0] "ngspice figure $name"
 }
 
 # a table with the expected columns

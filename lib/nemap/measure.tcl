@@ -284,17 +284,10 @@ proc nemap::measure::read_table {path args} {
             if {[llength $fields] == 0} {
                 continue
             }
-            if {$number == 1 && [llength $rows] == 0} {
-                set numeric 0
-                foreach field $fields {
-                    if {[string is double -strict $field]} {
-                        set numeric 1
-                    }
-                }
-                if {!$numeric} {
-                    set names $fields
-                    continue
-                }
+            # a first line without a single number names the vectors
+            if {$number == 1 && 1 ni [lmap field $fields {string is double -strict $field}]} {
+                set names $fields
+                continue
             }
             lappend rows $fields $number
         }

@@ -162,19 +162,11 @@ proc nemap::trim::predict {model codes} {
 
 # (max - min) / mean of a sweep, the box TC up to the fixed span
 proc nemap::trim::spread {values} {
-    set high -Inf
-    set low Inf
-    set sum 0.0
-    foreach v $values {
-        if {$v > $high} {set high $v}
-        if {$v < $low} {set low $v}
-        set sum [expr {$sum + $v}]
-    }
-    set mean [expr {$sum / [llength $values]}]
+    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
     if {$mean <= 0} {
         return Inf
     }
-    expr {($high - $low) / $mean}
+    expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / $mean}
 }
 
 proc nemap::trim::largest_difference {first second} {
@@ -214,24 +206,21 @@ proc nemap::trim::least {function lo hi prefer} {
     return $best
 }
 
-proc nemap::trim::model_tc {model code2 code4} {
+# spread of the model at one R2 code, as least wants it
+proc nemap::trim::model_tc {model code4 code2} {
     list [spread [predict $model [list $code2 $code4]]]
 }
 
 proc nemap::trim::best_r2 {model code4} {
-    set answer [least [list nemap::trim::model_tc_r2 $model $code4] 0 1023 \
+    set answer [least [list nemap::trim::model_tc $model $code4] 0 1023 \
         [lindex [dict get $model prefer] 0]]
-    list [lindex $answer 0] [lindex $answer 1]
-}
-
-proc nemap::trim::model_tc_r2 {model code4 code2} {
-    model_tc $model $code2 $code4
+    lrange $answer 0 1
 }
 
 # The box spread of the model is quasiconvex in both conductances, so a
 # nested search finds its least; a local pass then settles integer ties.
 proc nemap::trim::best_codes {model} {
-    lassign [dict get $model prefer] prefer2 prefer4
+    set prefer4 [lindex [dict get $model prefer] 1]
     lassign [least [list nemap::trim::best_r2 $model] 0 1023 $prefer4] value code4 code2
     for {set pass 0} {$pass < 32} {incr pass} {
         set moved 0
@@ -242,7 +231,7 @@ proc nemap::trim::best_codes {model} {
                 if {$c2 < 0 || $c2 > 1023 || $c4 < 0 || $c4 > 1023} {
                     continue
                 }
-                set v [lindex [model_tc $model $c2 $c4] 0]
+                set v [spread [predict $model [list $c2 $c4]]]
                 if {$v < $value} {
                     lassign [list $v $c2 $c4 1] value code2 code4 moved
                 }
