@@ -7,16 +7,32 @@ CELLS := $(notdir $(basename $(CASES)))
 LIBRARY := $(wildcard lib/nemap/*.tcl)
 CONFIGS := primitives bandgap buffer
 
-.PHONY: all gds netlists test signoff benches clean
+.PHONY: all gds netlists test signoff benches ladders clean
 
 all: gds netlists
 
 gds: $(CELLS:%=build/gds/%.gds)
 
-netlists: $(CELLS:%=build/spice/%.spice)
+netlists: $(CELLS:%=build/spice/%.spice) build/spice/bandgap.spice
 
 build/gds/%.gds build/spice/%.spice: tests/cases/%.case $(LIBRARY)
 	tclsh lib/nemap/build.tcl $< build
+
+# The bandgap and its ladders, from the schematics. xschem can write a netlist
+# with symbols missing and still exit 0, so its log is read as well.
+SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
+
+build/spice/bandgap.spice: $(SCHEMATICS)
+	@mkdir -p build/spice build/log
+	@rm -f $@
+	xschem --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1' -n -s -q -x -r \
+		-o build/spice -N bandgap.spice xschem/bandgap.sch \
+		< /dev/null > build/log/bandgap.xschem.log 2>&1 \
+		|| { cat build/log/bandgap.xschem.log; rm -f $@; exit 1; }
+	@if grep -q -i -e 'not found' -e 'error' -e 'unable' build/log/bandgap.xschem.log; then \
+		cat build/log/bandgap.xschem.log; rm -f $@; exit 1; fi
+	@grep -q '^\.subckt bandgap ' $@ || { echo "$@ holds no .subckt bandgap"; rm -f $@; exit 1; }
+	@echo "xschem: $@"
 
 test: all
 	@status=0; \
@@ -36,6 +52,10 @@ signoff: all
 # the bench deck is generated and committed
 benches:
 	tclsh benches/npn_bench.tcl > benches/npn.sp
+
+# so are the ladder schematics and symbols
+ladders:
+	tclsh xschem/trim_ladder.tcl
 
 clean:
 	rm -rf build

@@ -1,0 +1,691 @@
+#!/usr/bin/env tclsh
+# Loop gain, phase margin and amplifier gain of the bandgap at each corner
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require nemap::measure
+
+namespace eval loop_bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable corners {
+        tt         {mos mos_tt passive typ vdd 1.2}
+        slow_cold  {mos mos_ss passive wcs vdd 1.08}
+        fast_hot   {mos mos_ff passive bcs vdd 1.32}
+        ss_bcs_low {mos mos_ss passive bcs vdd 1.08}
+        ff_wcs     {mos mos_ff passive wcs vdd 1.32}
+        ff_bcs_low {mos mos_ff passive bcs vdd 1.08}
+    }
+    variable limits {amp_db 70 pm_deg 45}
+    variable defaults {
+        netlist build/spice/bandgap.spice folder build/loop
+        corners {tt slow_cold fast_hot} temps {-40 27 120}
+        code_r2 {10 0000 0000} code_r4 {10 0000 0000} load 10p
+        cc {} rz {} cd {} jobs 2 guard 3600
+    }
+    # The sweep's scale, checked against the rows of every table.
+    variable sweep {dec 20 1 100meg}
+    variable points 161
+    variable vref_window {0.63 0.77}
+}
+
+proc loop_bench::options {defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "loop: options must come in pairs, got '$arguments'"
+    }
+    set result $defaults
+    foreach {key value} $arguments {
+        set name [string trimleft $key -]
+        if {![string match -* $key] || ![dict exists $defaults $name]} {
+            error "loop: unknown option '$key'"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# kit
+
+proc loop_bench::kit {} {
+    global env
+    set kit [expr {[info exists env(PDK)] ? $env(PDK) : "ihp-sg13g2"}]
+    if {$kit ne "ihp-sg13g2"} {
+        error "loop: PDK is '$kit', the benches run on ihp-sg13g2 only"
+    }
+    set root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set tech [file join $root $kit libs.tech ngspice]
+    foreach path [list [file join $tech models cornerMOSlv.lib] [file join $tech osdi psp103.osdi]] {
+        if {![file readable $path]} {
+            error "loop: $path is missing"
+        }
+    }
+    return $tech
+}
+
+proc loop_bench::spiceinit {folder} {
+    set tech [kit]
+    set fh [open [file join $folder .spiceinit] w]
+    puts $fh "set num_threads=1"
+    foreach name {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $fh "osdi [file join $tech osdi $name.osdi]"
+    }
+    close $fh
+}
+
+proc loop_bench::model_lines {mos passive} {
+    set models [file join [kit] models]
+    set lines {}
+    foreach {file section} [list cornerMOSlv.lib $mos cornerRES.lib res_$passive \
+            cornerCAP.lib cap_$passive cornerHBT.lib hbt_$passive] {
+        lappend lines ".lib [file join $models $file] $section"
+    }
+    join $lines \n
+}
+
+# netlist
+
+# Continuation lines are joined, so that every device is one line.
+proc loop_bench::read_netlist {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "loop: netlist $path is missing"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set lines {}
+    foreach line [split [string map {\r {}} $text] \n] {
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# first and last line of the subcircuit bandgap
+proc loop_bench::block {lines} {
+    set first -1
+    set index 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {$first < 0} {
+            if {[string equal -nocase [lindex $words 0] .subckt]
+                    && [string equal -nocase [lindex $words 1] bandgap]} {
+                set first $index
+            }
+        } elseif {[string match -nocase .ends* [lindex $words 0]]} {
+            return [list $first $index]
+        }
+        incr index
+    }
+    if {$first < 0} {
+        error "loop: the netlist has no subcircuit bandgap"
+    }
+    error "loop: the subcircuit bandgap has no .ends"
+}
+
+proc loop_bench::ports {lines} {
+    lassign [block $lines] first
+    set ports {}
+    foreach word [lrange [regexp -all -inline {\S+} [lindex $lines $first]] 2 end] {
+        if {[string first = $word] >= 0} {
+            break
+        }
+        lappend ports $word
+    }
+    return $ports
+}
+
+# Breaks the loop at the amplifier's output: the drains of XMP8 and XMN7 and
+# the Miller capacitor move to pgo, and pg and pgo become ports. The options
+# cc, rz and cd resize XCc, put an rppd of that length (0.5 um wide) in series
+# with it, and resize XCd (0 removes it); sizes are in um.
+proc loop_bench::open_loop {lines args} {
+    set opts [options {cc {} rz {} cd {}} $args]
+    lassign [block $lines] first last
+    set moved [dict create xmp8 0 xmn7 0 xcc 0 xcd 0]
+    set result [lrange $lines 0 [expr {$first - 1}]]
+    set words [regexp -all -inline {\S+} [lindex $lines $first]]
+    set params [lsearch -glob $words *=*]
+    if {$params < 0} {
+        lappend words pg pgo
+    } else {
+        set words [linsert $words $params pg pgo]
+    }
+    lappend result [join $words]
+    for {set index [expr {$first + 1}]} {$index < $last} {incr index} {
+        set line [lindex $lines $index]
+        set words [regexp -all -inline {\S+} $line]
+        set name [string tolower [lindex $words 0]]
+        if {[regexp {^xmp8(\[\d+\])?$} $name] || $name eq "xmn7"} {
+            if {![string equal -nocase [lindex $words 1] pg]} {
+                error "loop: drain of [lindex $words 0] is '[lindex $words 1]', not pg"
+            }
+            lset words 1 pgo
+            dict incr moved [string range $name 0 3]
+            lappend result [join $words]
+        } elseif {$name eq "xcc"} {
+            set terminal [lsearch -nocase [lrange $words 1 2] pg]
+            if {$terminal < 0} {
+                error "loop: XCc does not reach pg ([join [lrange $words 1 2]])"
+            }
+            set words [resize $words [dict get $opts cc]]
+            if {[dict get $opts rz] eq ""} {
+                lset words [expr {$terminal + 1}] pgo
+                lappend result [join $words]
+            } else {
+                set length [size [dict get $opts rz] "XRz length"]
+                lset words [expr {$terminal + 1}] ccz
+                lappend result [join $words] "XRz ccz pgo VSS rppd w=0.5u l=${length}u"
+            }
+            dict incr moved xcc
+        } elseif {$name eq "xcd"} {
+            dict incr moved xcd
+            if {[dict get $opts cd] ne "" && [size [dict get $opts cd] "XCd width"] == 0} {
+                continue
+            }
+            lappend result [join [resize $words [dict get $opts cd]]]
+        } else {
+            lappend result $line
+        }
+    }
+    lappend result {*}[lrange $lines $last end]
+
+    if {[dict get $moved xmp8] < 1 || [dict get $moved xmn7] != 1 || [dict get $moved xcc] != 1} {
+        error "loop: expected XMP8, one XMN7 and one XCc on pg, found\
+            [dict get $moved xmp8], [dict get $moved xmn7] and [dict get $moved xcc]"
+    }
+    if {[dict get $opts cd] ne "" && [dict get $moved xcd] != 1} {
+        error "loop: -cd given, but the netlist has [dict get $moved xcd] XCd"
+    }
+    return $result
+}
+
+proc loop_bench::size {value what} {
+    if {![string is double -strict $value] || $value < 0} {
+        error "loop: $what '$value' is not a size in um"
+    }
+    return $value
+}
+
+# a square capacitor of the given side, or the line as it is
+proc loop_bench::resize {words side} {
+    if {$side eq ""} {
+        return $words
+    }
+    set side [size $side "capacitor side"]
+    if {$side == 0} {
+        error "loop: a capacitor side of 0 is only allowed for XCd"
+    }
+    set found 0
+    set index 0
+    foreach word $words {
+        if {[regexp -nocase {^([wl])=} $word -> key]} {
+            lset words $index "[string tolower $key]=${side}u"
+            incr found
+        }
+        incr index
+    }
+    if {$found != 2} {
+        error "loop: [lindex $words 0] has no w= and l= to resize"
+    }
+    return $words
+}
+
+# The instance line, by port name, so that the port order of the netlist
+# does not matter. A trim bit of 1 is tied to VDD.
+proc loop_bench::instance {ports code_r2 code_r4} {
+    set codes [dict create r2 [nemap::measure::trim_code $code_r2] r4 [nemap::measure::trim_code $code_r4]]
+    set nets {}
+    foreach port $ports {
+        set key [string tolower $port]
+        if {[regexp {^trim_(r2|r4)\[(\d)\]$} $key -> ladder bit]} {
+            lappend nets [expr {([dict get $codes $ladder] >> $bit) & 1 ? "vdd" : "0"}]
+        } elseif {$key in {vdd vref pg pgo}} {
+            lappend nets $key
+        } elseif {$key eq "vss"} {
+            lappend nets 0
+        } else {
+            error "loop: the bench has no net for port $port"
+        }
+    }
+    set seen [lsearch -all -inline -regexp [lmap port $ports {string tolower $port}] {^trim_r[24]\[}]
+    if {[llength [lsort -unique $seen]] != 20} {
+        error "loop: the subcircuit has [llength [lsort -unique $seen]] trim ports, expected 20"
+    }
+    return "Xdut [join $nets] bandgap"
+}
+
+proc loop_bench::nodesets {vdd pg} {
+    set values [list xdut.a 0.67 xdut.b 0.67 xdut.bq 0.63 xdut.c 0.70 vref 0.71 \
+        xdut.nb 0.35 xdut.x1 0.7 xdut.x2 0.7 xdut.tail 0.3 xdut.st 0 xdut.sg 0.4 \
+        xdut.sc 0.6 $pg [format %.3f [expr {$vdd - 0.73}]] xdut.stb $vdd]
+    join [lmap {node value} $values {format "v(%s)=%s" $node $value}] " "
+}
+
+# control block
+
+# Middlebrook's double injection at the break: a voltage run (Vloop) and a
+# current run (Iloop), combined into T = (Tv Ti - 1) / (Tv + Ti + 2), which
+# keeps the load of pg on the amplifier. The amplifier's gain is v(pgo) over
+# v(b) - v(a) in the voltage run, where pg moves 1/T as much as pgo.
+proc loop_bench::control {a b {figures {}}} {
+    variable sweep
+    set lines [list .control "set wr_singlescale" "set wr_vecnames" "set numdgt=12" op]
+    foreach {name expression} $figures {
+        lappend lines "let $name = $expression" "print $name"
+    }
+    lappend lines \
+        "ac $sweep" \
+        "alter @iloop\[acmag\]=1" \
+        "alter @vloop\[acmag\]=0" \
+        "ac $sweep" \
+        "let tv = -ac1.v(pgo) / ac1.v(pg)" \
+        "let ti = (1 + ac2.i(vloop)) / (-ac2.i(vloop))" \
+        "let loop = (tv * ti - 1) / (tv + ti + 2)" \
+        "let amp = ac1.v(pgo) / (ac1.v($b) - ac1.v($a))" \
+        "let loop_re = real(loop)" "let loop_im = imag(loop)" \
+        "let amp_re = real(amp)" "let amp_im = imag(amp)" \
+        "wrdata loop.txt loop_re loop_im amp_re amp_im" \
+        .endc
+    join $lines \n
+}
+
+proc loop_bench::deck {corner temp opts} {
+    variable corners
+    if {![dict exists $corners $corner]} {
+        error "loop: unknown corner '$corner'"
+    }
+    set settings [dict get $corners $corner]
+    set vdd [dict get $settings vdd]
+    set ports [ports [read_netlist [dict get $opts netlist]]]
+    lappend ports pg pgo
+    join [list \
+        "loop gain of the bandgap, $corner at $temp C" \
+        [model_lines [dict get $settings mos] [dict get $settings passive]] \
+        ".include dut.sp" \
+        ".temp $temp" \
+        ".option reltol=1e-5" \
+        "Vdd vdd 0 $vdd" \
+        [instance $ports [dict get $opts code_r2] [dict get $opts code_r4]] \
+        "Cload vref 0 [dict get $opts load]" \
+        "Vloop pg pgo dc 0 ac 1" \
+        "Iloop 0 pgo dc 0 ac 0" \
+        ".nodeset [nodesets $vdd pg]" \
+        [control xdut.a xdut.b {
+            op_vref v(vref) op_pg v(pg) op_offset_mv {1000 * (v(xdut.a) - v(xdut.b))}}] \
+        .end ""] \n
+}
+
+# simulation
+
+# Runs ngspice -b on each job (a dict of folder and deck), at most jobs at a
+# time. Returns the jobs with their output and a failure message, empty when
+# the run finished cleanly.
+proc loop_bench::run_all {jobs width guard} {
+    variable pool
+    set pool [dict create waiting $jobs running 0 done {}]
+    while {[llength [dict get $pool waiting]] > 0 || [dict get $pool running] > 0} {
+        while {[dict get $pool running] < $width && [llength [dict get $pool waiting]] > 0} {
+            set job [lindex [dict get $pool waiting] 0]
+            dict set pool waiting [lrange [dict get $pool waiting] 1 end]
+            start $job $guard
+        }
+        if {[dict get $pool running] > 0} {
+            vwait loop_bench::pool
+        }
+    }
+    return [dict get $pool done]
+}
+
+proc loop_bench::start {job guard} {
+    variable pool
+    set folder [dict get $job folder]
+    set here [pwd]
+    cd $folder
+    set failed [catch {open |[list timeout $guard ngspice -b [dict get $job deck] 2>@1] r} channel]
+    cd $here
+    if {$failed} {
+        dict set job output ""
+        dict set job failure "ngspice did not start: $channel"
+        dict lappend pool done $job
+        return
+    }
+    dict incr pool running
+    variable output
+    set output($channel) ""
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list loop_bench::collect $channel $job]
+}
+
+proc loop_bench::collect {channel job} {
+    variable pool
+    variable output
+    append output($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    dict set job output $output($channel)
+    unset output($channel)
+    fconfigure $channel -blocking 1
+    set failure ""
+    if {[catch {close $channel} message]} {
+        set failure "ngspice failed ([lindex $::errorCode 0] [lindex $::errorCode end])"
+    }
+    set fh [open [file join [dict get $job folder] ngspice.log] w]
+    puts -nonewline $fh [dict get $job output]
+    close $fh
+    if {$failure eq ""} {
+        set failure [complaint [dict get $job output]]
+    }
+    dict set job failure $failure
+    dict incr pool running -1
+    dict lappend pool done $job
+}
+
+# the first line of the output that reports a failed analysis
+proc loop_bench::complaint {output} {
+    foreach line [split $output \n] {
+        if {[regexp -nocase {\merror\M|\maborted\M|singular matrix|timestep too small|no convergence} $line]} {
+            return "ngspice: [string trim $line]"
+        }
+    }
+    return ""
+}
+
+# lines "name = number" from print
+proc loop_bench::figures {output names} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            dict lappend found $name $value
+        }
+    }
+    set result {}
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "loop: ngspice printed no $name"
+        }
+        if {[llength [dict get $found $name]] != 1} {
+            error "loop: ngspice printed $name [llength [dict get $found $name]] times"
+        }
+        dict set result $name [nemap::measure::number [dict get $found $name] "ngspice figure $name"]
+    }
+    return $result
+}
+
+proc loop_bench::read_loop {path} {
+    variable points
+    set table [nemap::measure::read_table $path -columns 5 -min_rows $points]
+    set names [dict get $table names]
+    if {$names ne {frequency loop_re loop_im amp_re amp_im}} {
+        error "loop: $path has columns '$names'"
+    }
+    set rows [llength [nemap::measure::column $table 0]]
+    if {$rows != $points} {
+        error "loop: $path has $rows rows, the sweep has $points"
+    }
+    return $table
+}
+
+# figures
+
+# Phase in degrees, unwrapped from the first point, whose phase lies in
+# (-180, 180].
+proc loop_bench::phases {re im} {
+    set result {}
+    set previous {}
+    foreach x $re y $im {
+        set raw [expr {atan2($y, $x) * 180 / acos(-1)}]
+        if {$previous eq ""} {
+            set phase $raw
+        } else {
+            set step [expr {$raw - $previous}]
+            set step [expr {$step - 360 * round($step / 360.0)}]
+            set phase [expr {$previous + $step}]
+        }
+        lappend result $phase
+        set previous $phase
+    }
+    return $result
+}
+
+# point between index and index + 1 where values reach level, in log f
+proc loop_bench::between {freqs values index level} {
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $index+1]
+    set share [expr {($v0 - $level) / ($v0 - $v1)}]
+    set l0 [expr {log10([lindex $freqs $index])}]
+    set l1 [expr {log10([lindex $freqs $index+1])}]
+    list [expr {10 ** ($l0 + $share * ($l1 - $l0))}] $share
+}
+
+# DC gain, unity-gain frequency, phase margin and gain margin of a loop
+# gain T given as real and imaginary parts. T must be positive at the first
+# point (negative feedback). Where |T| falls through 0 dB more than once,
+# the crossing with the least margin is reported. The gain margin is empty
+# when the phase never reaches -180 degrees.
+proc loop_bench::margins {freqs re im} {
+    set count [llength $freqs]
+    if {[llength $re] != $count || [llength $im] != $count} {
+        error "loop: [llength $freqs] frequencies, [llength $re] real and [llength $im] imaginary parts"
+    }
+    if {$count < 2} {
+        error "loop: the sweep has $count points"
+    }
+    set previous 0
+    set decibels {}
+    foreach f $freqs x $re y $im {
+        set f [nemap::measure::number $f "frequency"]
+        set x [nemap::measure::number $x "real part"]
+        set y [nemap::measure::number $y "imaginary part"]
+        if {$f <= $previous} {
+            error "loop: frequency $f does not rise"
+        }
+        set previous $f
+        if {hypot($x, $y) == 0} {
+            error "loop: the loop gain is 0 at $f Hz"
+        }
+        lappend decibels [expr {20 * log10(hypot($x, $y))}]
+    }
+    set phases [phases $re $im]
+    set first [lindex $freqs 0]
+    set dc_db [lindex $decibels 0]
+    set dc_phase [lindex $phases 0]
+    if {abs($dc_phase) > 90} {
+        error [format "loop: phase %.1f deg at %g Hz, so the feedback is positive" $dc_phase $first]
+    }
+    if {abs($dc_phase) > 10} {
+        error [format "loop: phase %.1f deg at %g Hz, so the sweep starts above the dominant pole" $dc_phase $first]
+    }
+    if {$dc_db <= 0} {
+        error [format "loop: loop gain %.2f dB at %g Hz, so it never crosses 0 dB" $dc_db $first]
+    }
+    if {[lindex $decibels end] > 0} {
+        error [format "loop: loop gain %.2f dB at %g Hz, above 0 dB at the end of the sweep" \
+            [lindex $decibels end] [lindex $freqs end]]
+    }
+
+    # 0 dB crossings
+    set pm Inf
+    set crossings 0
+    for {set i 0} {$i < $count - 1} {incr i} {
+        if {[lindex $decibels $i] > 0 && [lindex $decibels $i+1] <= 0} {
+            incr crossings
+            lassign [between $freqs $decibels $i 0] f share
+            set phase [expr {[lindex $phases $i] + $share * ([lindex $phases $i+1] - [lindex $phases $i])}]
+            if {180 + $phase < $pm} {
+                set pm [expr {180 + $phase}]
+                set ugf $f
+            }
+        }
+    }
+
+    # -180 deg crossings, either way
+    set gm {}
+    set gm_freq {}
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set p0 [lindex $phases $i]
+        set p1 [lindex $phases $i+1]
+        if {($p0 > -180) != ($p1 > -180)} {
+            lassign [between $freqs $phases $i -180] f share
+            set level [expr {[lindex $decibels $i] + $share * ([lindex $decibels $i+1] - [lindex $decibels $i])}]
+            if {$gm eq "" || -$level < $gm} {
+                set gm [expr {-$level}]
+                set gm_freq $f
+            }
+        }
+    }
+    dict create dc_db $dc_db ugf $ugf pm $pm crossings $crossings gm $gm gm_freq $gm_freq
+}
+
+# gain in dB at the first point, which must lie below the first pole
+proc loop_bench::amp_gain {freqs re im} {
+    set x [nemap::measure::number [lindex $re 0] "amplifier real part"]
+    set y [nemap::measure::number [lindex $im 0] "amplifier imaginary part"]
+    if {hypot($x, $y) == 0} {
+        error "loop: the amplifier gain is 0 at [lindex $freqs 0] Hz"
+    }
+    set phase [expr {atan2($y, $x) * 180 / acos(-1)}]
+    if {abs($phase) > 10} {
+        error [format "loop: amplifier phase %.1f deg at %g Hz, not its DC gain" $phase [lindex $freqs 0]]
+    }
+    expr {20 * log10(hypot($x, $y))}
+}
+
+# limits missed by a row, empty when it meets them all
+proc loop_bench::misses {amp_db pm} {
+    variable limits
+    set missed {}
+    if {$amp_db < [dict get $limits amp_db]} {
+        lappend missed "gain < [dict get $limits amp_db] dB"
+    }
+    if {$pm < [dict get $limits pm_deg]} {
+        lappend missed "PM < [dict get $limits pm_deg] deg"
+    }
+    return $missed
+}
+
+# figures of one finished run
+proc loop_bench::result {job} {
+    variable vref_window
+    if {[dict get $job failure] ne ""} {
+        error [dict get $job failure]
+    }
+    set op [figures [dict get $job output] {op_vref op_pg op_offset_mv}]
+    lassign $vref_window low high
+    if {[dict get $op op_vref] < $low || [dict get $op op_vref] > $high} {
+        error [format "loop: VREF %.4f V lies outside %s to %s V, so the core is off its working point" \
+            [dict get $op op_vref] $low $high]
+    }
+    set table [read_loop [file join [dict get $job folder] loop.txt]]
+    set columns [lmap index {0 1 2 3 4} {nemap::measure::column $table $index}]
+    lassign $columns freqs loop_re loop_im amp_re amp_im
+    set result [dict merge $op [margins $freqs $loop_re $loop_im]]
+    dict set result amp_db [amp_gain $freqs $amp_re $amp_im]
+    return $result
+}
+
+# report
+
+proc loop_bench::row {job} {
+    variable corners
+    set corner [dict get $job corner]
+    set vdd [dict get $corners $corner vdd]
+    set head [format "| %s | %s | %s | %s |" $corner \
+        [dict get $corners $corner mos] [dict get $corners $corner passive] $vdd]
+    if {[catch {result $job} figures]} {
+        return [list 0 0 "$head [dict get $job temp] | failed: $figures | | | | | | | | |"]
+    }
+    dict with figures {}
+    set missed [misses $amp_db $pm]
+    set gm_text [expr {$gm eq "" ? "none" : [format %.1f $gm]}]
+    set cells [list [dict get $job temp] [format %.4f $op_vref] [format %.3f $op_pg] \
+        [format %.4f $op_offset_mv] [format %.1f $dc_db] [format %.1f [expr {$ugf / 1e3}]] \
+        [format %.1f $pm] $gm_text [format %.1f $amp_db] \
+        [expr {[llength $missed] ? [join $missed ", "] : "met"}]]
+    list 1 [expr {[llength $missed] == 0}] "$head [join $cells { | }] |"
+}
+
+proc loop_bench::compensation {opts} {
+    set parts {}
+    set cc [dict get $opts cc]
+    lappend parts [expr {$cc eq "" ? "XCc as drawn" : "XCc ${cc} x ${cc} um"}]
+    set rz [dict get $opts rz]
+    lappend parts [expr {$rz eq "" ? "no series resistor" : "XRz rppd 0.5 x ${rz} um in series with XCc"}]
+    set cd [dict get $opts cd]
+    lappend parts [expr {$cd eq "" ? "XCd as drawn" : ($cd == 0 ? "no XCd" : "XCd ${cd} x ${cd} um")}]
+    join $parts ", "
+}
+
+proc loop_bench::main {arguments} {
+    variable root
+    variable limits
+    set opts [options $::loop_bench::defaults $arguments]
+    foreach key {netlist folder} {
+        set path [dict get $opts $key]
+        if {[file pathtype $path] ne "absolute"} {
+            dict set opts $key [file join $root $path]
+        }
+    }
+    foreach key {jobs guard} {
+        if {![string is integer -strict [dict get $opts $key]] || [dict get $opts $key] < 1} {
+            error "loop: -$key must be a positive integer"
+        }
+    }
+    set lines [open_loop [read_netlist [dict get $opts netlist]] \
+        -cc [dict get $opts cc] -rz [dict get $opts rz] -cd [dict get $opts cd]]
+
+    set jobs {}
+    foreach corner [dict get $opts corners] {
+        foreach temp [dict get $opts temps] {
+            set folder [file join [dict get $opts folder] ${corner}_$temp]
+            file delete -force $folder
+            file mkdir $folder
+            spiceinit $folder
+            set fh [open [file join $folder dut.sp] w]
+            puts $fh [join $lines \n]
+            close $fh
+            set fh [open [file join $folder deck.sp] w]
+            puts -nonewline $fh [deck $corner $temp $opts]
+            close $fh
+            lappend jobs [dict create corner $corner temp $temp folder $folder deck deck.sp]
+        }
+    }
+    set done [run_all $jobs [dict get $opts jobs] [dict get $opts guard]]
+
+    # report in the order of the options
+    set order [lmap job $jobs {list [dict get $job corner] [dict get $job temp]}]
+    set done [lsort -command [list loop_bench::by_order $order] $done]
+    puts "Netlist [dict get $opts netlist], trim codes R2 [nemap::measure::trim_pattern [dict get $opts code_r2]],\
+        R4 [nemap::measure::trim_pattern [dict get $opts code_r4]], [dict get $opts load] on VREF,\
+        [compensation $opts]."
+    puts ""
+    puts "| corner | MOS | passives | VDD (V) | temp (C) | VREF (V) | pg (V) | a - b (mV) | loop gain (dB) | UGF (kHz) | PM (deg) | GM (dB) | amplifier gain (dB) | limits |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    set measured 0
+    set met 0
+    foreach job $done {
+        lassign [row $job] ok pass line
+        incr measured $ok
+        incr met $pass
+        puts $line
+    }
+    puts ""
+    puts "$met of [llength $done] rows meet amplifier gain >= [dict get $limits amp_db] dB\
+        and phase margin >= [dict get $limits pm_deg] deg; [expr {[llength $done] - $measured}] runs failed."
+    expr {$measured == [llength $done] ? 0 : 1}
+}
+
+proc loop_bench::by_order {order left right} {
+    expr {[lsearch -exact $order [list [dict get $left corner] [dict get $left temp]]]
+        - [lsearch -exact $order [list [dict get $right corner] [dict get $right temp]]]}
+}
+
+# tclsh benches/loop.tcl ?-netlist PATH? ?-folder PATH? ?-corners LIST? ?-cc UM -rz UM -cd UM?
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {loop_bench::main $::argv} status]} {
+        puts stderr $status
+        exit 1
+    }
+    exit $status
+}

@@ -1,0 +1,108 @@
+# tc bench: trim search on the bandgap, then its box TC on a 5 C grid (a signoff command bench)
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require nemap::trim
+
+namespace eval tcbench {
+    # trimmed resistors as {value with every segment shorted, LSB}, from the schematic
+    variable r2 {668.1e3 182.3}
+    variable r4 {390.9e3 195.5}
+}
+
+proc tcbench::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "tc: $name is not set"
+    }
+    return $::env($name)
+}
+
+# the kit's osdi lines with the paths filled in, one thread
+proc tcbench::spiceinit {pdkRoot} {
+    set path [file join $pdkRoot ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {[catch {open $path} channel]} {
+        error "tc: the kit's .spiceinit is missing ($path)"
+    }
+    set lines {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*osdi\s+'?([^']+)'?\s*$} $line -> file]} {
+            set file [string map [list {$PDK_ROOT} $pdkRoot {$PDK} ihp-sg13g2] $file]
+            if {![file readable $file]} {
+                error "tc: osdi model $file is missing"
+            }
+            lappend lines "osdi $file"
+        }
+    }
+    close $channel
+    if {[llength $lines] == 0} {
+        error "tc: no osdi line in $path"
+    }
+    lappend lines "set num_threads=1"
+    join $lines \n
+}
+
+# The deck decodes the codes from trim_r2 and trim_r4, so alterparam and reset set them.
+# The core has a dead state and a second state with the mirror fully on, and the first
+# point of a sweep starts from scratch, so the nodesets put it next to the working state.
+proc tcbench::deck {header netlist vdd} {
+    set bits {}
+    set pins {}
+    foreach name {r2 r4} {
+        for {set bit 9} {$bit >= 0} {incr bit -1} {
+            set low [expr {1 << $bit}]
+            set high [expr {2 << $bit}]
+            lappend bits "Vtrim_${name}_$bit trim_${name}_$bit 0\
+                {vdd*(floor(trim_$name/$low)-2*floor(trim_$name/$high))}"
+            lappend pins trim_${name}_$bit
+        }
+    }
+    set pg [format %.3f [expr {$vdd - 0.73}]]
+    return [join [list \
+        "tc bench: trim search and box TC of the bandgap" \
+        ".include $header" \
+        ".include $netlist" \
+        ".option reltol=1e-5" \
+        ".param trim_r2=512 trim_r4=512" \
+        "Vdd vdd 0 {vdd}" \
+        {*}$bits \
+        "Xdut vdd 0 vref $pins bandgap" \
+        "Cload vref 0 10p" \
+        ".nodeset v(xdut.a)=0.67 v(xdut.b)=0.67 v(xdut.bq)=0.63 v(xdut.c)=0.70 v(vref)=0.71\
+            v(xdut.nb)=0.35 v(xdut.x1)=0.7 v(xdut.x2)=0.7 v(xdut.tail)=0.3 v(xdut.st)=0\
+            v(xdut.sg)=0.4 v(xdut.sc)=0.6 v(xdut.pg)=$pg v(xdut.stb)=$vdd" \
+        ".end"] \n]\n
+}
+
+proc tcbench::run {} {
+    variable r2
+    variable r4
+    set folder [env SIGNOFF_DIR]
+    set header [file normalize [env SIGNOFF_HEADER]]
+    set netlist [file normalize [env SIGNOFF_NETLIST]]
+    set vdd [env SIGNOFF_VDD]
+    set pdkRoot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    foreach path [list $header $netlist] {
+        if {![file readable $path]} {
+            error "tc: $path is missing"
+        }
+    }
+
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [spiceinit $pdkRoot]
+    close $channel
+    set deck [file join $folder tc.sp]
+    set channel [open $deck w]
+    puts -nonewline $channel [deck $header $netlist $vdd]
+    close $channel
+
+    set result [nemap::trim::search -deck $deck -folder $folder -r2 $r2 -r4 $r4 {*}$::argv]
+    puts [nemap::trim::report $result]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch tcbench::run message]} {
+        puts stderr $message
+        exit 1
+    }
+    exit 0
+}
