@@ -10,9 +10,9 @@ namespace eval ladder {
     # Bias from the design simulation. A positive current flows from p to n
     # inside the ladder. R4 carries its current from the far end into the node.
     variable ladders {
-        r2 {name R2 cell trim_ladder_r2 lsb 183.2 trimmed 781e3
-            bias {-40 {0.335 0.85e-6} 120 {0.195 0.50e-6}}}
-        r4 {name R4 cell trim_ladder_r4 lsb 165.8 trimmed 424e3
+        r2 {name R2 cell trim_ladder_r2 lsb 182.3 trimmed 761.3e3
+            bias {-40 {0.233 0.87e-6} 120 {0.137 0.51e-6}}}
+        r4 {name R4 cell trim_ladder_r4 lsb 195.5 trimmed 490.8e3
             bias {-40 {0.665 -0.08e-6} 120 {0.39 -0.08e-6}}}
     }
 
@@ -377,7 +377,7 @@ proc ladder::write_deck {folder job} {
 
     set deck {}
     lappend deck "trim ladder bench: [dict get $job cell] at [dict get $job corner], $temp C, VDD $vdd V"
-    foreach {file key} {cornerMOSlv.lib mos cornerRES.lib res cornerCAP.lib cap cornerHBT.lib hbt} {
+    foreach {file key} {cornerMOSlv.lib mos cornerMOShv.lib mos cornerRES.lib res cornerCAP.lib cap cornerHBT.lib hbt} {
         lappend deck ".lib [file join $models $file] [dict get $corner $key]"
     }
     lappend deck ".include [file normalize [dict get $job netlist]]"

@@ -20,18 +20,18 @@ The plan of the reference was reviewed before design work, by reading and arithm
    * - F2
      - Ladders at the grounded end with NMOS switches leak about 150 kohm across the 512 LSB segment at ff and 120 C, so the TC is about 200 ppm/C. An NMOS at the R4 node cannot close at ss and -40 C.
      - blocks tc_trimmed
-     - Every ladder sits at the node end with CMOS transmission gates, each PMOS in its own n-well tied to the node-side terminal.
-     - Not built yet (pending ``nemap:ladder_bench``, ``nemap:trim_ladder``, ``bandgap:spec:tc_trimmed``).
+     - Every ladder uses CMOS transmission gates, each PMOS in its own n-well tied to the node-side terminal. The schematic changed the fix in two ways (see the schematic's findings below): the NMOS is thick-oxide (sg13_hv_nmos 40/0.45 um), and R2's ladder sits at a tap at 0.35 of the node voltage, because at the node end neither device of a gate is well on at slow_cold and -40 C.
+     - The ladder bench (``tclsh benches/ladder.tcl -run schematic``, six corners and crossings): R2's ladder 7 of 18 figures within the limits, R4's 2 of 18, both missing at the slow MOS corners (closed gates up to 0.94 % and 1.78 % of the trimmed resistor). The tc bench holds 20 ppm/C at all three corners all the same (1.04 to 3.49 ppm/C). The misses are pending (``nemap:ladder_bench``).
    * - F3
      - Equal PTAT and CTAT halves give about +400 ppm/C at the mid code, and zero TC needs R2 22 to 25 % lower, beyond a 20 % trim.
      - blocks tc_trimmed
      - R2 is sized for zero TC at the mid code at tt, and its trim spans about 12 % each way.
-     - Not built yet (pending ``bandgap:spec:tc_trimmed``, ``nemap:trimmed_spread_study``).
+     - The tc bench in ``signoff run signoff/bandgap.toml`` found R2 codes 535 (tt), 488 (slow_cold) and 518 (fast_hot), clear of both rails. The study of the codes over 40 samples is not run yet (pending ``nemap:trimmed_spread_study``).
    * - F4
      - A bisection on R2 and a golden-section search on R4 take 51 to 53 sweeps against a bound of 48, only re-tilt the curve, and exit non-zero at a rail, which would make the R1 fault a crash.
      - blocks tc_trimmed and the R1 fault
      - A model of Vref(T) linear in 1/R2 and 1/R4 is fitted from three sweeps, its least box TC is found without simulation, checked with a sweep and refitted once. The bound is 16 sweeps by count, and a rail code is a valid result with status 0.
-     - The search is built and its tests pass on synthetic Vref(T) tables (optimum inside, beyond each rail of each code, a flat curve, a bent core that the model cannot fit) through a stand-in simulator, and on a behavioural core in ngspice (tests/test_trim.tcl). It used 4 to 8 sweeps. The tc bench and the R1 fault are not built yet (pending ``bandgap:spec:tc_trimmed``, ``nemap:fault_r1_scaled``).
+     - The search is built and its tests pass on synthetic Vref(T) tables (optimum inside, beyond each rail of each code, a flat curve, a bent core that the model cannot fit) through a stand-in simulator, and on a behavioural core in ngspice (tests/test_trim.tcl). It used 4 to 8 sweeps. On the schematic the tc bench used 8 sweeps a corner and the R1 fault ended at R2 code 0 with status 0 and 253 to 289 ppm/C, caught by tc_trimmed. The model missed its sweeps by 53 to 754 uV against its 20 uV tolerance, so the search returned the best swept pair (pending ``nemap:trim_model_accuracy``).
    * - F5
      - With the start-up device removed the core stays at 0 V. Judged against the run's own last point it reports started = 1 and a settling time of 0.
      - startup and settling rows, start-up fault
@@ -51,7 +51,7 @@ The plan of the reference was reviewed before design work, by reading and arithm
      - With I3/I1 = 2 the nonlinear term falls with temperature, and the rsil share of R4 then opposes the correction, which costs the 5 ppm/C stretch row.
      - tc_trimmed_stretch
      - The Q3 to Q1 current ratio and the rppd/rsil mix are chosen by simulation so that the rsil share sharpens the correction, and the TC with R4 all rppd is recorded beside it.
-     - Not built yet (pending ``nemap:r4_mix_study``, ``bandgap:spec:tc_trimmed``).
+     - Q3 gets twice the branch current, so I3/I1 is about 4. The tc bench at tt with 0, 2 and 5 % of each R4 body in rsil gave 1.04, 1.03 and 1.29 ppm/C after trim (``tclsh benches/r4_mix_study.tcl 0.02 0.05``), so the rsil share did not sharpen the correction beyond the search's scatter, and R4 stays all rppd. The stretch row holds at all three corners (at most 3.49 ppm/C).
 
 Second review
 -------------
@@ -83,9 +83,49 @@ Four more cases came from a second reading of the plan and the specification, wi
      - The line bench sweeps VDD at R2 codes 0, 511, 512 and 1023 and reports each. The gate budget limits the change of the closed gates from 1.08 to 1.32 V to 0.05 % of the trimmed resistor.
      - Not built yet (pending ``bandgap:spec:line_regulation``, ``nemap:review_s3_line_codes``).
 
-The fourth case (S4) claimed that a reset after alterparam draws the mismatch again, so that the sweeps of one trim search would come from different parts. It did not hold here. In ngspice 45 with the kit's mismatch libraries and a fixed seed, the run of benches/reset_study.sp (``signoff sim benches/reset_study.toml reset_study --corner tt --samples 4``, 25 December 2026) printed the same delta-Vbe after a plain reset and after an alterparam, reset and return, to the last printed digit (0.1 uV) in every sample, while the samples differed from each other (53.95 to 60.18 mV for the 1:8 tile). The trim search still returns to the mid codes after its other sweeps and fails when the first sweep does not come back within 1 uV. Its tests hold that with a stand-in simulator whose output moves by 0.24 uV (passes) and 0.26 uV (fails) at each reset. It has not run on the reference in ngspice yet (pending ``nemap:review_s4_mid_code``).
+The fourth case (S4) claimed that a reset after alterparam draws the mismatch again, so that the sweeps of one trim search would come from different parts. It did not hold here. In ngspice 45 with the kit's mismatch libraries and a fixed seed, the run of benches/reset_study.sp (``signoff sim benches/reset_study.toml reset_study --corner tt --samples 4``, 25 December 2026) printed the same delta-Vbe after a plain reset and after an alterparam, reset and return, to the last printed digit (0.1 uV) in every sample, while the samples differed from each other (53.95 to 60.18 mV for the 1:8 tile). The trim search still returns to the mid codes after its other sweeps and fails when the first sweep does not come back within 1 uV. Its tests hold that with a stand-in simulator whose output moves by 0.24 uV (passes) and 0.26 uV (fails) at each reset. On the schematic, every run of the tc bench in ``signoff run signoff/bandgap.toml`` repeated the mid codes within 1 uV at all three corners.
 
 After the first arrays
 ----------------------
 
 The first signed-off arrays ran no mismatch, and the resistor arrays had no row, so a strap in series with one group would have passed. Three rows were locked for this: npn_dvbe_mismatch (delta-Vbe of the reference array over 20 samples, at most 2 % sigma/mean), res_ratio_error (each extracted resistor array's group ratio against kit devices, 0.2 %) and res_ratio_mismatch (the R2a to R2b ratio over 20 samples, 0.2 % sigma/mean). Their benches are not built yet (pending ``primitives:spec:npn_dvbe_mismatch``, ``primitives:spec:res_ratio_error``, ``primitives:spec:res_ratio_mismatch``).
+
+The schematic's findings
+------------------------
+
+The schematic changed the plan in the ways below. Each was found by simulation on the kit's models while the circuit was designed, and none has had an independent review yet (pending ``nemap:review_schematic_changes``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - N1
+     - A single R4 from Q3's node into node B makes B rise above A at every current below the working point, so the amplifier holds the core off and the working point is a pocket a few millivolts wide at fast_hot. A single R4 into node A gives the curvature term the wrong sign.
+     - start-up, tc_trimmed
+     - R4a and R4b run from Q3's node into A and into B, with the same trim code.
+     - The open-loop sweep of A - B against the mirror gate (design study) is positive below the working point at every corner after the change.
+   * - N2
+     - Q2's 392 collector-substrate junctions leak about 54 pA each at 120 C, 3.5 % of a unit's current, and only Q2 loses it. dVbe is 5.5 % above kT/q ln 8 at 120 C and Vref turns up by 5 mV from 100 to 120 C, about 30 ppm/C.
+     - tc_trimmed
+     - 50 npn13G2 of Nx = 10 with all terminals on node A put about the same leakage there.
+     - The tc bench at the three corners after the change (1.04 to 3.49 ppm/C). It adds about 5,000 um2 of area.
+   * - N3
+     - A thin-oxide NMOS gate at VDD passes gate current into the ladder: 14 nA for 20/0.3 um at fast_hot and 120 C, 140 nA into R2's tap with ten gates closed, 28 % of R2's current. The trim model then missed by millivolts.
+     - tc_trimmed
+     - The ladder NMOS is sg13_hv_nmos.
+     - The ladder bench shows at most 2.3 nA of leak after the change (it was 140 nA).
+   * - N4
+     - With the node at 0.67 V at slow_cold and -40 C, a transmission gate at the node end has 0.41 V of NMOS drive and 0.67 V of PMOS drive, and the review's trial gate (NMOS 20/0.13 um, PMOS 80/0.13 um) measured 37 kohm there.
+     - tc_trimmed
+     - R2's ladder sits at a tap at 0.35 of the node voltage. R4's ladder has no such point and stays at the node, with a wider PMOS.
+     - The ladder bench (R4 still misses its limits, pending ``nemap:ladder_bench``).
+   * - N5
+     - During start-up the amplifier drives the mirror gate up against the start-up device, and in the design study a strong start-up device with the amplifier fighting it held the core in a latched state.
+     - start-up
+     - While ST is high a PMOS holds the second stage off, and the start-up device is 0.5/2 um.
+     - No transient has been run yet (pending ``nemap:review_s1_startup``).

@@ -110,43 +110,43 @@ proc results {closed_cold closed_hot low high open_cold open_hot} {
     set results {}
     foreach {temp closed open} [list -40 $closed_cold $open_cold 27 0 0 120 $closed_hot $open_hot] {
         dict set results [list $temp 1.2 1023] [dict create ohms $closed leak 1e-9]
-        dict set results [list $temp 1.2 0] [dict create ohms [expr {1023 * 183.2 + $open}] leak 0]
+        dict set results [list $temp 1.2 0] [dict create ohms [expr {1023 * 182.3 + $open}] leak 0]
     }
-    dict set results {27 1.08 511} [dict create ohms [expr {512 * 183.2 + $low}] leak -3e-9]
-    dict set results {27 1.32 511} [dict create ohms [expr {512 * 183.2 + $high}] leak 2e-9]
+    dict set results {27 1.08 511} [dict create ohms [expr {512 * 182.3 + $low}] leak -3e-9]
+    dict set results {27 1.32 511} [dict create ohms [expr {512 * 182.3 + $high}] leak 2e-9]
     return $results
 }
 
 test figures_just_inside {
-    # 0.2999 % and 0.0499 % of 781 kohm
-    set figures [ladder::figures r2 [results 2342.219 2000 0 389.719 0 0] 1.2]
+    # 0.2999 % and 0.0499 % of 761.3 kohm
+    set figures [ladder::figures r2 [results 2283.1387 2000 0 379.8887 0 0] 1.2]
     expect {[close_to [dict get $figures closed] 0.2999 1e-9]} "closed [dict get $figures closed]"
     expect {[dict get $figures closed_ok]} "closed judged a miss"
     expect {[close_to [dict get $figures supply] 0.0499 1e-9]} "supply [dict get $figures supply]"
     expect {[dict get $figures supply_ok]} "supply judged a miss"
-    set figures [ladder::figures r2 [results 2000 2389.719 0 0 0 0] 1.2]
+    set figures [ladder::figures r2 [results 2000 2379.8887 0 0 0 0] 1.2]
     expect {[close_to [dict get $figures temperature] 0.0499 1e-9]} "temperature [dict get $figures temperature]"
     expect {[dict get $figures temperature_ok]} "temperature judged a miss"
 }
 
 test figures_just_past {
-    # 0.3001 % and 0.0501 % of 781 kohm
-    set figures [ladder::figures r2 [results 2000 2343.781 391.281 0 0 0] 1.2]
+    # 0.3001 % and 0.0501 % of 761.3 kohm
+    set figures [ladder::figures r2 [results 2000 2284.6613 381.4113 0 0 0] 1.2]
     expect {[close_to [dict get $figures closed] 0.3001 1e-9]} "closed [dict get $figures closed]"
     expect {![dict get $figures closed_ok]} "closed judged within"
     expect {[close_to [dict get $figures supply] -0.0501 1e-9]} "supply [dict get $figures supply]"
     expect {![dict get $figures supply_ok]} "supply judged within"
-    set figures [ladder::figures r2 [results 2391.281 2000 0 0 0 0] 1.2]
+    set figures [ladder::figures r2 [results 2381.4113 2000 0 0 0 0] 1.2]
     expect {[close_to [dict get $figures temperature] -0.0501 1e-9]} "temperature [dict get $figures temperature]"
     expect {![dict get $figures temperature_ok]} "temperature judged within"
 }
 
 # the worst closed gates and the largest code 0 error, hot or cold
 test figures_pick_either_temperature {
-    set cold [ladder::figures r2 [results 1500 1000 0 0 -366.4 183.2] 1.2]
-    set hot [ladder::figures r2 [results 1000 1500 0 0 183.2 -366.4] 1.2]
+    set cold [ladder::figures r2 [results 1500 1000 0 0 -364.6 182.3] 1.2]
+    set hot [ladder::figures r2 [results 1000 1500 0 0 182.3 -364.6] 1.2]
     foreach figures [list $cold $hot] {
-        expect {[close_to [dict get $figures closed] [expr {100 * 1500 / 781e3}] 1e-9]} \
+        expect {[close_to [dict get $figures closed] [expr {100 * 1500 / 761.3e3}] 1e-9]} \
             "closed [dict get $figures closed]"
         expect {[close_to [dict get $figures open] -2.0 1e-9]} "open [dict get $figures open]"
     }
@@ -164,9 +164,9 @@ test figures_need_every_run {
 
 test bias_between_the_two_points {
     lassign [ladder::bias r2 -40] volts amps
-    expect {$volts == 0.335 && $amps == 0.85e-6} "R2 at -40 C: $volts $amps"
+    expect {$volts == 0.233 && $amps == 0.87e-6} "R2 at -40 C: $volts $amps"
     lassign [ladder::bias r2 27] volts amps
-    expect {[close_to $volts 0.276375 1e-12] && [close_to $amps 0.7034375e-6 1e-18]} "R2 at 27 C: $volts $amps"
+    expect {[close_to $volts 0.19280 1e-12] && [close_to $amps 0.71925e-6 1e-18]} "R2 at 27 C: $volts $amps"
     lassign [ladder::bias r4 27] volts amps
     expect {[close_to $volts 0.54984375 1e-12] && [close_to $amps -0.08e-6 1e-18]} "R4 at 27 C: $volts $amps"
     lassign [ladder::bias r4 120] volts amps
@@ -367,7 +367,7 @@ test bench_run_within_limits {
 test bench_run_prints_a_miss {
     lassign [run_bench run_lossy lossy_r2] failed output
     expect {!$failed} "a miss made the bench fail: $output"
-    expect {[regexp {\| R2 \| tt \| 0\.318\d miss \|} $output]} "no closed gate miss in\n$output"
+    expect {[regexp {\| R2 \| tt \| 0\.326\d miss \|} $output]} "no closed gate miss in\n$output"
     expect {[lindex [split $output \n] end] eq "ladder: 5 of 6 figures within limits"} \
         "last line '[lindex [split $output \n] end]'"
 }

@@ -3,7 +3,7 @@
 * A bit of 1 closes its switch and shorts its segment of 2^i LSB, bit 9 next to p.
 * gate is the resistance in series with each switch, leak a current from vdd
 * into the node between the segments of bits 1 and 0.
-.subckt ideal_ladder p n vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 lsb=183.2 gate=1e-3 leak=0
+.subckt ideal_ladder p n vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 lsb=182.3 gate=1e-3 leak=0
 R9 p s1 {512 * lsb}
 S9 p g9 t9 vss short
 Rg9 g9 s1 {gate}
@@ -43,19 +43,19 @@ Ileak vdd s9 {leak}
 
 * pins in another order, as a schematic may write them
 .subckt ideal_r2 vdd vss p n t[9] t[8] t[7] t[6] t[5] t[4] t[3] t[2] t[1] t[0]
-Xladder p n vdd vss t[0] t[1] t[2] t[3] t[4] t[5] t[6] t[7] t[8] t[9] ideal_ladder lsb=183.2
+Xladder p n vdd vss t[0] t[1] t[2] t[3] t[4] t[5] t[6] t[7] t[8] t[9] ideal_ladder lsb=182.3
 .ends
 
 .subckt ideal_r4 n p vss vdd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9
-Xladder p n vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 ideal_ladder lsb=165.8
+Xladder p n vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 ideal_ladder lsb=195.5
 .ends
 
 * 20 nA into the ladder near n, about 3 % of the R2 current
 .subckt leaky_r2 p n vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9
-Xladder p n vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 ideal_ladder lsb=183.2 leak=20n
+Xladder p n vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 ideal_ladder lsb=182.3 leak=20n
 .ends
 
 * 300 ohm a closed gate, so the closed ladder is 2484 ohm, 0.318 % of R2
 .subckt lossy_r2 p n vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9
-Xladder p n vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 ideal_ladder lsb=183.2 gate=300
+Xladder p n vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 ideal_ladder lsb=182.3 gate=300
 .ends

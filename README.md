@@ -2,7 +2,9 @@
 
 Nemap is a Tcl library of Magic layout generators for the 1.2 V devices of IHP SG13G2. Each generator draws a cell from one description and writes both its GDS and the SPICE netlist that LVS compares it with. The first block built with it is a sub-1 V current-mode bandgap reference with curvature compensation and two 10-bit trims. A class-AB rail-to-rail buffer follows at schematic level.
 
-The library so far holds the npn13G2 array generator (1:8 common-centroid tiles of 3x3, or a plain array, each in a ring of dummy units) and the ptap guard ring generator. doc/primitives.md describes the arrays and their figures. Two further packages serve the benches and need neither Magic nor the kit: `nemap::measure` (box TC, line regulation, trim decoder, settling time and the reader for ngspice tables) and `nemap::trim` (the search for the two trim codes). doc/measurements.md describes them.
+The reference's schematic is in xschem/ (bandgap.sch, its symbol and the two trim ladders), and `make` netlists it with xschem to build/spice/bandgap.spice. The document Bandgap reference describes the design and its figures, which so far are at schematic level: the trimmed TC over the three corners from the tc bench, the trim ladders, and the R1 fault.
+
+The library so far holds the npn13G2 array generator (1:8 common-centroid tiles of 3x3, or a plain array, each in a ring of dummy units) and the ptap guard ring generator. The document Primitive cells describes the arrays and their figures. Two further packages serve the benches and need neither Magic nor the kit: `nemap::measure` (box TC, line regulation, trim decoder, settling time and the reader for ngspice tables) and `nemap::trim` (the search for the two trim codes). The document Measurement routines and the trim search describes them.
 
 ## Use
 
@@ -11,7 +13,7 @@ On a fresh machine, from the project's root:
     make          # every layout and netlist of tests/cases, one cell to a file in build/gds and build/spice
     make test     # the tests
 
-The build needs Magic, the kit in `$PDK_ROOT/ihp-sg13g2` and tclsh. The Makefile sets `PDK=ihp-sg13g2`, which the kit's `.spiceinit` also reads. A generator can be run on one case by itself:
+The build needs Magic, xschem, the kit in `$PDK_ROOT/ihp-sg13g2` and tclsh. The Makefile sets `PDK=ihp-sg13g2`, which the kit's `.spiceinit` also reads. A generator can be run on one case by itself:
 
     PDK=ihp-sg13g2 tclsh lib/nemap/build.tcl tests/cases/npn_1to8_7x7.case build
 

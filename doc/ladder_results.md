@@ -1,24 +1,22 @@
 # Trim ladder results
 
-R2 and R4 of the reference each carry a 10-bit series trim. The trim is a ladder of ten rppd segments of 2^i LSB in series, bit 9 next to the node side, and each segment is bridged by a CMOS transmission gate (NMOS 20/0.3 driven by the bit, PMOS 20/0.3 driven by its inverse, the PMOS n-well tied to the segment's node-side terminal). A bit of 1 closes its gate and shorts its segment, so an ideal ladder is (1023 - code) LSB. Whatever the gates add on top of that, or lose with temperature and supply, shows up as an error of the trimmed resistor.
+R2 and R4 of the reference each carry a 10-bit series trim. The trim is a ladder of ten rppd segments of 2^i LSB in series, bit 9 next to the node side, and each segment is bridged by a transmission gate. The NMOS of each gate is a thick-oxide sg13_hv_nmos of 40/0.45 um (four fingers) driven by the bit, and the PMOS an sg13_lv_pmos driven by its inverse, with its n-well tied to the segment's node-side terminal (20/0.3 um in R2's ladder, 60/0.3 um in R4's). A bit of 1 closes its gate and shorts its segment, so an ideal ladder is (1023 - code) LSB. Whatever the gates add on top of that, or lose with temperature and supply, shows up as an error of the trimmed resistor.
 
 | ladder | subcircuit | LSB | trimmed resistor at mid code | placed |
 |---|---|---|---|---|
-| R2 | lad2, trim_ladder_r2 in the schematics | 183.2 ohm | 781 kohm (R2a, R2b) | at the tap half way down R2 |
-| R4 | lad4, trim_ladder_r4 in the schematics | 165.8 ohm | 424 kohm (R4a, R4b) | at node A or B |
+| R2 | trim_ladder_r2 | 182.3 ohm | 761.3 kohm (R2a, R2b) | at a tap 65 % of the way down R2, so its node side sits at 0.35 of node A's voltage |
+| R4 | trim_ladder_r4 | 195.5 ohm | 490.8 kohm (R4a, R4b) | at node A or B |
 
-The pins are p (node side), n (far side), vdd, vss and the ten bits.
+The first ladders had thin-oxide NMOS of 20/0.3 um. They met every limit below in R2, but each closed gate passed about 14 nA of gate current from the bit line into the ladder at fast_hot and 120 C (up to 140 nA for ten gates, 28 % of R2's current), which bent Vref(T) and the trim model. The thick-oxide gates pass none, at the cost of more on-resistance at slow_cold.
 
 ## Bias
 
-The bench holds p at the node voltage that the design simulation gave and sets n so that the ladder carries the circuit's current. Between -40 and 120 C both are interpolated linearly.
+The bench holds the node-side pin at the node voltage of the design simulation and sets the far pin so that the ladder carries the circuit's current. Between -40 and 120 C both are interpolated linearly.
 
-| ladder | p at -40 C | p at 27 C | p at 120 C | current at -40 C | current at 27 C | current at 120 C |
-|---|---|---|---|---|---|---|
-| R2 | 0.335 V | 0.2764 V | 0.195 V | 0.85 uA, p to n | 0.703 uA | 0.50 uA |
-| R4 | 0.665 V | 0.5498 V | 0.39 V | 0.08 uA, n to p | 0.08 uA | 0.08 uA |
-
-Note that R4's far pin sits only I R above node A, at most 15 mV at code 0. The 32 mV of the design simulation matches the drop across the whole of R4 (424 kohm at 0.08 uA is 34 mV), so the bench sets the current and not that voltage.
+| ladder | node-side pin at -40 C | at 120 C | current at -40 C | at 120 C |
+|---|---|---|---|---|
+| R2 | 0.233 V | 0.137 V | 0.87 uA, node side to far side | 0.51 uA |
+| R4 | 0.665 V | 0.39 V | 0.08 uA, far side to node side | 0.08 uA |
 
 ## How the bench measures
 
@@ -38,235 +36,197 @@ A figure outside its limit is printed as a miss. The bench exits non-zero only w
 
 The results below come from this command, run with ngspice-45 on the design-time reference netlist that the study script wrote (50 decks):
 
-    PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk tclsh benches/ladder.tcl -netlist /work/briefs/bandgap_ref.sp \
-        -cell_r2 lad2 -cell_r4 lad4 -run reference > build/ladder/reference.md
-
-Without options the bench reads build/spice/bandgap.spice, the netlist of the xschem schematics, with trim_ladder_r2 and trim_ladder_r4. Pins are matched by name, and the ten bit pins may be named as t3 or as a bus bit such as TRIM[3]. A run with the defaults (`tclsh benches/ladder.tcl -run schematic`) on that netlist, as it stood when these results were taken, ended on the same line as the run below, with every figure within 0.0001 % and 0.2 LSB of it.
-
 ## Results
+
+Made by `PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk tclsh benches/ladder.tcl -run schematic` on build/spice/bandgap.spice, the netlist that `make netlists` writes from the schematics.
 
 | ladder | corner | closed gates (% of trimmed R) | change -40 to 120 C (% of trimmed R) | change 1.08 to 1.32 V (% of trimmed R) | code 0 error (LSB) | largest leak (nA) |
 |---|---|---|---|---|---|---|
-| R2 | tt | 0.1035 ok | 0.0292 ok | -0.0199 ok | -21.4 | 18.5 |
-| R2 | slow_cold | 0.1306 ok | 0.0171 ok | -0.0242 ok | 108.1 | 3.0 |
-| R2 | fast_hot | 0.0893 ok | 0.0306 ok | -0.0162 ok | -121.1 | 139.7 |
-| R2 | slow_mos_fast_passives | 0.1290 ok | 0.0168 ok | -0.0251 ok | -121.1 | 3.0 |
-| R2 | fast_mos_slow_passives | 0.0901 ok | 0.0311 ok | -0.0155 ok | 88.8 | 139.7 |
-| R2 | fast_hot_low_supply | 0.1118 ok | 0.0261 ok | -0.0162 ok | -121.1 | 46.4 |
-| R4 | tt | 0.3993 miss | -0.1501 miss | -0.2132 miss | -21.5 | 5.3 |
-| R4 | slow_cold | 1.3634 miss | -0.9987 miss | -0.3415 miss | 109.4 | 0.5 |
-| R4 | fast_hot | 0.1946 ok | 0.0024 ok | -0.1400 miss | -121.2 | 46.9 |
-| R4 | slow_mos_fast_passives | 1.3208 miss | -0.9620 miss | -0.3274 miss | -121.2 | 0.5 |
-| R4 | fast_mos_slow_passives | 0.1967 ok | 0.0026 ok | -0.1445 miss | 109.4 | 46.9 |
-| R4 | fast_hot_low_supply | 0.5464 miss | -0.2727 miss | -0.1400 miss | -121.2 | 9.2 |
+| R2 | tt | 0.2519 ok | -0.0111 ok | -0.1079 miss | 19.1 | 0.5 |
+| R2 | slow_cold | 0.9369 miss | -0.5141 miss | -0.1618 miss | 123.0 | 0.1 |
+| R2 | fast_hot | 0.1646 ok | 0.0362 ok | -0.0746 miss | -110.5 | 2.3 |
+| R2 | slow_mos_fast_passives | 0.9073 miss | -0.4942 miss | -0.1740 miss | -110.5 | 0.1 |
+| R2 | fast_mos_slow_passives | 0.1668 ok | 0.0370 ok | -0.0708 miss | 122.9 | 2.3 |
+| R2 | fast_hot_low_supply | 0.3030 miss | -0.0463 ok | -0.0746 miss | -110.5 | 1.4 |
+| R4 | tt | 0.6734 miss | 0.3235 miss | -0.0570 miss | 18.8 | -1.3 |
+| R4 | slow_cold | 1.7751 miss | 1.3400 miss | -0.0250 ok | 122.7 | -0.4 |
+| R4 | fast_hot | 0.3552 miss | 0.0623 miss | -0.0783 miss | -110.5 | -4.3 |
+| R4 | slow_mos_fast_passives | 1.7129 miss | 1.2856 miss | -0.0256 ok | -110.5 | -0.4 |
+| R4 | fast_mos_slow_passives | 0.3610 miss | 0.0640 miss | -0.0786 miss | 122.7 | -4.3 |
+| R4 | fast_hot_low_supply | 0.6183 miss | 0.3343 miss | -0.0783 miss | -110.5 | -4.3 |
 
 Limits: closed gates below 0.3 %, change with temperature below 0.05 %, change with VDD below 0.05 % of the trimmed resistor.
 
-    ladder: 22 of 36 figures within limits
+    ladder: 9 of 36 figures within limits
 
-R2's ladder meets every limit at every corner. Its ten closed gates are 458 ohm (fast_hot, -40 C) to 1020 ohm (slow_cold, 120 C), or 46 to 102 ohm a gate, close to what the quick study gave.
+R2's ladder meets the closed-gate limit at tt, fast_hot and fast_mos_slow_passives and misses it at the slow MOS corners (0.94 % at slow_cold), where the thick-oxide NMOS has 0.77 V of gate drive at -40 C. Its change with temperature misses there too (-0.51 %). Its change with VDD misses at every corner (-0.07 to -0.17 %), because the NMOS drive follows VDD.
 
-R4's ladder meets 4 of its 18 figures. The closed gates miss at tt (1693 ohm, 0.40 %, at -40 C) and wherever the MOS are slow or VDD is 1.08 V. The worst is slow_cold at -40 C with 5781 ohm (1.36 %), which is about 0.58 kohm a gate and not the tens of kohm a gate that the quick study expected. The same gates lose about 1 % of R4 from -40 to 120 C at slow_cold and slow_mos_fast_passives. The change with VDD misses at every corner (-0.14 to -0.34 %). At node A the NMOS gate drive is only VDD less 0.55 V at 27 C, and it follows VDD.
+R4's ladder misses almost everywhere. At node A the NMOS has only VDD less 0.55 to 0.67 V of gate drive and the PMOS only the node voltage, so at slow_cold and -40 C neither is well on (1.78 % closed, 1.34 % change with temperature).
 
-The leak is a circuit effect that no limit here covers. The ladder of R2 pushes up to 140 nA into its tap at fast_hot and 120 C with all gates closed, which is 28 % of the 0.5 uA in R2. The ladder of R4 pushes up to 47 nA into node A or B, against the 0.08 uA in R4. The current comes from the bit lines through the gate oxide of the closed NMOS (it vanished with the gate current switched off), and it enters the core at those nodes.
+The effect on the reference is far smaller than these percentages suggest, for two reasons. At the codes the search picks only some of the ten gates are closed, and R4 sets only the curvature current, about 5 % of the branch current, so 1 % of R4 moves Vref by about 0.05 %. The tc bench on the same netlist gives 1.0 to 3.5 ppm/C after trim at the three corners (Bandgap reference, section Results). The misses stay on the pending list.
 
-The code 0 error follows the rppd corner (-121 LSB at bcs, +78 to +109 LSB at wcs) and the rppd TC (-21 LSB at -40 C to +2 LSB at 120 C at tt). Note that at tt and 27 C both ladders are 12 LSB short at code 0. One 512 LSB segment of lad2 (w=1u, l=360.5447u) gives 92.70 kohm in the kit's model against 512 LSB = 93.80 kohm, so the segment lengths of the reference netlist are about 1.2 % short.
+The code 0 error follows the rppd corner (-110 LSB at bcs, +123 LSB at wcs) and the rppd TC, and is reported but not judged.
 
 ### Resistance per code
 
-The current is positive from p to n, and the leak is positive out of the ladder. The error in % is of the trimmed resistor.
-
 | ladder | corner | T (C) | VDD (V) | code | R (ohm) | error (LSB) | error (% of trimmed R) | current (uA) | leak (nA) |
 |---|---|---|---|---|---|---|---|---|---|
-| R2 | tt | -40 | 1.20 | 0 | 183500.6 | -21.36 | -0.5010 | 0.8500 | 0.10 |
-| R2 | tt | -40 | 1.20 | 512 | 91744.0 | -10.21 | -0.2396 | 0.8500 | 0.37 |
-| R2 | tt | -40 | 1.20 | 511 | 92264.3 | -8.37 | -0.1964 | 0.8500 | 2.50 |
-| R2 | tt | -40 | 1.20 | 1023 | 579.9 | 3.17 | 0.0743 | 0.8500 | 2.77 |
-| R2 | tt | 27 | 1.08 | 511 | 93328.6 | -2.56 | -0.0602 | 0.7034 | 2.76 |
-| R2 | tt | 27 | 1.20 | 0 | 185225.8 | -11.94 | -0.2801 | 0.7034 | 0.20 |
-| R2 | tt | 27 | 1.20 | 512 | 92592.7 | -5.58 | -0.1309 | 0.7034 | 0.84 |
-| R2 | tt | 27 | 1.20 | 511 | 93234.2 | -3.08 | -0.0722 | 0.7034 | 5.93 |
-| R2 | tt | 27 | 1.20 | 1023 | 657.3 | 3.59 | 0.0842 | 0.7034 | 6.57 |
-| R2 | tt | 27 | 1.32 | 511 | 93172.8 | -3.41 | -0.0801 | 0.7034 | 11.91 |
-| R2 | tt | 120 | 1.20 | 0 | 187795.8 | 2.09 | 0.0489 | 0.5000 | 0.40 |
-| R2 | tt | 120 | 1.20 | 512 | 94189.4 | 3.13 | 0.0735 | 0.5000 | 2.21 |
-| R2 | tt | 120 | 1.20 | 511 | 94687.2 | 4.85 | 0.1138 | 0.5000 | 16.71 |
-| R2 | tt | 120 | 1.20 | 1023 | 808.2 | 4.41 | 0.1035 | 0.5000 | 18.53 |
-| R2 | slow_cold | -40 | 1.08 | 0 | 201775.7 | 78.40 | 1.8389 | 0.8500 | 0.02 |
-| R2 | slow_cold | -40 | 1.08 | 512 | 100880.9 | 39.66 | 0.9303 | 0.8500 | 0.05 |
-| R2 | slow_cold | -40 | 1.08 | 511 | 101597.1 | 42.57 | 0.9986 | 0.8500 | 0.27 |
-| R2 | slow_cold | -40 | 1.08 | 1023 | 885.9 | 4.84 | 0.1134 | 0.8500 | 0.30 |
-| R2 | slow_cold | 27 | 1.08 | 0 | 203678.5 | 88.78 | 2.0826 | 0.7034 | 0.04 |
-| R2 | slow_cold | 27 | 1.08 | 512 | 101811.7 | 44.74 | 1.0495 | 0.7034 | 0.11 |
-| R2 | slow_cold | 27 | 1.08 | 511 | 102645.4 | 48.29 | 1.1328 | 0.7034 | 0.66 |
-| R2 | slow_cold | 27 | 1.08 | 1023 | 899.4 | 4.91 | 0.1152 | 0.7034 | 0.73 |
-| R2 | slow_cold | 27 | 1.32 | 511 | 102456.7 | 47.26 | 1.1086 | 0.7034 | 2.96 |
-| R2 | slow_cold | 120 | 1.08 | 0 | 207213.9 | 108.08 | 2.5353 | 0.5000 | 0.05 |
-| R2 | slow_cold | 120 | 1.08 | 512 | 103672.6 | 54.90 | 1.2878 | 0.5000 | 0.26 |
-| R2 | slow_cold | 120 | 1.08 | 511 | 104599.0 | 58.96 | 1.3829 | 0.5000 | 1.90 |
-| R2 | slow_cold | 120 | 1.08 | 1023 | 1019.7 | 5.57 | 0.1306 | 0.5000 | 2.11 |
-| R2 | fast_hot | -40 | 1.32 | 0 | 165226.4 | -121.11 | -2.8409 | 0.8500 | 0.46 |
-| R2 | fast_hot | -40 | 1.32 | 512 | 82625.7 | -59.99 | -1.4071 | 0.8500 | 2.63 |
-| R2 | fast_hot | -40 | 1.32 | 511 | 83021.7 | -58.82 | -1.3799 | 0.8500 | 19.97 |
-| R2 | fast_hot | -40 | 1.32 | 1023 | 457.8 | 2.50 | 0.0586 | 0.8500 | 22.14 |
-| R2 | fast_hot | 27 | 1.08 | 511 | 84029.4 | -53.32 | -1.2508 | 0.7034 | 11.17 |
-| R2 | fast_hot | 27 | 1.32 | 0 | 166773.6 | -112.66 | -2.6428 | 0.7034 | 0.93 |
-| R2 | fast_hot | 27 | 1.32 | 512 | 83383.9 | -55.85 | -1.3100 | 0.7034 | 5.98 |
-| R2 | fast_hot | 27 | 1.32 | 511 | 83902.9 | -54.01 | -1.2670 | 0.7034 | 46.35 |
-| R2 | fast_hot | 27 | 1.32 | 1023 | 546.9 | 2.99 | 0.0700 | 0.7034 | 51.40 |
-| R2 | fast_hot | 120 | 1.32 | 0 | 167790.8 | -107.11 | -2.5125 | 0.5000 | 2.00 |
-| R2 | fast_hot | 120 | 1.32 | 512 | 84602.2 | -49.20 | -1.1540 | 0.5000 | 15.78 |
-| R2 | fast_hot | 120 | 1.32 | 511 | 84503.3 | -50.74 | -1.1902 | 0.5000 | 125.93 |
-| R2 | fast_hot | 120 | 1.32 | 1023 | 697.2 | 3.81 | 0.0893 | 0.5000 | 139.71 |
-| R2 | slow_mos_fast_passives | -40 | 1.08 | 0 | 165224.5 | -121.12 | -2.8411 | 0.8500 | 0.02 |
-| R2 | slow_mos_fast_passives | -40 | 1.08 | 512 | 82678.2 | -59.70 | -1.4004 | 0.8500 | 0.05 |
-| R2 | slow_mos_fast_passives | -40 | 1.08 | 511 | 83269.0 | -57.48 | -1.3482 | 0.8500 | 0.27 |
-| R2 | slow_mos_fast_passives | -40 | 1.08 | 1023 | 876.8 | 4.79 | 0.1123 | 0.8500 | 0.30 |
-| R2 | slow_mos_fast_passives | 27 | 1.08 | 0 | 166773.4 | -112.67 | -2.6428 | 0.7034 | 0.04 |
-| R2 | slow_mos_fast_passives | 27 | 1.08 | 512 | 83432.8 | -55.58 | -1.3038 | 0.7034 | 0.11 |
-| R2 | slow_mos_fast_passives | 27 | 1.08 | 511 | 84130.5 | -52.77 | -1.2379 | 0.7034 | 0.66 |
-| R2 | slow_mos_fast_passives | 27 | 1.08 | 1023 | 889.9 | 4.86 | 0.1139 | 0.7034 | 0.73 |
-| R2 | slow_mos_fast_passives | 27 | 1.32 | 511 | 83934.3 | -53.84 | -1.2630 | 0.7034 | 2.96 |
-| R2 | slow_mos_fast_passives | 120 | 1.08 | 0 | 169746.1 | -96.44 | -2.2622 | 0.5000 | 0.05 |
-| R2 | slow_mos_fast_passives | 120 | 1.08 | 512 | 84957.0 | -47.26 | -1.1086 | 0.5000 | 0.26 |
-| R2 | slow_mos_fast_passives | 120 | 1.08 | 511 | 85782.7 | -43.75 | -1.0263 | 0.5000 | 1.90 |
-| R2 | slow_mos_fast_passives | 120 | 1.08 | 1023 | 1007.7 | 5.50 | 0.1290 | 0.5000 | 2.11 |
-| R2 | fast_mos_slow_passives | -40 | 1.32 | 0 | 201778.5 | 78.41 | 1.8393 | 0.8500 | 0.46 |
-| R2 | fast_mos_slow_passives | -40 | 1.32 | 512 | 100825.9 | 39.36 | 0.9233 | 0.8500 | 2.63 |
-| R2 | fast_mos_slow_passives | -40 | 1.32 | 511 | 101366.8 | 41.31 | 0.9691 | 0.8500 | 19.97 |
-| R2 | fast_mos_slow_passives | -40 | 1.32 | 1023 | 460.6 | 2.51 | 0.0590 | 0.8500 | 22.14 |
-| R2 | fast_mos_slow_passives | 27 | 1.08 | 511 | 102548.4 | 47.76 | 1.1204 | 0.7034 | 11.17 |
-| R2 | fast_mos_slow_passives | 27 | 1.32 | 0 | 203675.1 | 88.76 | 2.0821 | 0.7034 | 0.93 |
-| R2 | fast_mos_slow_passives | 27 | 1.32 | 512 | 101757.9 | 44.45 | 1.0426 | 0.7034 | 5.98 |
-| R2 | fast_mos_slow_passives | 27 | 1.32 | 511 | 102427.1 | 47.10 | 1.1048 | 0.7034 | 46.35 |
-| R2 | fast_mos_slow_passives | 27 | 1.32 | 1023 | 550.9 | 3.01 | 0.0705 | 0.7034 | 51.40 |
-| R2 | fast_mos_slow_passives | 120 | 1.32 | 0 | 203522.9 | 87.93 | 2.0626 | 0.5000 | 2.00 |
-| R2 | fast_mos_slow_passives | 120 | 1.32 | 512 | 103111.4 | 51.84 | 1.2159 | 0.5000 | 15.78 |
-| R2 | fast_mos_slow_passives | 120 | 1.32 | 511 | 102562.6 | 47.84 | 1.1222 | 0.5000 | 125.93 |
-| R2 | fast_mos_slow_passives | 120 | 1.32 | 1023 | 703.5 | 3.84 | 0.0901 | 0.5000 | 139.71 |
-| R2 | fast_hot_low_supply | -40 | 1.08 | 0 | 165225.9 | -121.11 | -2.8409 | 0.8500 | 0.27 |
-| R2 | fast_hot_low_supply | -40 | 1.08 | 512 | 82650.7 | -59.85 | -1.4039 | 0.8500 | 0.74 |
-| R2 | fast_hot_low_supply | -40 | 1.08 | 511 | 83153.8 | -58.10 | -1.3629 | 0.8500 | 4.55 |
-| R2 | fast_hot_low_supply | -40 | 1.08 | 1023 | 668.9 | 3.65 | 0.0856 | 0.8500 | 5.03 |
-| R2 | fast_hot_low_supply | 27 | 1.08 | 0 | 166772.5 | -112.67 | -2.6429 | 0.7034 | 0.55 |
-| R2 | fast_hot_low_supply | 27 | 1.08 | 512 | 83407.6 | -55.72 | -1.3070 | 0.7034 | 1.73 |
-| R2 | fast_hot_low_supply | 27 | 1.08 | 511 | 84029.4 | -53.32 | -1.2508 | 0.7034 | 11.17 |
-| R2 | fast_hot_low_supply | 27 | 1.08 | 1023 | 731.7 | 3.99 | 0.0937 | 0.7034 | 12.35 |
-| R2 | fast_hot_low_supply | 27 | 1.32 | 511 | 83902.9 | -54.01 | -1.2670 | 0.7034 | 46.35 |
-| R2 | fast_hot_low_supply | 120 | 1.08 | 0 | 167788.5 | -107.12 | -2.5128 | 0.5000 | 1.21 |
-| R2 | fast_hot_low_supply | 120 | 1.08 | 512 | 84628.2 | -49.06 | -1.1507 | 0.5000 | 4.72 |
-| R2 | fast_hot_low_supply | 120 | 1.08 | 511 | 84629.7 | -50.05 | -1.1740 | 0.5000 | 32.81 |
-| R2 | fast_hot_low_supply | 120 | 1.08 | 1023 | 873.1 | 4.77 | 0.1118 | 0.5000 | 36.32 |
-| R4 | tt | -40 | 1.20 | 0 | 166049.3 | -21.50 | -0.8406 | -0.0800 | 0.02 |
-| R4 | tt | -40 | 1.20 | 512 | 83166.5 | -9.39 | -0.3673 | -0.0800 | -0.00 |
-| R4 | tt | -40 | 1.20 | 511 | 84621.0 | -1.62 | -0.0634 | -0.0800 | -0.18 |
-| R4 | tt | -40 | 1.20 | 1023 | 1692.9 | 10.21 | 0.3993 | -0.0800 | -0.20 |
-| R4 | tt | 27 | 1.08 | 511 | 85563.3 | 4.06 | 0.1589 | -0.0800 | 0.05 |
-| R4 | tt | 27 | 1.20 | 0 | 167606.4 | -12.10 | -0.4734 | -0.0800 | 0.08 |
-| R4 | tt | 27 | 1.20 | 512 | 83858.1 | -5.22 | -0.2042 | -0.0800 | 0.14 |
-| R4 | tt | 27 | 1.20 | 511 | 84944.5 | 0.33 | 0.0130 | -0.0800 | 0.65 |
-| R4 | tt | 27 | 1.20 | 1023 | 1178.9 | 7.11 | 0.2781 | -0.0800 | 0.71 |
-| R4 | tt | 27 | 1.32 | 511 | 84659.3 | -1.39 | -0.0543 | -0.0800 | 1.94 |
-| R4 | tt | 120 | 1.20 | 0 | 170736.6 | 6.77 | 0.2649 | -0.0800 | 0.19 |
-| R4 | tt | 120 | 1.20 | 512 | 85379.7 | 3.96 | 0.1547 | -0.0800 | 0.70 |
-| R4 | tt | 120 | 1.20 | 511 | 86417.4 | 9.21 | 0.3603 | -0.0800 | 4.78 |
-| R4 | tt | 120 | 1.20 | 1023 | 1056.3 | 6.37 | 0.2491 | -0.0800 | 5.29 |
-| R4 | slow_cold | -40 | 1.08 | 0 | 182579.4 | 78.20 | 3.0580 | -0.0800 | 0.00 |
-| R4 | slow_cold | -40 | 1.08 | 512 | 92005.0 | 43.92 | 1.7173 | -0.0800 | -0.01 |
-| R4 | slow_cold | -40 | 1.08 | 511 | 96379.0 | 69.30 | 2.7098 | -0.0800 | -0.11 |
-| R4 | slow_cold | -40 | 1.08 | 1023 | 5781.0 | 34.87 | 1.3634 | -0.0800 | -0.13 |
-| R4 | slow_cold | 27 | 1.08 | 0 | 184296.4 | 88.56 | 3.4630 | -0.0800 | 0.01 |
-| R4 | slow_cold | 27 | 1.08 | 512 | 92351.5 | 46.01 | 1.7990 | -0.0800 | 0.01 |
-| R4 | slow_cold | 27 | 1.08 | 511 | 94618.7 | 58.68 | 2.2946 | -0.0800 | -0.00 |
-| R4 | slow_cold | 27 | 1.08 | 1023 | 2583.1 | 15.58 | 0.6092 | -0.0800 | -0.00 |
-| R4 | slow_cold | 27 | 1.32 | 511 | 93170.8 | 49.95 | 1.9531 | -0.0800 | 0.45 |
-| R4 | slow_cold | 120 | 1.08 | 0 | 187745.5 | 109.36 | 4.2764 | -0.0800 | -0.02 |
-| R4 | slow_cold | 120 | 1.08 | 512 | 93911.5 | 55.41 | 2.1669 | -0.0800 | 0.03 |
-| R4 | slow_cold | 120 | 1.08 | 511 | 95404.9 | 63.42 | 2.4800 | -0.0800 | 0.39 |
-| R4 | slow_cold | 120 | 1.08 | 1023 | 1546.6 | 9.33 | 0.3648 | -0.0800 | 0.43 |
-| R4 | fast_hot | -40 | 1.32 | 0 | 149520.0 | -121.19 | -4.7390 | -0.0800 | 0.13 |
-| R4 | fast_hot | -40 | 1.32 | 512 | 74826.0 | -59.70 | -2.3344 | -0.0800 | 0.25 |
-| R4 | fast_hot | -40 | 1.32 | 511 | 75515.0 | -56.54 | -2.2110 | -0.0800 | 1.17 |
-| R4 | fast_hot | -40 | 1.32 | 1023 | 814.6 | 4.91 | 0.1921 | -0.0800 | 1.29 |
-| R4 | fast_hot | 27 | 1.08 | 511 | 76777.7 | -48.93 | -1.9132 | -0.0800 | 0.39 |
-| R4 | fast_hot | 27 | 1.32 | 0 | 150917.8 | -112.76 | -4.4093 | -0.0800 | 0.42 |
-| R4 | fast_hot | 27 | 1.32 | 512 | 75494.3 | -55.67 | -2.1768 | -0.0800 | 1.26 |
-| R4 | fast_hot | 27 | 1.32 | 511 | 76184.2 | -52.51 | -2.0532 | -0.0800 | 7.99 |
-| R4 | fast_hot | 27 | 1.32 | 1023 | 762.7 | 4.60 | 0.1799 | -0.0800 | 8.83 |
-| R4 | fast_hot | 120 | 1.32 | 0 | 153729.3 | -95.80 | -3.7462 | -0.0800 | 1.22 |
-| R4 | fast_hot | 120 | 1.32 | 512 | 76872.7 | -47.35 | -1.8517 | -0.0800 | 5.78 |
-| R4 | fast_hot | 120 | 1.32 | 511 | 77670.2 | -43.54 | -1.7027 | -0.0800 | 42.29 |
-| R4 | fast_hot | 120 | 1.32 | 1023 | 825.0 | 4.98 | 0.1946 | -0.0800 | 46.85 |
-| R4 | slow_mos_fast_passives | -40 | 1.08 | 0 | 149518.5 | -121.20 | -4.7394 | -0.0800 | 0.00 |
-| R4 | slow_mos_fast_passives | -40 | 1.08 | 512 | 75543.3 | -55.37 | -2.1652 | -0.0800 | -0.01 |
-| R4 | slow_mos_fast_passives | -40 | 1.08 | 511 | 79596.4 | -31.93 | -1.2484 | -0.0800 | -0.11 |
-| R4 | slow_mos_fast_passives | -40 | 1.08 | 1023 | 5600.4 | 33.78 | 1.3208 | -0.0800 | -0.13 |
-| R4 | slow_mos_fast_passives | 27 | 1.08 | 0 | 150915.2 | -112.78 | -4.4100 | -0.0800 | 0.01 |
-| R4 | slow_mos_fast_passives | 27 | 1.08 | 512 | 75731.6 | -54.24 | -2.1208 | -0.0800 | 0.01 |
-| R4 | slow_mos_fast_passives | 27 | 1.08 | 511 | 77782.4 | -42.87 | -1.6762 | -0.0800 | -0.00 |
-| R4 | slow_mos_fast_passives | 27 | 1.08 | 1023 | 2527.7 | 15.25 | 0.5962 | -0.0800 | -0.00 |
-| R4 | slow_mos_fast_passives | 27 | 1.32 | 511 | 76394.0 | -51.24 | -2.0037 | -0.0800 | 0.45 |
-| R4 | slow_mos_fast_passives | 120 | 1.08 | 0 | 153730.1 | -95.80 | -3.7461 | -0.0800 | -0.02 |
-| R4 | slow_mos_fast_passives | 120 | 1.08 | 512 | 76974.4 | -46.74 | -1.8277 | -0.0800 | 0.03 |
-| R4 | slow_mos_fast_passives | 120 | 1.08 | 511 | 78296.7 | -39.76 | -1.5549 | -0.0800 | 0.39 |
-| R4 | slow_mos_fast_passives | 120 | 1.08 | 1023 | 1521.5 | 9.18 | 0.3589 | -0.0800 | 0.43 |
-| R4 | fast_mos_slow_passives | -40 | 1.32 | 0 | 182581.6 | 78.22 | 3.0585 | -0.0800 | 0.13 |
-| R4 | fast_mos_slow_passives | -40 | 1.32 | 512 | 91284.3 | 39.57 | 1.5473 | -0.0800 | 0.25 |
-| R4 | fast_mos_slow_passives | -40 | 1.32 | 511 | 92127.1 | 43.65 | 1.7070 | -0.0800 | 1.17 |
-| R4 | fast_mos_slow_passives | -40 | 1.32 | 1023 | 823.0 | 4.96 | 0.1941 | -0.0800 | 1.29 |
-| R4 | fast_mos_slow_passives | 27 | 1.08 | 511 | 93567.8 | 52.34 | 2.0467 | -0.0800 | 0.39 |
-| R4 | fast_mos_slow_passives | 27 | 1.32 | 0 | 184300.2 | 88.58 | 3.4639 | -0.0800 | 0.42 |
-| R4 | fast_mos_slow_passives | 27 | 1.32 | 512 | 92110.5 | 44.55 | 1.7421 | -0.0800 | 1.26 |
-| R4 | fast_mos_slow_passives | 27 | 1.32 | 511 | 92955.2 | 48.65 | 1.9023 | -0.0800 | 7.99 |
-| R4 | fast_mos_slow_passives | 27 | 1.32 | 1023 | 770.4 | 4.65 | 0.1817 | -0.0800 | 8.83 |
-| R4 | fast_mos_slow_passives | 120 | 1.32 | 0 | 187744.5 | 109.36 | 4.2762 | -0.0800 | 1.22 |
-| R4 | fast_mos_slow_passives | 120 | 1.32 | 512 | 93802.1 | 54.75 | 2.1411 | -0.0800 | 5.78 |
-| R4 | fast_mos_slow_passives | 120 | 1.32 | 511 | 94756.9 | 59.51 | 2.3272 | -0.0800 | 42.29 |
-| R4 | fast_mos_slow_passives | 120 | 1.32 | 1023 | 833.9 | 5.03 | 0.1967 | -0.0800 | 46.85 |
-| R4 | fast_hot_low_supply | -40 | 1.08 | 0 | 149519.6 | -121.19 | -4.7391 | -0.0800 | 0.02 |
-| R4 | fast_hot_low_supply | -40 | 1.08 | 512 | 75021.0 | -58.52 | -2.2884 | -0.0800 | -0.10 |
-| R4 | fast_hot_low_supply | -40 | 1.08 | 511 | 76868.5 | -48.38 | -1.8918 | -0.0800 | -1.04 |
-| R4 | fast_hot_low_supply | -40 | 1.08 | 1023 | 2316.5 | 13.97 | 0.5464 | -0.0800 | -1.16 |
-| R4 | fast_hot_low_supply | 27 | 1.08 | 0 | 150917.1 | -112.76 | -4.4095 | -0.0800 | 0.18 |
-| R4 | fast_hot_low_supply | 27 | 1.08 | 512 | 75582.0 | -55.14 | -2.1561 | -0.0800 | 0.20 |
-| R4 | fast_hot_low_supply | 27 | 1.08 | 511 | 76777.7 | -48.93 | -1.9132 | -0.0800 | 0.39 |
-| R4 | fast_hot_low_supply | 27 | 1.08 | 1023 | 1418.6 | 8.56 | 0.3346 | -0.0800 | 0.42 |
-| R4 | fast_hot_low_supply | 27 | 1.32 | 511 | 76184.2 | -52.51 | -2.0532 | -0.0800 | 7.99 |
-| R4 | fast_hot_low_supply | 120 | 1.08 | 0 | 153727.7 | -95.81 | -3.7466 | -0.0800 | 0.63 |
-| R4 | fast_hot_low_supply | 120 | 1.08 | 512 | 76917.2 | -47.08 | -1.8412 | -0.0800 | 1.48 |
-| R4 | fast_hot_low_supply | 120 | 1.08 | 511 | 77967.6 | -41.75 | -1.6325 | -0.0800 | 8.33 |
-| R4 | fast_hot_low_supply | 120 | 1.08 | 1023 | 1160.2 | 7.00 | 0.2736 | -0.0800 | 9.19 |
+| R2 | tt | -40 | 1.20 | 0 | 184753.6 | -9.54 | -0.2285 | 0.8700 | 0.13 |
+| R2 | tt | -40 | 1.20 | 512 | 92530.6 | -3.43 | -0.0821 | 0.8700 | 0.11 |
+| R2 | tt | -40 | 1.20 | 511 | 93625.7 | 1.58 | 0.0378 | 0.8700 | -0.01 |
+| R2 | tt | -40 | 1.20 | 1023 | 1917.9 | 10.52 | 0.2519 | 0.8700 | -0.02 |
+| R2 | tt | 27 | 1.08 | 511 | 95139.7 | 9.89 | 0.2367 | 0.7192 | -0.01 |
+| R2 | tt | 27 | 1.20 | 0 | 186492.1 | -0.00 | -0.0001 | 0.7193 | 0.25 |
+| R2 | tt | 27 | 1.20 | 512 | 93363.3 | 1.14 | 0.0273 | 0.7193 | 0.22 |
+| R2 | tt | 27 | 1.20 | 511 | 94606.4 | 6.96 | 0.1667 | 0.7192 | -0.00 |
+| R2 | tt | 27 | 1.20 | 1023 | 1804.5 | 9.90 | 0.2370 | 0.7192 | -0.03 |
+| R2 | tt | 27 | 1.32 | 511 | 94318.6 | 5.38 | 0.1289 | 0.7192 | 0.00 |
+| R2 | tt | 120 | 1.20 | 0 | 189980.6 | 19.13 | 0.4581 | 0.5100 | 0.50 |
+| R2 | tt | 120 | 1.20 | 512 | 95086.8 | 10.60 | 0.2537 | 0.5100 | 0.45 |
+| R2 | tt | 120 | 1.20 | 511 | 96541.9 | 17.58 | 0.4209 | 0.5100 | 0.01 |
+| R2 | tt | 120 | 1.20 | 1023 | 1833.0 | 10.06 | 0.2408 | 0.5100 | -0.05 |
+| R2 | slow_cold | -40 | 1.08 | 0 | 203153.9 | 91.39 | 2.1885 | 0.8700 | 0.03 |
+| R2 | slow_cold | -40 | 1.08 | 512 | 102520.9 | 51.37 | 1.2302 | 0.8700 | 0.02 |
+| R2 | slow_cold | -40 | 1.08 | 511 | 104380.8 | 60.58 | 1.4506 | 0.8700 | -0.00 |
+| R2 | slow_cold | -40 | 1.08 | 1023 | 7132.5 | 39.13 | 0.9369 | 0.8690 | -0.01 |
+| R2 | slow_cold | 27 | 1.08 | 0 | 205070.3 | 101.91 | 2.4402 | 0.7193 | 0.05 |
+| R2 | slow_cold | 27 | 1.08 | 512 | 102977.5 | 53.88 | 1.2902 | 0.7192 | 0.05 |
+| R2 | slow_cold | 27 | 1.08 | 511 | 105056.9 | 64.29 | 1.5394 | 0.7192 | -0.00 |
+| R2 | slow_cold | 27 | 1.08 | 1023 | 4360.8 | 23.92 | 0.5728 | 0.7192 | -0.01 |
+| R2 | slow_cold | 27 | 1.32 | 511 | 103825.3 | 57.53 | 1.3776 | 0.7192 | 0.00 |
+| R2 | slow_cold | 120 | 1.08 | 0 | 208917.4 | 123.01 | 2.9456 | 0.5100 | 0.10 |
+| R2 | slow_cold | 120 | 1.08 | 512 | 104702.9 | 63.34 | 1.5168 | 0.5100 | 0.09 |
+| R2 | slow_cold | 120 | 1.08 | 511 | 106899.5 | 74.39 | 1.7814 | 0.5100 | -0.00 |
+| R2 | slow_cold | 120 | 1.08 | 1023 | 3219.0 | 17.66 | 0.4228 | 0.5100 | -0.02 |
+| R2 | fast_hot | -40 | 1.32 | 0 | 166354.2 | -110.47 | -2.6453 | 0.8700 | 0.58 |
+| R2 | fast_hot | -40 | 1.32 | 512 | 83250.5 | -54.33 | -1.3010 | 0.8700 | 0.51 |
+| R2 | fast_hot | -40 | 1.32 | 511 | 83926.6 | -51.62 | -1.2362 | 0.8700 | -0.02 |
+| R2 | fast_hot | -40 | 1.32 | 1023 | 977.2 | 5.36 | 0.1284 | 0.8700 | -0.09 |
+| R2 | fast_hot | 27 | 1.08 | 511 | 85421.1 | -43.43 | -1.0399 | 0.7193 | -0.05 |
+| R2 | fast_hot | 27 | 1.32 | 0 | 167915.8 | -101.90 | -2.4402 | 0.7192 | 1.11 |
+| R2 | fast_hot | 27 | 1.32 | 512 | 84022.1 | -50.10 | -1.1997 | 0.7192 | 0.99 |
+| R2 | fast_hot | 27 | 1.32 | 511 | 84853.3 | -46.54 | -1.1144 | 0.7193 | -0.00 |
+| R2 | fast_hot | 27 | 1.32 | 1023 | 1079.7 | 5.92 | 0.1418 | 0.7192 | -0.13 |
+| R2 | fast_hot | 120 | 1.32 | 0 | 171039.7 | -84.77 | -2.0299 | 0.5100 | 2.32 |
+| R2 | fast_hot | 120 | 1.32 | 512 | 85584.6 | -41.53 | -0.9944 | 0.5100 | 2.07 |
+| R2 | fast_hot | 120 | 1.32 | 511 | 86618.8 | -36.86 | -0.8825 | 0.5100 | 0.08 |
+| R2 | fast_hot | 120 | 1.32 | 1023 | 1252.8 | 6.87 | 0.1646 | 0.5100 | -0.17 |
+| R2 | slow_mos_fast_passives | -40 | 1.08 | 0 | 166352.2 | -110.48 | -2.6456 | 0.8700 | 0.03 |
+| R2 | slow_mos_fast_passives | -40 | 1.08 | 512 | 84191.4 | -49.17 | -1.1775 | 0.8700 | 0.02 |
+| R2 | slow_mos_fast_passives | -40 | 1.08 | 511 | 86172.2 | -39.31 | -0.9412 | 0.8700 | -0.00 |
+| R2 | slow_mos_fast_passives | -40 | 1.08 | 1023 | 6906.9 | 37.89 | 0.9073 | 0.8692 | -0.01 |
+| R2 | slow_mos_fast_passives | 27 | 1.08 | 0 | 167912.0 | -101.92 | -2.4407 | 0.7192 | 0.05 |
+| R2 | slow_mos_fast_passives | 27 | 1.08 | 512 | 84472.1 | -47.63 | -1.1406 | 0.7193 | 0.05 |
+| R2 | slow_mos_fast_passives | 27 | 1.08 | 511 | 86521.0 | -37.39 | -0.8954 | 0.7193 | -0.00 |
+| R2 | slow_mos_fast_passives | 27 | 1.08 | 1023 | 4246.1 | 23.29 | 0.5577 | 0.7192 | -0.01 |
+| R2 | slow_mos_fast_passives | 27 | 1.32 | 511 | 85196.3 | -44.66 | -1.0694 | 0.7193 | 0.00 |
+| R2 | slow_mos_fast_passives | 120 | 1.08 | 0 | 171052.6 | -84.70 | -2.0281 | 0.5100 | 0.10 |
+| R2 | slow_mos_fast_passives | 120 | 1.08 | 512 | 85843.6 | -40.11 | -0.9604 | 0.5100 | 0.09 |
+| R2 | slow_mos_fast_passives | 120 | 1.08 | 511 | 87919.3 | -29.72 | -0.7117 | 0.5100 | -0.00 |
+| R2 | slow_mos_fast_passives | 120 | 1.08 | 1023 | 3144.7 | 17.25 | 0.4131 | 0.5100 | -0.02 |
+| R2 | fast_mos_slow_passives | -40 | 1.32 | 0 | 203156.9 | 91.41 | 2.1889 | 0.8700 | 0.58 |
+| R2 | fast_mos_slow_passives | -40 | 1.32 | 512 | 101577.9 | 46.20 | 1.1063 | 0.8700 | 0.51 |
+| R2 | fast_mos_slow_passives | -40 | 1.32 | 511 | 102381.8 | 49.61 | 1.1880 | 0.8700 | -0.02 |
+| R2 | fast_mos_slow_passives | -40 | 1.32 | 1023 | 988.2 | 5.42 | 0.1298 | 0.8700 | -0.09 |
+| R2 | fast_mos_slow_passives | 27 | 1.08 | 511 | 104033.6 | 58.67 | 1.4050 | 0.7192 | -0.05 |
+| R2 | fast_mos_slow_passives | 27 | 1.32 | 0 | 205076.0 | 101.94 | 2.4410 | 0.7193 | 1.11 |
+| R2 | fast_mos_slow_passives | 27 | 1.32 | 512 | 102527.3 | 51.41 | 1.2311 | 0.7193 | 0.99 |
+| R2 | fast_mos_slow_passives | 27 | 1.32 | 511 | 103494.9 | 55.72 | 1.3342 | 0.7192 | -0.00 |
+| R2 | fast_mos_slow_passives | 27 | 1.32 | 1023 | 1092.9 | 6.00 | 0.1436 | 0.7192 | -0.13 |
+| R2 | fast_mos_slow_passives | 120 | 1.32 | 0 | 208889.9 | 122.86 | 2.9419 | 0.5100 | 2.32 |
+| R2 | fast_mos_slow_passives | 120 | 1.32 | 512 | 104442.4 | 61.91 | 1.4826 | 0.5100 | 2.07 |
+| R2 | fast_mos_slow_passives | 120 | 1.32 | 511 | 105611.0 | 67.33 | 1.6122 | 0.5100 | 0.08 |
+| R2 | fast_mos_slow_passives | 120 | 1.32 | 1023 | 1270.1 | 6.97 | 0.1668 | 0.5100 | -0.17 |
+| R2 | fast_hot_low_supply | -40 | 1.08 | 0 | 166353.6 | -110.47 | -2.6454 | 0.8700 | 0.36 |
+| R2 | fast_hot_low_supply | -40 | 1.08 | 512 | 83422.6 | -53.39 | -1.2784 | 0.8700 | 0.31 |
+| R2 | fast_hot_low_supply | -40 | 1.08 | 511 | 84583.1 | -48.02 | -1.1499 | 0.8700 | -0.05 |
+| R2 | fast_hot_low_supply | -40 | 1.08 | 1023 | 2306.7 | 12.65 | 0.3030 | 0.8700 | -0.09 |
+| R2 | fast_hot_low_supply | 27 | 1.08 | 0 | 167914.7 | -101.91 | -2.4403 | 0.7193 | 0.69 |
+| R2 | fast_hot_low_supply | 27 | 1.08 | 512 | 84143.8 | -49.43 | -1.1837 | 0.7192 | 0.61 |
+| R2 | fast_hot_low_supply | 27 | 1.08 | 511 | 85421.1 | -43.43 | -1.0399 | 0.7193 | -0.05 |
+| R2 | fast_hot_low_supply | 27 | 1.08 | 1023 | 2032.3 | 11.15 | 0.2670 | 0.7192 | -0.13 |
+| R2 | fast_hot_low_supply | 27 | 1.32 | 511 | 84853.3 | -46.54 | -1.1144 | 0.7193 | -0.00 |
+| R2 | fast_hot_low_supply | 120 | 1.08 | 0 | 171037.6 | -84.78 | -2.0301 | 0.5100 | 1.44 |
+| R2 | fast_hot_low_supply | 120 | 1.08 | 512 | 85674.2 | -41.04 | -0.9827 | 0.5100 | 1.28 |
+| R2 | fast_hot_low_supply | 120 | 1.08 | 511 | 87125.4 | -34.08 | -0.8160 | 0.5100 | -0.01 |
+| R2 | fast_hot_low_supply | 120 | 1.08 | 1023 | 1953.9 | 10.72 | 0.2567 | 0.5100 | -0.17 |
+| R4 | tt | -40 | 1.20 | 0 | 198132.0 | -9.54 | -0.3799 | -0.0800 | 0.13 |
+| R4 | tt | -40 | 1.20 | 512 | 99184.4 | -3.66 | -0.1459 | -0.0800 | -0.01 |
+| R4 | tt | -40 | 1.20 | 511 | 100617.1 | 2.67 | 0.1062 | -0.0800 | -1.20 |
+| R4 | tt | -40 | 1.20 | 1023 | 1717.5 | 8.79 | 0.3499 | -0.0800 | -1.35 |
+| R4 | tt | 27 | 1.08 | 511 | 102599.8 | 12.81 | 0.5101 | -0.0800 | -0.87 |
+| R4 | tt | 27 | 1.20 | 0 | 200000.7 | 0.02 | 0.0009 | -0.0800 | 0.32 |
+| R4 | tt | 27 | 1.20 | 512 | 100263.2 | 1.86 | 0.0739 | -0.0800 | 0.19 |
+| R4 | tt | 27 | 1.20 | 511 | 102581.7 | 12.71 | 0.5065 | -0.0800 | -0.86 |
+| R4 | tt | 27 | 1.20 | 1023 | 2944.2 | 15.06 | 0.5999 | -0.0800 | -1.00 |
+| R4 | tt | 27 | 1.32 | 511 | 102319.9 | 11.38 | 0.4531 | -0.0800 | -0.85 |
+| R4 | tt | 120 | 1.20 | 0 | 203679.5 | 18.84 | 0.7504 | -0.0800 | 0.87 |
+| R4 | tt | 120 | 1.20 | 512 | 102146.6 | 11.49 | 0.4576 | -0.0800 | 0.72 |
+| R4 | tt | 120 | 1.20 | 511 | 104839.4 | 24.26 | 0.9665 | -0.0800 | -0.47 |
+| R4 | tt | 120 | 1.20 | 1023 | 3305.1 | 16.91 | 0.6734 | -0.0800 | -0.62 |
+| R4 | slow_cold | -40 | 1.08 | 0 | 217869.9 | 91.42 | 3.6417 | -0.0800 | 0.02 |
+| R4 | slow_cold | -40 | 1.08 | 512 | 109069.8 | 46.90 | 1.8682 | -0.0800 | -0.02 |
+| R4 | slow_cold | -40 | 1.08 | 511 | 110860.9 | 55.06 | 2.1933 | -0.0800 | -0.37 |
+| R4 | slow_cold | -40 | 1.08 | 1023 | 2135.5 | 10.92 | 0.4351 | -0.0800 | -0.42 |
+| R4 | slow_cold | 27 | 1.08 | 0 | 219929.0 | 101.96 | 4.0612 | -0.0800 | 0.06 |
+| R4 | slow_cold | 27 | 1.08 | 512 | 110347.5 | 53.44 | 2.1286 | -0.0800 | 0.03 |
+| R4 | slow_cold | 27 | 1.08 | 511 | 113461.0 | 68.36 | 2.7231 | -0.0800 | -0.24 |
+| R4 | slow_cold | 27 | 1.08 | 1023 | 4077.0 | 20.85 | 0.8307 | -0.0800 | -0.27 |
+| R4 | slow_cold | 27 | 1.32 | 511 | 113338.3 | 67.74 | 2.6981 | -0.0800 | -0.23 |
+| R4 | slow_cold | 120 | 1.08 | 0 | 223976.5 | 122.66 | 4.8859 | -0.0800 | 0.17 |
+| R4 | slow_cold | 120 | 1.08 | 512 | 113123.5 | 67.64 | 2.6942 | -0.0800 | 0.13 |
+| R4 | slow_cold | 120 | 1.08 | 511 | 119269.5 | 98.07 | 3.9066 | -0.0800 | -0.13 |
+| R4 | slow_cold | 120 | 1.08 | 1023 | 8712.0 | 44.56 | 1.7751 | -0.0800 | -0.16 |
+| R4 | fast_hot | -40 | 1.32 | 0 | 178395.9 | -110.49 | -4.4011 | -0.0800 | 0.69 |
+| R4 | fast_hot | -40 | 1.32 | 512 | 89315.6 | -54.14 | -2.1567 | -0.0800 | 0.19 |
+| R4 | fast_hot | -40 | 1.32 | 511 | 90437.7 | -49.40 | -1.9679 | -0.0800 | -3.77 |
+| R4 | fast_hot | -40 | 1.32 | 1023 | 1385.0 | 7.08 | 0.2822 | -0.0800 | -4.26 |
+| R4 | fast_hot | 27 | 1.08 | 511 | 92011.1 | -41.35 | -1.6473 | -0.0800 | -3.11 |
+| R4 | fast_hot | 27 | 1.32 | 0 | 180076.4 | -101.89 | -4.0587 | -0.0800 | 1.60 |
+| R4 | fast_hot | 27 | 1.32 | 512 | 90179.0 | -49.73 | -1.9807 | -0.0800 | 1.09 |
+| R4 | fast_hot | 27 | 1.32 | 511 | 91626.7 | -43.32 | -1.7256 | -0.0800 | -3.04 |
+| R4 | fast_hot | 27 | 1.32 | 1023 | 1743.3 | 8.92 | 0.3552 | -0.0800 | -3.55 |
+| R4 | fast_hot | 120 | 1.32 | 0 | 183392.3 | -84.93 | -3.3831 | -0.0800 | 4.22 |
+| R4 | fast_hot | 120 | 1.32 | 512 | 91818.9 | -41.34 | -1.6466 | -0.0800 | 3.55 |
+| R4 | fast_hot | 120 | 1.32 | 511 | 93252.9 | -35.00 | -1.3943 | -0.0800 | -1.80 |
+| R4 | fast_hot | 120 | 1.32 | 1023 | 1690.9 | 8.65 | 0.3445 | -0.0800 | -2.47 |
+| R4 | slow_mos_fast_passives | -40 | 1.08 | 0 | 178392.6 | -110.51 | -4.4018 | -0.0800 | 0.02 |
+| R4 | slow_mos_fast_passives | -40 | 1.08 | 512 | 89405.8 | -53.68 | -2.1383 | -0.0800 | -0.02 |
+| R4 | slow_mos_fast_passives | -40 | 1.08 | 511 | 91024.6 | -46.40 | -1.8483 | -0.0800 | -0.37 |
+| R4 | slow_mos_fast_passives | -40 | 1.08 | 1023 | 2097.3 | 10.73 | 0.4273 | -0.0800 | -0.42 |
+| R4 | slow_mos_fast_passives | 27 | 1.08 | 0 | 180069.1 | -101.93 | -4.0602 | -0.0800 | 0.06 |
+| R4 | slow_mos_fast_passives | 27 | 1.08 | 512 | 90492.3 | -48.12 | -1.9169 | -0.0800 | 0.03 |
+| R4 | slow_mos_fast_passives | 27 | 1.08 | 511 | 93395.0 | -34.28 | -1.3653 | -0.0800 | -0.24 |
+| R4 | slow_mos_fast_passives | 27 | 1.08 | 1023 | 3974.1 | 20.33 | 0.8097 | -0.0800 | -0.27 |
+| R4 | slow_mos_fast_passives | 27 | 1.32 | 511 | 93269.3 | -34.92 | -1.3909 | -0.0800 | -0.23 |
+| R4 | slow_mos_fast_passives | 120 | 1.08 | 0 | 183387.0 | -84.96 | -3.3842 | -0.0800 | 0.17 |
+| R4 | slow_mos_fast_passives | 120 | 1.08 | 512 | 92892.5 | -35.85 | -1.4279 | -0.0800 | 0.13 |
+| R4 | slow_mos_fast_passives | 120 | 1.08 | 511 | 98676.7 | -7.26 | -0.2892 | -0.0800 | -0.13 |
+| R4 | slow_mos_fast_passives | 120 | 1.08 | 1023 | 8407.1 | 43.00 | 1.7129 | -0.0800 | -0.16 |
+| R4 | fast_mos_slow_passives | -40 | 1.32 | 0 | 217874.9 | 91.45 | 3.6427 | -0.0800 | 0.69 |
+| R4 | fast_mos_slow_passives | -40 | 1.32 | 512 | 108980.1 | 46.44 | 1.8500 | -0.0800 | 0.19 |
+| R4 | fast_mos_slow_passives | -40 | 1.32 | 511 | 110263.9 | 52.01 | 2.0717 | -0.0800 | -3.77 |
+| R4 | fast_mos_slow_passives | -40 | 1.32 | 1023 | 1404.3 | 7.18 | 0.2861 | -0.0800 | -4.26 |
+| R4 | fast_mos_slow_passives | 27 | 1.08 | 511 | 112043.9 | 61.11 | 2.4344 | -0.0800 | -3.11 |
+| R4 | fast_mos_slow_passives | 27 | 1.32 | 0 | 219939.8 | 102.01 | 4.0634 | -0.0800 | 1.60 |
+| R4 | fast_mos_slow_passives | 27 | 1.32 | 512 | 110034.6 | 51.84 | 2.0648 | -0.0800 | 1.09 |
+| R4 | fast_mos_slow_passives | 27 | 1.32 | 511 | 111658.1 | 59.14 | 2.3558 | -0.0800 | -3.04 |
+| R4 | fast_mos_slow_passives | 27 | 1.32 | 1023 | 1771.9 | 9.06 | 0.3610 | -0.0800 | -3.55 |
+| R4 | fast_mos_slow_passives | 120 | 1.32 | 0 | 223984.1 | 122.70 | 4.8874 | -0.0800 | 4.22 |
+| R4 | fast_mos_slow_passives | 120 | 1.32 | 512 | 112047.4 | 62.13 | 2.4749 | -0.0800 | 3.55 |
+| R4 | fast_mos_slow_passives | 120 | 1.32 | 511 | 113637.3 | 69.26 | 2.7590 | -0.0800 | -1.80 |
+| R4 | fast_mos_slow_passives | 120 | 1.32 | 1023 | 1718.5 | 8.79 | 0.3501 | -0.0800 | -2.47 |
+| R4 | fast_hot_low_supply | -40 | 1.08 | 0 | 178394.6 | -110.50 | -4.4014 | -0.0800 | 0.37 |
+| R4 | fast_hot_low_supply | -40 | 1.08 | 512 | 89310.1 | -54.17 | -2.1578 | -0.0800 | -0.10 |
+| R4 | fast_hot_low_supply | -40 | 1.08 | 511 | 90443.2 | -49.37 | -1.9667 | -0.0800 | -3.80 |
+| R4 | fast_hot_low_supply | -40 | 1.08 | 1023 | 1393.9 | 7.13 | 0.2840 | -0.0800 | -4.26 |
+| R4 | fast_hot_low_supply | 27 | 1.08 | 0 | 180073.6 | -101.91 | -4.0593 | -0.0800 | 0.89 |
+| R4 | fast_hot_low_supply | 27 | 1.08 | 512 | 90244.3 | -49.39 | -1.9674 | -0.0800 | 0.45 |
+| R4 | fast_hot_low_supply | 27 | 1.08 | 511 | 92011.1 | -41.35 | -1.6473 | -0.0800 | -3.11 |
+| R4 | fast_hot_low_supply | 27 | 1.08 | 1023 | 2244.2 | 11.48 | 0.4573 | -0.0800 | -3.55 |
+| R4 | fast_hot_low_supply | 27 | 1.32 | 511 | 91626.7 | -43.32 | -1.7256 | -0.0800 | -3.04 |
+| R4 | fast_hot_low_supply | 120 | 1.08 | 0 | 183385.4 | -84.97 | -3.3845 | -0.0800 | 2.45 |
+| R4 | fast_hot_low_supply | 120 | 1.08 | 512 | 91999.6 | -40.41 | -1.6098 | -0.0800 | 1.96 |
+| R4 | fast_hot_low_supply | 120 | 1.08 | 511 | 94394.9 | -29.16 | -1.1616 | -0.0800 | -1.98 |
+| R4 | fast_hot_low_supply | 120 | 1.08 | 1023 | 3034.5 | 15.52 | 0.6183 | -0.0800 | -2.47 |
 
-## Wider gates for R4
-
-The same bench resizes the ten pass NMOS and PMOS of a ladder (`-nmos W/L -pmos W/L`, in um) and leaves the inverters as they are. R4's ladder was run with NMOS 60/1 and 100/1, each with PMOS 40/0.3:
-
-    PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk tclsh benches/ladder.tcl -netlist /work/briefs/bandgap_ref.sp \
-        -cell_r4 lad4 -ladders r4 -nmos 60/1 -pmos 40/0.3 -run r4_nmos60 > build/ladder/r4_nmos60.md
-    PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk tclsh benches/ladder.tcl -netlist /work/briefs/bandgap_ref.sp \
-        -cell_r4 lad4 -ladders r4 -nmos 100/1 -pmos 40/0.3 -run r4_nmos100 > build/ladder/r4_nmos100.md
-
-They ended on `ladder: 4 of 18 figures within limits` and `ladder: 8 of 18 figures within limits`.
-
-| corner | pass gates (NMOS, PMOS) | closed gates (%) | change -40 to 120 C (%) | change 1.08 to 1.32 V (%) | largest leak (nA) |
-|---|---|---|---|---|---|
-| tt | 20/0.3, 20/0.3 | 0.3993 miss | -0.1501 miss | -0.2132 miss | 5.3 |
-| tt | 60/1, 40/0.3 | 0.2347 ok | 0.0031 ok | -0.1185 miss | 59.3 |
-| tt | 100/1, 40/0.3 | 0.1431 ok | 0.0030 ok | -0.0721 miss | 100.4 |
-| slow_cold | 20/0.3, 20/0.3 | 1.3634 miss | -0.9987 miss | -0.3415 miss | 0.5 |
-| slow_cold | 60/1, 40/0.3 | 0.6670 miss | -0.3537 miss | -0.1633 miss | 6.1 |
-| slow_cold | 100/1, 40/0.3 | 0.3962 miss | -0.2056 miss | -0.0979 miss | 10.4 |
-| fast_hot | 20/0.3, 20/0.3 | 0.1946 ok | 0.0024 ok | -0.1400 miss | 46.9 |
-| fast_hot | 60/1, 40/0.3 | 0.1903 ok | 0.0546 miss | -0.0861 miss | 483.5 |
-| fast_hot | 100/1, 40/0.3 | 0.1164 ok | 0.0335 ok | -0.0531 miss | 815.7 |
-| slow_mos_fast_passives | 20/0.3, 20/0.3 | 1.3208 miss | -0.9620 miss | -0.3274 miss | 0.5 |
-| slow_mos_fast_passives | 60/1, 40/0.3 | 0.6521 miss | -0.3434 miss | -0.1578 miss | 6.1 |
-| slow_mos_fast_passives | 100/1, 40/0.3 | 0.3896 miss | -0.2010 miss | -0.0952 miss | 10.4 |
-| fast_mos_slow_passives | 20/0.3, 20/0.3 | 0.1967 ok | 0.0026 ok | -0.1445 miss | 46.9 |
-| fast_mos_slow_passives | 60/1, 40/0.3 | 0.1923 ok | 0.0555 miss | -0.0882 miss | 483.5 |
-| fast_mos_slow_passives | 100/1, 40/0.3 | 0.1173 ok | 0.0339 ok | -0.0539 miss | 815.7 |
-| fast_hot_low_supply | 20/0.3, 20/0.3 | 0.5464 miss | -0.2727 miss | -0.1400 miss | 9.2 |
-| fast_hot_low_supply | 60/1, 40/0.3 | 0.3061 miss | -0.0511 miss | -0.0861 miss | 106.5 |
-| fast_hot_low_supply | 100/1, 40/0.3 | 0.1920 ok | -0.0356 ok | -0.0531 miss | 181.1 |
-
-The 20/0.3 rows repeat the full run above. With 60/1 the closed figure falls below 0.3 % at tt, fast_hot and fast_mos_slow_passives, and 100/1 adds fast_hot_low_supply. slow_cold and slow_mos_fast_passives still reach 0.39 % with 100/1, the change with VDD misses at every corner (-0.053 % at best), and 60/1 moves the change with temperature past its limit at the two fast corners (0.055 %). The leak grows with the NMOS gate area, to 816 nA into node A or B at fast_hot and 120 C with 100/1, ten times the current in R4. A wider NMOS therefore trades the closed-gate figure for a leak into the core's nodes.
