@@ -17,6 +17,16 @@ proc harness::folder {name} {
     return $path
 }
 
+# a file in the test's run folder (the global folder)
+proc write_file {name text} {
+    global folder
+    set path [file join $folder $name]
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
 proc expect {condition message} {
     if {![uplevel 1 [list expr $condition]]} {
         error $message

@@ -12,15 +12,6 @@ proc close_to {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-proc write_file {name text} {
-    global folder
-    set path [file join $folder $name]
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
-    return $path
-}
-
 # resistance from voltage and current
 
 test resistance_by_hand {

@@ -19,15 +19,6 @@ proc grid {from to step} {
     return $points
 }
 
-proc write_file {name text} {
-    global folder
-    set path [file join $folder $name]
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
-    return $path
-}
-
 # box TC
 
 test box_paper_case {
