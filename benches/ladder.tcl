@@ -1,6 +1,7 @@
 # Trim ladder bench: resistance of the R2 and R4 ladders over corners, temperatures and codes
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require nemap
 package require nemap::measure
 
 namespace eval ladder {
@@ -147,21 +148,8 @@ proc ladder::size {text} {
 # netlist
 
 proc ladder::read_lines {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "ladder: netlist $path is missing"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-
-    # continuation lines joined
-    set lines {}
-    foreach line [split [string map [list \r {}] $text] \n] {
-        if {[string match +* $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
+    if {[catch {nemap::spice_lines $path} lines]} {
+        error "ladder: $lines"
     }
     return $lines
 }
@@ -332,17 +320,10 @@ proc ladder::copy_netlist {source cell target sizes} {
 # decks
 
 proc ladder::models {} {
-    global env
-    set kit [expr {[info exists env(PDK)] ? $env(PDK) : "ihp-sg13g2"}]
-    if {$kit ne "ihp-sg13g2"} {
-        error "ladder: PDK is '$kit', the bench needs ihp-sg13g2"
+    if {[catch {nemap::kit_paths} paths]} {
+        error "ladder: $paths"
     }
-    set kit_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    set path [file join $kit_root $kit libs.tech ngspice models]
-    if {![file isdirectory $path]} {
-        error "ladder: the kit's ngspice models are not in $path"
-    }
-    return $path
+    dict get $paths models
 }
 
 proc ladder::write_spiceinit {folder} {
@@ -471,12 +452,11 @@ proc ladder::read_output {text codes where} {
     return $result
 }
 
-# one ngspice run in the run folder; a timeout guards against a hung process
+# one ngspice run in the run folder
 proc ladder::simulate {folder deck} {
     variable simulator
     set log [file rootname $deck].log
-    set guard [auto_execok timeout]
-    set command [concat [expr {$guard eq "" ? {} : [list {*}$guard 600]}] $simulator -b [list $deck]]
+    set command [list $simulator -b $deck]
     set here [pwd]
     cd $folder
     set failed [catch {exec {*}$command >& $log} message]

@@ -2,6 +2,7 @@
 # Loop gain, phase margin and amplifier gain of the bandgap at each corner
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require nemap
 package require nemap::measure
 
 namespace eval loop_bench {
@@ -19,12 +20,21 @@ namespace eval loop_bench {
         netlist build/spice/bandgap.spice folder build/loop
         corners {tt slow_cold fast_hot} temps {-40 27 120}
         code_r2 {10 0000 0000} code_r4 {10 0000 0000} load 10p
-        cc {} rz {} cd {} jobs 2 guard 3600
+        cc {} rz {} cd {} jobs 2
     }
     # The sweep's scale, checked against the rows of every table.
     variable sweep {dec 20 1 100meg}
     variable points 161
     variable vref_window {0.63 0.77}
+    # Newton from the nodesets at 120 C failed or, through gmin and source
+    # stepping, landed on another state in most runs of the design study, so
+    # above settle_above C each operating point is a 1 ms transient from the
+    # nodesets, without Newton first. Below it Newton converges at once, and
+    # the transient took 20 minutes at -40 C. Every operating point must
+    # agree with the start sweep.
+    variable settle "optran 0 0 0 1u 1m 0"
+    variable settle_above 100
+    variable agree {op_vref 1e-4 op_pg 1e-3}
 }
 
 proc loop_bench::options {defaults arguments} {
@@ -45,35 +55,30 @@ proc loop_bench::options {defaults arguments} {
 # kit
 
 proc loop_bench::kit {} {
-    global env
-    set kit [expr {[info exists env(PDK)] ? $env(PDK) : "ihp-sg13g2"}]
-    if {$kit ne "ihp-sg13g2"} {
-        error "loop: PDK is '$kit', the benches run on ihp-sg13g2 only"
-    }
-    set root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    set tech [file join $root $kit libs.tech ngspice]
-    foreach path [list [file join $tech models cornerMOSlv.lib] [file join $tech osdi psp103.osdi]] {
+    set paths [nemap::kit_paths]
+    foreach name {psp103 psp103_nqs r3_cmc mosvar} {
+        set path [file join [dict get $paths osdi] $name.osdi]
         if {![file readable $path]} {
             error "loop: $path is missing"
         }
     }
-    return $tech
+    return $paths
 }
 
 proc loop_bench::spiceinit {folder} {
-    set tech [kit]
+    set osdi [dict get [kit] osdi]
     set fh [open [file join $folder .spiceinit] w]
     puts $fh "set num_threads=1"
     foreach name {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $fh "osdi [file join $tech osdi $name.osdi]"
+        puts $fh "osdi [file join $osdi $name.osdi]"
     }
     close $fh
 }
 
 proc loop_bench::model_lines {mos passive} {
-    set models [file join [kit] models]
+    set models [dict get [kit] models]
     set lines {}
-    foreach {file section} [list cornerMOSlv.lib $mos cornerRES.lib res_$passive \
+    foreach {file section} [list cornerMOSlv.lib $mos cornerMOShv.lib $mos cornerRES.lib res_$passive \
             cornerCAP.lib cap_$passive cornerHBT.lib hbt_$passive] {
         lappend lines ".lib [file join $models $file] $section"
     }
@@ -82,21 +87,10 @@ proc loop_bench::model_lines {mos passive} {
 
 # netlist
 
-# Continuation lines are joined, so that every device is one line.
+# continuation lines joined, so that every device is one line
 proc loop_bench::read_netlist {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "loop: netlist $path is missing"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    set lines {}
-    foreach line [split [string map {\r {}} $text] \n] {
-        if {[string match +* $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
+    if {[catch {nemap::spice_lines $path} lines]} {
+        error "loop: $lines"
     }
     return $lines
 }
@@ -135,14 +129,41 @@ proc loop_bench::ports {lines} {
     return $ports
 }
 
+# HBT self-heating off (selft=0) on every npn13G2 instance of the copy. At
+# these currents the start sweep finds each HBT's thermal node below 1 mK,
+# and with it on the operating point at 120 C failed in gmin and source
+# stepping, the first iteration giving the model's temperature limiter NaN.
+proc loop_bench::no_self_heating {lines} {
+    set result {}
+    set count 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase x* [lindex $words 0]] && [lsearch -exact -nocase $words npn13G2] > 0} {
+            if {[lsearch -glob -nocase $words selft=*] >= 0} {
+                error "loop: [lindex $words 0] already sets selft"
+            }
+            lappend words selft=0
+            set line [join $words]
+            incr count
+        }
+        lappend result $line
+    }
+    if {$count == 0} {
+        error "loop: the netlist has no npn13G2 instance"
+    }
+    return $result
+}
+
 # Breaks the loop at the amplifier's output: the drains of XMP8 and XMN7 and
-# the Miller capacitor move to pgo, and pg and pgo become ports. The options
-# cc, rz and cd resize XCc, put an rppd of that length (0.5 um wide) in series
-# with it, and resize XCd (0 removes it); sizes are in um.
+# the Miller branch move to pgo, and pg and pgo become ports. The Miller
+# branch ends on pg at XRz (series resistor from ccz) or, without one, at
+# XCc. The options cc, rz and cd resize XCc, set the length of XRz (0.5 um
+# rppd, added after XCc when the netlist has none), and resize XCd (0
+# removes it); sizes are in um.
 proc loop_bench::open_loop {lines args} {
     set opts [options {cc {} rz {} cd {}} $args]
     lassign [block $lines] first last
-    set moved [dict create xmp8 0 xmn7 0 xcc 0 xcd 0]
+    set moved [dict create xmp8 0 xmn7 0 xcc 0 xrz 0 xcd 0 branch 0]
     set result [lrange $lines 0 [expr {$first - 1}]]
     set words [regexp -all -inline {\S+} [lindex $lines $first]]
     set params [lsearch -glob $words *=*]
@@ -152,11 +173,12 @@ proc loop_bench::open_loop {lines args} {
         set words [linsert $words $params pg pgo]
     }
     lappend result [join $words]
+    set series [expr {[lsearch -regexp [lrange $lines $first $last] {(?i)^xrz\s}] >= 0}]
     for {set index [expr {$first + 1}]} {$index < $last} {incr index} {
         set line [lindex $lines $index]
         set words [regexp -all -inline {\S+} $line]
         set name [string tolower [lindex $words 0]]
-        if {[regexp {^xmp8(\[\d+\])?$} $name] || $name eq "xmn7"} {
+        if {[regexp {^xm(p8|n7)(\[\d+\])?$} $name]} {
             if {![string equal -nocase [lindex $words 1] pg]} {
                 error "loop: drain of [lindex $words 0] is '[lindex $words 1]', not pg"
             }
@@ -164,20 +186,43 @@ proc loop_bench::open_loop {lines args} {
             dict incr moved [string range $name 0 3]
             lappend result [join $words]
         } elseif {$name eq "xcc"} {
-            set terminal [lsearch -nocase [lrange $words 1 2] pg]
-            if {$terminal < 0} {
-                error "loop: XCc does not reach pg ([join [lrange $words 1 2]])"
-            }
+            dict incr moved xcc
             set words [resize $words [dict get $opts cc]]
-            if {[dict get $opts rz] eq ""} {
+            set terminal [lsearch -nocase [lrange $words 1 2] pg]
+            if {$series} {
+                if {$terminal >= 0} {
+                    error "loop: XCc and XRz both reach pg"
+                }
+                lappend result [join $words]
+            } elseif {$terminal < 0} {
+                error "loop: XCc does not reach pg ([join [lrange $words 1 2]]) and there is no XRz"
+            } elseif {[dict get $opts rz] eq ""} {
                 lset words [expr {$terminal + 1}] pgo
                 lappend result [join $words]
+                dict incr moved branch
             } else {
                 set length [size [dict get $opts rz] "XRz length"]
                 lset words [expr {$terminal + 1}] ccz
                 lappend result [join $words] "XRz ccz pgo VSS rppd w=0.5u l=${length}u"
+                dict incr moved branch
             }
-            dict incr moved xcc
+        } elseif {$name eq "xrz"} {
+            dict incr moved xrz
+            set terminal [lsearch -nocase [lrange $words 1 2] pg]
+            if {$terminal < 0} {
+                error "loop: XRz does not reach pg ([join [lrange $words 1 2]])"
+            }
+            lset words [expr {$terminal + 1}] pgo
+            if {[dict get $opts rz] ne ""} {
+                set length [size [dict get $opts rz] "XRz length"]
+                set at [lsearch -glob -nocase $words l=*]
+                if {$at < 0} {
+                    error "loop: XRz has no l= to resize"
+                }
+                lset words $at "l=${length}u"
+            }
+            lappend result [join $words]
+            dict incr moved branch
         } elseif {$name eq "xcd"} {
             dict incr moved xcd
             if {[dict get $opts cd] ne "" && [size [dict get $opts cd] "XCd width"] == 0} {
@@ -190,9 +235,10 @@ proc loop_bench::open_loop {lines args} {
     }
     lappend result {*}[lrange $lines $last end]
 
-    if {[dict get $moved xmp8] < 1 || [dict get $moved xmn7] != 1 || [dict get $moved xcc] != 1} {
-        error "loop: expected XMP8, one XMN7 and one XCc on pg, found\
-            [dict get $moved xmp8], [dict get $moved xmn7] and [dict get $moved xcc]"
+    if {[dict get $moved xmp8] < 1 || [dict get $moved xmn7] < 1 || [dict get $moved xcc] != 1
+            || [dict get $moved branch] != 1} {
+        error "loop: expected XMP8, XMN7, one XCc and one Miller branch on pg, found\
+            [dict get $moved xmp8], [dict get $moved xmn7], [dict get $moved xcc] and [dict get $moved branch]"
     }
     if {[dict get $opts cd] ne "" && [dict get $moved xcd] != 1} {
         error "loop: -cd given, but the netlist has [dict get $moved xcd] XCd"
@@ -255,11 +301,25 @@ proc loop_bench::instance {ports code_r2 code_r4} {
     return "Xdut [join $nets] bandgap"
 }
 
-proc loop_bench::nodesets {vdd pg} {
-    set values [list xdut.a 0.67 xdut.b 0.67 xdut.bq 0.63 xdut.c 0.70 vref 0.71 \
+# The nodesets that lead the operating point to the working solution, as
+# node and value pairs. pg is a port of the open-loop copy and a node inside
+# the closed one. The node between XCc and a series resistor sits at pg, and
+# left at 0 V it sent the operating point into minutes of gmin stepping.
+proc loop_bench::nodeset_values {vdd pg} {
+    set pg_value [format %.3f [expr {$vdd - 0.73}]]
+    list xdut.a 0.67 xdut.b 0.67 xdut.bq 0.63 xdut.c 0.70 vref 0.71 \
         xdut.nb 0.35 xdut.x1 0.7 xdut.x2 0.7 xdut.tail 0.3 xdut.st 0 xdut.sg 0.4 \
-        xdut.sc 0.6 $pg [format %.3f [expr {$vdd - 0.73}]] xdut.stb $vdd]
-    join [lmap {node value} $values {format "v(%s)=%s" $node $value}] " "
+        xdut.sc 0.6 xdut.nbh 0.6 $pg $pg_value xdut.ccz $pg_value xdut.stb $vdd
+}
+
+# six nodes to a line
+proc loop_bench::nodeset_line {values} {
+    set lines {}
+    set pairs [lmap {node value} $values {format "v(%s)=%s" $node $value}]
+    for {set first 0} {$first < [llength $pairs]} {incr first 6} {
+        lappend lines ".nodeset [join [lrange $pairs $first [expr {$first + 5}]] " "]"
+    }
+    join $lines \n
 }
 
 # control block
@@ -268,9 +328,9 @@ proc loop_bench::nodesets {vdd pg} {
 # current run (Iloop), combined into T = (Tv Ti - 1) / (Tv + Ti + 2), which
 # keeps the load of pg on the amplifier. The amplifier's gain is v(pgo) over
 # v(b) - v(a) in the voltage run, where pg moves 1/T as much as pgo.
-proc loop_bench::control {a b {figures {}}} {
+proc loop_bench::control {a b {figures {}} {settle {}}} {
     variable sweep
-    set lines [list .control "set wr_singlescale" "set wr_vecnames" "set numdgt=12" op]
+    set lines [list .control {*}$settle "set wr_singlescale" "set wr_vecnames" "set numdgt=12" op]
     foreach {name expression} $figures {
         lappend lines "let $name = $expression" "print $name"
     }
@@ -290,13 +350,12 @@ proc loop_bench::control {a b {figures {}}} {
     join $lines \n
 }
 
-proc loop_bench::deck {corner temp opts} {
+proc loop_bench::circuit {corner temp opts nodesets} {
     variable corners
     if {![dict exists $corners $corner]} {
         error "loop: unknown corner '$corner'"
     }
     set settings [dict get $corners $corner]
-    set vdd [dict get $settings vdd]
     set ports [ports [read_netlist [dict get $opts netlist]]]
     lappend ports pg pgo
     join [list \
@@ -305,30 +364,100 @@ proc loop_bench::deck {corner temp opts} {
         ".include dut.sp" \
         ".temp $temp" \
         ".option reltol=1e-5" \
-        "Vdd vdd 0 $vdd" \
+        "Vdd vdd 0 [dict get $settings vdd]" \
         [instance $ports [dict get $opts code_r2] [dict get $opts code_r4]] \
         "Cload vref 0 [dict get $opts load]" \
         "Vloop pg pgo dc 0 ac 1" \
         "Iloop 0 pgo dc 0 ac 0" \
-        ".nodeset [nodesets $vdd pg]" \
-        [control xdut.a xdut.b {
-            op_vref v(vref) op_pg v(pg) op_offset_mv {1000 * (v(xdut.a) - v(xdut.b))}}] \
-        .end ""] \n
+        [nodeset_line $nodesets]] \n
+}
+
+# The operating point from the nodesets is reliable at 27 C only. Elsewhere
+# it can land on the low solution with the start-up still on (ss with bcs
+# passives at 1.08 V and -40 C) or take minutes of gmin stepping, so the
+# start deck solves 27 C and follows the solution in steps of at most 5 C to
+# the bench's temperature. It writes every node there, and the loop deck
+# takes the nodesets of its chosen nodes from that point. A nodeset on every
+# node is worse: at 120 C it sent the operating point into source stepping
+# that failed, while the chosen nodes converged in about 15 s.
+proc loop_bench::start_deck {corner temp opts} {
+    variable corners
+    set vdd [dict get $corners $corner vdd]
+    set values [nodeset_values $vdd pg]
+    set steps [expr {max(1, int(ceil(abs($temp - 27) / 5.0)))}]
+    set step [expr {$temp == 27 ? 1 : ($temp - 27) / double($steps)}]
+    join [list [circuit $corner 27 $opts $values] .control \
+        "set wr_singlescale" "set wr_vecnames" "set numdgt=12" \
+        "dc temp 27 $temp $step" "wrdata start.txt all" .endc .end ""] \n
+}
+
+# Node and value pairs of the start sweep's last point, which must lie at
+# the temperature. Branch currents and internal device nodes (names with #)
+# and the repeated scale are left out.
+proc loop_bench::start_values {path temp} {
+    set table [nemap::measure::read_table $path -min_rows 1]
+    set names [dict get $table names]
+    if {[lindex $names 0] ne "temp-sweep"} {
+        error "loop: $path starts with '[lindex $names 0]', not the temperature sweep"
+    }
+    set last [lindex [nemap::measure::column $table 0] end]
+    if {abs($last - $temp) > 1e-6} {
+        error "loop: the start sweep ends at $last C, not $temp C"
+    }
+    set values {}
+    set index 0
+    foreach name $names {
+        if {$name ne "temp-sweep" && [string first # $name] < 0} {
+            lappend values $name [lindex [nemap::measure::column $table $index] end]
+        }
+        incr index
+    }
+    return $values
+}
+
+# writes the loop deck from the start sweep's last point
+proc loop_bench::prepare_loop {opts job} {
+    variable settle
+    variable settle_above
+    set corner [dict get $job corner]
+    set temp [dict get $job temp]
+    variable corners
+    set path [file join [dict get $job folder] start.txt]
+    set found [start_values $path $temp]
+    set values {}
+    foreach {node value} [nodeset_values [dict get $corners $corner vdd] pg] {
+        if {![dict exists $found $node]} {
+            error "loop: $path has no node $node"
+        }
+        lappend values $node [dict get $found $node]
+    }
+    set fh [open [file join [dict get $job folder] loop.sp] w]
+    puts $fh [circuit $corner $temp $opts $values]
+    puts $fh [control xdut.a xdut.b {
+        op_vref v(vref) op_pg v(pg) op_offset_mv {1000 * (v(xdut.a) - v(xdut.b))}} [expr {$temp > $settle_above ? [list $settle] : {}}]]
+    puts $fh .end
+    close $fh
 }
 
 # simulation
 
-# Runs ngspice -b on each job (a dict of folder and deck), at most jobs at a
-# time. Returns the jobs with their output and a failure message, empty when
-# the run finished cleanly.
-proc loop_bench::run_all {jobs width guard} {
+# Runs ngspice -b on each job, at most width at a time. A job is a dict with
+# its folder and a list of decks (steps) that run one after the other in it.
+# Before each step after the first, the command prefix in prepare is called
+# with the job, whose output then holds the previous step's output, and it
+# writes that step's deck. Returns the jobs with the output of their last
+# step and a failure message, empty when every step finished cleanly.
+proc loop_bench::run_all {jobs width} {
     variable pool
     set pool [dict create waiting $jobs running 0 done {}]
     while {[llength [dict get $pool waiting]] > 0 || [dict get $pool running] > 0} {
         while {[dict get $pool running] < $width && [llength [dict get $pool waiting]] > 0} {
             set job [lindex [dict get $pool waiting] 0]
             dict set pool waiting [lrange [dict get $pool waiting] 1 end]
-            start $job $guard
+            dict set job step 0
+            dict set job output ""
+            dict set job failure ""
+            start $job
         }
         if {[dict get $pool running] > 0} {
             vwait loop_bench::pool
@@ -337,21 +466,20 @@ proc loop_bench::run_all {jobs width guard} {
     return [dict get $pool done]
 }
 
-proc loop_bench::start {job guard} {
+proc loop_bench::start {job} {
     variable pool
-    set folder [dict get $job folder]
+    variable output
+    set deck [lindex [dict get $job steps] [dict get $job step]]
     set here [pwd]
-    cd $folder
-    set failed [catch {open |[list timeout $guard ngspice -b [dict get $job deck] 2>@1] r} channel]
+    cd [dict get $job folder]
+    set failed [catch {open |[list ngspice -b $deck 2>@1] r} channel]
     cd $here
     if {$failed} {
-        dict set job output ""
         dict set job failure "ngspice did not start: $channel"
         dict lappend pool done $job
         return
     }
     dict incr pool running
-    variable output
     set output($channel) ""
     fconfigure $channel -blocking 0
     fileevent $channel readable [list loop_bench::collect $channel $job]
@@ -367,26 +495,38 @@ proc loop_bench::collect {channel job} {
     dict set job output $output($channel)
     unset output($channel)
     fconfigure $channel -blocking 1
+    set deck [lindex [dict get $job steps] [dict get $job step]]
     set failure ""
     if {[catch {close $channel} message]} {
-        set failure "ngspice failed ([lindex $::errorCode 0] [lindex $::errorCode end])"
+        set failure "ngspice failed on $deck ([lindex $::errorCode 0] [lindex $::errorCode end])"
     }
-    set fh [open [file join [dict get $job folder] ngspice.log] w]
+    set fh [open [file join [dict get $job folder] [file rootname $deck].log] w]
     puts -nonewline $fh [dict get $job output]
     close $fh
     if {$failure eq ""} {
-        set failure [complaint [dict get $job output]]
+        set failure [complaint [dict get $job output] $deck]
+    }
+    dict incr pool running -1
+    dict incr job step
+    if {$failure eq "" && [dict get $job step] < [llength [dict get $job steps]]} {
+        if {[catch {{*}[dict get $job prepare] $job} message]} {
+            set failure $message
+        } else {
+            start $job
+            return
+        }
     }
     dict set job failure $failure
-    dict incr pool running -1
     dict lappend pool done $job
 }
 
-# the first line of the output that reports a failed analysis
-proc loop_bench::complaint {output} {
+# The first line of the output that reports a failed analysis. The singular
+# matrix and gmin stepping warnings of the first iterations are not failures,
+# because ngspice goes on to converge or reports an error.
+proc loop_bench::complaint {output deck} {
     foreach line [split $output \n] {
-        if {[regexp -nocase {\merror\M|\maborted\M|singular matrix|timestep too small|no convergence} $line]} {
-            return "ngspice: [string trim $line]"
+        if {[regexp -nocase {\merror\M|\maborted\M|timestep too small|no convergence} $line]} {
+            return "ngspice on $deck: [string trim $line]"
         }
     }
     return ""
@@ -572,6 +712,7 @@ proc loop_bench::result {job} {
         error [dict get $job failure]
     }
     set op [figures [dict get $job output] {op_vref op_pg op_offset_mv}]
+    agrees $op [file join [dict get $job folder] start.txt] [dict get $job temp]
     lassign $vref_window low high
     if {[dict get $op op_vref] < $low || [dict get $op op_vref] > $high} {
         error [format "loop: VREF %.4f V lies outside %s to %s V, so the core is off its working point" \
@@ -583,6 +724,24 @@ proc loop_bench::result {job} {
     set result [dict merge $op [margins $freqs $loop_re $loop_im]]
     dict set result amp_db [amp_gain $freqs $amp_re $amp_im]
     return $result
+}
+
+# The operating point of the loop deck against the start sweep's last
+# point, which was reached by following the solution from 27 C.
+proc loop_bench::agrees {op path temp} {
+    variable agree
+    set start [start_values $path $temp]
+    foreach {name tolerance} $agree node [list vref pg] {
+        set found [dict get $op $name]
+        if {![dict exists $start $node]} {
+            error "loop: $path has no node $node"
+        }
+        set expected [dict get $start $node]
+        if {abs($found - $expected) > $tolerance} {
+            error [format "loop: %s is %.6f V, the start sweep's %.6f V, so the operating point is another state" \
+                $node $found $expected]
+        }
+    }
 }
 
 # report
@@ -611,7 +770,7 @@ proc loop_bench::compensation {opts} {
     set cc [dict get $opts cc]
     lappend parts [expr {$cc eq "" ? "XCc as drawn" : "XCc ${cc} x ${cc} um"}]
     set rz [dict get $opts rz]
-    lappend parts [expr {$rz eq "" ? "no series resistor" : "XRz rppd 0.5 x ${rz} um in series with XCc"}]
+    lappend parts [expr {$rz eq "" ? "XRz as drawn" : "XRz rppd 0.5 x ${rz} um"}]
     set cd [dict get $opts cd]
     lappend parts [expr {$cd eq "" ? "XCd as drawn" : ($cd == 0 ? "no XCd" : "XCd ${cd} x ${cd} um")}]
     join $parts ", "
@@ -627,12 +786,12 @@ proc loop_bench::main {arguments} {
             dict set opts $key [file join $root $path]
         }
     }
-    foreach key {jobs guard} {
+    foreach key {jobs} {
         if {![string is integer -strict [dict get $opts $key]] || [dict get $opts $key] < 1} {
             error "loop: -$key must be a positive integer"
         }
     }
-    set lines [open_loop [read_netlist [dict get $opts netlist]] \
+    set lines [open_loop [no_self_heating [read_netlist [dict get $opts netlist]]] \
         -cc [dict get $opts cc] -rz [dict get $opts rz] -cd [dict get $opts cd]]
 
     set jobs {}
@@ -645,13 +804,14 @@ proc loop_bench::main {arguments} {
             set fh [open [file join $folder dut.sp] w]
             puts $fh [join $lines \n]
             close $fh
-            set fh [open [file join $folder deck.sp] w]
-            puts -nonewline $fh [deck $corner $temp $opts]
+            set fh [open [file join $folder start.sp] w]
+            puts -nonewline $fh [start_deck $corner $temp $opts]
             close $fh
-            lappend jobs [dict create corner $corner temp $temp folder $folder deck deck.sp]
+            lappend jobs [dict create corner $corner temp $temp folder $folder \
+                steps {start.sp loop.sp} prepare [list loop_bench::prepare_loop $opts]]
         }
     }
-    set done [run_all $jobs [dict get $opts jobs] [dict get $opts guard]]
+    set done [run_all $jobs [dict get $opts jobs]]
 
     # report in the order of the options
     set order [lmap job $jobs {list [dict get $job corner] [dict get $job temp]}]
@@ -681,7 +841,7 @@ proc loop_bench::by_order {order left right} {
         - [lsearch -exact $order [list [dict get $right corner] [dict get $right temp]]]}
 }
 
-# tclsh benches/loop.tcl ?-netlist PATH? ?-folder PATH? ?-corners LIST? ?-cc UM -rz UM -cd UM?
+# tclsh benches/loop.tcl ?-netlist PATH? ?-folder PATH? ?-corners LIST? ?-temps LIST? ?-jobs N? ?-cc UM -rz UM -cd UM?
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {loop_bench::main $::argv} status]} {
         puts stderr $status

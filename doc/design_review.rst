@@ -16,17 +16,17 @@ The plan of the reference was reviewed before design work, by reading and arithm
      - The spread was worked at 27 C with 16 Q1 units. At 120 C every HBT term is 31 % larger, and Q1 also reaches Vref through Vbe1 into R2 and R4, so sigma/mean is 1.0 to 1.1 % at fast_hot against 0.833 %.
      - blocks untrimmed_spread
      - Q1 and Q3 are 49 units each and Q2 is 392 (7 x 7 tiles of 3x3), and the amplifier's offset is held to 0.3 mV sigma. The budget is worked at 120 C to 0.70 %.
-     - The arrays exist: npn_1to8_7x7 (49 Q1, 392 Q2) and npn_plain_7x7 (49 Q3) pass drc, lvs and the npn bench in ``signoff run signoff/primitives.toml``. The spread bench is not built yet (pending ``bandgap:spec:untrimmed_spread``, ``nemap:spread_budget``).
+     - The arrays exist: npn_1to8_7x7 (49 Q1, 392 Q2) and npn_plain_7x7 (49 Q3) pass drc, lvs and the npn bench in ``signoff run signoff/primitives.toml``. The offset bench gives 0.210 mV sigma of amplifier offset over 40 samples at tt, load included, against 0.3 mV (Loop and offset results, section Offset). The spread bench is not built yet (pending ``bandgap:spec:untrimmed_spread``, ``nemap:spread_budget``).
    * - F2
      - Ladders at the grounded end with NMOS switches leak about 150 kohm across the 512 LSB segment at ff and 120 C, so the TC is about 200 ppm/C. An NMOS at the R4 node cannot close at ss and -40 C.
      - blocks tc_trimmed
      - Every ladder uses CMOS transmission gates, each PMOS in its own n-well tied to the node-side terminal. The schematic changed the fix in two ways (see the schematic's findings below): the NMOS is thick-oxide (sg13_hv_nmos 40/0.45 um), and R2's ladder sits at a tap at 0.35 of the node voltage, because at the node end neither device of a gate is well on at slow_cold and -40 C.
-     - The ladder bench (``tclsh benches/ladder.tcl -run schematic``, six corners and crossings): R2's ladder 7 of 18 figures within the limits, R4's 2 of 18, both missing at the slow MOS corners (closed gates up to 0.94 % and 1.78 % of the trimmed resistor). The tc bench holds 20 ppm/C at all three corners all the same (1.04 to 3.49 ppm/C). The misses are pending (``nemap:ladder_bench``).
+     - The ladder bench (``tclsh benches/ladder.tcl -run schematic``, six corners and crossings): R2's ladder 7 of 18 figures within the limits, R4's 2 of 18, both missing at the slow MOS corners (closed gates up to 0.94 % and 1.78 % of the trimmed resistor). The tc bench holds 20 ppm/C at all three corners all the same (0.55 to 4.20 ppm/C). The misses are pending (``nemap:ladder_bench``).
    * - F3
      - Equal PTAT and CTAT halves give about +400 ppm/C at the mid code, and zero TC needs R2 22 to 25 % lower, beyond a 20 % trim.
      - blocks tc_trimmed
      - R2 is sized for zero TC at the mid code at tt, and its trim spans about 12 % each way.
-     - The tc bench in ``signoff run signoff/bandgap.toml`` found R2 codes 535 (tt), 488 (slow_cold) and 518 (fast_hot), clear of both rails. The study of the codes over 40 samples is not run yet (pending ``nemap:trimmed_spread_study``).
+     - The tc bench in ``signoff run signoff/bandgap.toml`` found R2 codes 512 (tt), 472 (slow_cold) and 494 (fast_hot), clear of both rails. The study of the codes over 40 samples is not run yet (pending ``nemap:trimmed_spread_study``).
    * - F4
      - A bisection on R2 and a golden-section search on R4 take 51 to 53 sweeps against a bound of 48, only re-tilt the curve, and exit non-zero at a rail, which would make the R1 fault a crash.
      - blocks tc_trimmed and the R1 fault
@@ -51,7 +51,7 @@ The plan of the reference was reviewed before design work, by reading and arithm
      - With I3/I1 = 2 the nonlinear term falls with temperature, and the rsil share of R4 then opposes the correction, which costs the 5 ppm/C stretch row.
      - tc_trimmed_stretch
      - The Q3 to Q1 current ratio and the rppd/rsil mix are chosen by simulation so that the rsil share sharpens the correction, and the TC with R4 all rppd is recorded beside it.
-     - Q3 gets twice the branch current, so I3/I1 is about 4. The tc bench at tt with 0, 2 and 5 % of each R4 body in rsil gave 1.04, 1.03 and 1.29 ppm/C after trim (``tclsh benches/r4_mix_study.tcl 0.02 0.05``), so the rsil share did not sharpen the correction beyond the search's scatter, and R4 stays all rppd. The stretch row holds at all three corners (at most 3.49 ppm/C).
+     - Q3 gets twice the branch current, so I3/I1 is about 4. The tc bench at tt with 0, 2 and 5 % of each R4 body in rsil gave 1.04, 1.03 and 1.29 ppm/C after trim (``tclsh benches/r4_mix_study.tcl 0.02 0.05`` on the first schematic), so the rsil share did not sharpen the correction beyond the search's scatter, and R4 stays all rppd. The stretch row holds at all three corners (at most 4.20 ppm/C, slow_cold).
 
 Second review
 -------------
@@ -112,8 +112,8 @@ The schematic changed the plan in the ways below. Each was found by simulation o
    * - N2
      - Q2's 392 collector-substrate junctions leak about 54 pA each at 120 C, 3.5 % of a unit's current, and only Q2 loses it. dVbe is 5.5 % above kT/q ln 8 at 120 C and Vref turns up by 5 mV from 100 to 120 C, about 30 ppm/C.
      - tc_trimmed
-     - 50 npn13G2 of Nx = 10 with all terminals on node A put about the same leakage there.
-     - The tc bench at the three corners after the change (1.04 to 3.49 ppm/C). It adds about 5,000 um2 of area.
+     - 50 npn13G2 of Nx = 10 with their collectors on node A put about the same leakage there. They were first drawn with all terminals on A; base and emitter are now on VSS (see N8).
+     - The tc bench at the three corners after the change (1.04 to 3.49 ppm/C with the first connection, 0.55 to 4.20 ppm/C with the second). It adds about 5,000 um2 of area.
    * - N3
      - A thin-oxide NMOS gate at VDD passes gate current into the ladder: 14 nA for 20/0.3 um at fast_hot and 120 C, 140 nA into R2's tap with ten gates closed, 28 % of R2's current. The trim model then missed by millivolts.
      - tc_trimmed
@@ -129,3 +129,18 @@ The schematic changed the plan in the ways below. Each was found by simulation o
      - start-up
      - While ST is high a PMOS holds the second stage off, and the start-up device is 0.5/2 um.
      - No transient has been run yet (pending ``nemap:review_s1_startup``).
+   * - N6
+     - The thin-oxide NMOS has an Early voltage of about 4 V at these currents whatever its length, so with a thin-oxide sink the amplifier's DC gain was 68.0 dB at slow_cold, below the plan's 70 dB. With 1 pF of Miller capacitance the loop had no phase margin at any corner (-25 to -45 degrees): about 6 pF of mirror gates on the second stage's output put its pole near 10 kHz, and the core adds one near 400 kHz.
+     - line_regulation, psrr, settling
+     - The second stage's sink is two sg13_hv_nmos of 20/8 um with their own bias (MP9 into MN10), the second stage four PMOS of 8/4 um, and the Miller branch 6 pF in series with 155 kohm of rppd.
+     - The loop bench (Loop and offset results): amplifier gain 84.3 to 88.6 dB and phase margin 67.1 to 77.1 degrees at the three corners from -40 to 120 C.
+   * - N7
+     - With the core off at fast_hot and 120 C, the start-up's eight NMOS of 1/2 um leak 171 nA out of ST with their gates at 6 mV, more than the 71 nA of the weak PMOS, so ST stays low and the core has a stable off state (VREF 0.8 mV).
+     - startup
+     - Four NMOS of 1/8 um (32 nA of leak there) against a PMOS of 0.15/40 um (144 nA), with the first mirror's NMOS also 1/8 um.
+     - Single devices in a test deck at ff and 120 C, and the loop bench no longer finds the off state. The startup bench is not built yet (pending ``nemap:review_s1_startup``).
+   * - N8
+     - The leakage twin with all three terminals on node A made the operating point at 120 C fail to converge in most decks; ngspice named its internal nodes in its singular-matrix warnings.
+     - every bench at 120 C
+     - Base and emitter on VSS. One device then leaks 0.301 nA at 120 C and 0.4 V instead of 0.281 nA; the twin was not re-centred for the 7 %.
+     - The loop bench's operating points at 120 C; the tc bench after the change (Bandgap reference, section TC after trim).

@@ -9,7 +9,7 @@ set netlist_path [file join $root build spice bandgap.spice]
 # instance counts of each device kind, by subcircuit
 set kinds {
     bandgap {
-        npn13G2 541 sg13_lv_pmos 19 sg13_lv_nmos 16 rppd 8 cap_cmim 2
+        npn13G2 541 sg13_lv_pmos 22 sg13_lv_nmos 11 sg13_hv_nmos 3 rppd 9 cap_cmim 2
         trim_ladder_r2 2 trim_ladder_r4 2
     }
     trim_ladder_r2 {rppd 10 sg13_hv_nmos 10 sg13_lv_nmos 10 sg13_lv_pmos 20}
@@ -21,11 +21,11 @@ set arrays {
     Q1 {49 {a a VSS VSS} 1}
     Q2 {392 {bq bq VSS VSS} 1}
     Q3 {49 {c c VSS VSS} 1}
-    QL {50 {a a a VSS} 10}
+    QL {50 {a VSS VSS VSS} 10}
 }
 
 # the benches probe these inside the bandgap
-set probed {a b bq c pg x1 x2 tail nb sc sg st stb ah a2 bh b2 a4 b4}
+set probed {a b bq c pg x1 x2 tail nb nbh ccz sc sg st stb ah a2 bh b2 a4 b4}
 
 set ladder_lsb {trim_ladder_r2 182.3 trim_ladder_r4 195.5}
 
@@ -332,11 +332,11 @@ test q3_unit_with_two_emitters {
 }
 
 test leakage_twin_on_the_wrong_node {
-    refused ql_node {regsub {\nXQL\[3\] a a a VSS} $text "\nXQL\[3\] b b b VSS"} {XQL\[3\] is b b b VSS}
+    refused ql_node {regsub {\nXQL\[3\] a VSS VSS VSS} $text "\nXQL\[3\] b VSS VSS VSS"} {XQL\[3\] is b VSS VSS VSS}
 }
 
 test multiplier_on_a_kit_device {
-    refused kit_m {regsub {(\nXMN7 pg nb VSS VSS sg13_lv_nmos w=4u l=10u ng=1) m=1} $text {\1 m=2}} "m=2 on XMN7"
+    refused kit_m {regsub {(\nXMN10 nbh nbh VSS VSS sg13_hv_nmos w=20u l=8u ng=2) m=1} $text {\1 m=2}} "m=2 on XMN10"
 }
 
 test multiplier_on_a_ladder {
@@ -356,7 +356,7 @@ test ports_in_the_wrong_order {
 }
 
 test one_pmos_too_many {
-    refused pmos_over {regsub {(\nXMS9 [^\n]*)} $text "\\1\nXMS9b x2 stb VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 m=1"} "20 sg13_lv_pmos instances, not 19"
+    refused pmos_over {regsub {(\nXMS9 [^\n]*)} $text "\\1\nXMS9b x2 stb VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 m=1"} "23 sg13_lv_pmos instances, not 22"
 }
 
 test one_ladder_segment_short {

@@ -28,10 +28,10 @@ N 150 -450 150 -410 {}
 N 150 -410 120 -410 {}
 C {sg13g2_pr/npn13G2.sym} 300 -450 0 0 {name=QL[49:0] model=npn13G2 spiceprefix=X Nx=10}
 N 320 -620 320 -480 {}
-N 280 -450 280 -510 {}
-N 280 -510 320 -510 {}
+N 280 -450 260 -450 {}
+C {lab_pin.sym} 260 -450 0 0 {name=l26 lab=VSS}
 N 320 -420 320 -400 {}
-C {lab_pin.sym} 320 -400 0 1 {name=l27 lab=a}
+C {lab_pin.sym} 320 -400 0 1 {name=l27 lab=VSS}
 N 320 -450 360 -450 {}
 N 360 -450 360 -400 {}
 C {lab_pin.sym} 360 -400 0 1 {name=l30 lab=VSS}
@@ -202,8 +202,8 @@ N 3100 -470 3120 -470 {}
 C {lab_pin.sym} 3120 -470 0 1 {name=l195 lab=x2}
 N 3020 -300 3040 -300 {}
 C {lab_pin.sym} 3040 -300 0 1 {name=l197 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3280 -560 0 0 {name=MP8[1:0] w=24u l=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 -230 0 0 {name=MN7 w=4u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3280 -560 0 0 {name=MP8[3:0] w=8u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3280 -230 0 0 {name=MN7[1:0] w=20u l=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3300 -590 3300 -610 {}
 C {lab_pin.sym} 3300 -610 0 1 {name=l201 lab=VDD}
 N 3300 -560 3330 -560 {}
@@ -217,18 +217,19 @@ N 3330 -190 3300 -190 {}
 N 3260 -560 3240 -560 {}
 C {lab_pin.sym} 3240 -560 0 0 {name=l211 lab=x2}
 N 3260 -230 3240 -230 {}
-C {lab_pin.sym} 3240 -230 0 0 {name=l213 lab=nb}
+C {lab_pin.sym} 3240 -230 0 0 {name=l213 lab=nbh}
 N 3300 -530 3300 -260 {}
 N 3300 -420 3320 -420 {}
 C {lab_pin.sym} 3320 -420 0 1 {name=l216 lab=pg}
-C {sg13g2_pr/cap_cmim.sym} 3460 -420 0 0 {name=Cc model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3460 -420 0 0 {name=Cc model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3600 -420 0 0 {name=Cd model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
 N 3460 -450 3460 -470 {}
 C {lab_pin.sym} 3460 -470 0 1 {name=l220 lab=x2}
 N 3600 -450 3600 -470 {}
 C {lab_pin.sym} 3600 -470 0 1 {name=l222 lab=VDD}
 N 3300 -360 3600 -360 {}
-N 3460 -390 3460 -360 {}
+N 3460 -390 3490 -390 {}
+C {lab_pin.sym} 3490 -390 0 1 {name=l224 lab=ccz}
 N 3600 -390 3600 -360 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4020 -560 0 1 {name=MS1 w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4140 -560 0 0 {name=MS2[3:0] w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -256,8 +257,8 @@ N 4030 -230 4030 -190 {}
 N 4030 -190 4000 -190 {}
 N 4000 -420 3980 -420 {}
 C {lab_pin.sym} 3980 -420 0 0 {name=l251 lab=sc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4180 -230 0 1 {name=MS3 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4300 -230 0 0 {name=MS4[7:0] w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4180 -230 0 1 {name=MS3 w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 -230 0 0 {name=MS4[3:0] w=1u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4160 -530 4160 -260 {}
 N 4200 -230 4280 -230 {}
 N 4240 -230 4240 -290 {}
@@ -274,7 +275,7 @@ N 4350 -230 4350 -190 {}
 N 4350 -190 4320 -190 {}
 N 4160 -420 4180 -420 {}
 C {lab_pin.sym} 4180 -420 0 1 {name=l269 lab=sg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -560 0 0 {name=MS5 w=0.15u l=80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -560 0 0 {name=MS5 w=0.15u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4320 -590 4320 -610 {}
 C {lab_pin.sym} 4320 -610 0 1 {name=l272 lab=VDD}
 N 4320 -560 4350 -560 {}
@@ -344,5 +345,30 @@ T {trims} 560 -700 0 0 0.6 0.6 {}
 T {amplifier} 2760 -700 0 0 0.6 0.6 {}
 T {start-up} 3900 -700 0 0 0.6 0.6 {}
 T {output} 5140 -700 0 0 0.6 0.6 {}
-T {QL: 50 npn13G2 Nx=10 on node A. Their collector-substrate leakage matches that of
-Q2's 392 units, so Q1 and Q2 lose the same current at 120 C.} 60 -60 0 0 0.4 0.4 {}
+T {QL: 50 npn13G2 Nx=10, collector on node A, base and emitter on VSS. Their collector-substrate
+leakage matches that of Q2's 392 units, so Q1 and Q2 lose the same current at 120 C.} 60 -60 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 100 0 0 {name=MP9 w=2.5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3420 70 3420 50 {}
+C {lab_pin.sym} 3420 50 0 1 {name=l900 lab=VDD}
+N 3420 100 3450 100 {}
+N 3450 100 3450 60 {}
+N 3450 60 3420 60 {}
+N 3380 100 3360 100 {}
+C {lab_pin.sym} 3360 100 0 0 {name=l901 lab=pg}
+N 3420 130 3420 370 {}
+N 3420 250 3440 250 {}
+C {lab_pin.sym} 3440 250 0 1 {name=l902 lab=nbh}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 400 0 0 {name=MN10 w=20u l=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3380 400 3380 340 {}
+N 3380 340 3420 340 {}
+N 3420 430 3420 450 {}
+C {lab_pin.sym} 3420 450 0 1 {name=l903 lab=VSS}
+N 3420 400 3450 400 {}
+N 3450 400 3450 440 {}
+N 3450 440 3420 440 {}
+C {sg13g2_pr/rppd.sym} 3700 100 0 0 {name=Rz w=0.5u l=300u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 3700 70 3700 50 {}
+C {lab_pin.sym} 3700 50 0 1 {name=l904 lab=ccz}
+N 3700 130 3700 150 {}
+C {lab_pin.sym} 3700 150 0 1 {name=l905 lab=pg}
+T {second-stage bias and Miller zero} 3340 -20 0 0 0.4 0.4 {}

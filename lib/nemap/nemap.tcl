@@ -24,13 +24,39 @@ proc nemap::kit_paths {} {
     set paths [dict create \
         root $root \
         magicrc [file join $root libs.tech magic $kit.magicrc] \
-        primitives [file join $root libs.ref sg13g2_pr gds sg13g2_pr.gds]]
+        primitives [file join $root libs.ref sg13g2_pr gds sg13g2_pr.gds] \
+        models [file join $root libs.tech ngspice models] \
+        osdi [file join $root libs.tech ngspice osdi]]
     foreach key {magicrc primitives} {
         if {![file readable [dict get $paths $key]]} {
             error "nemap: the kit file [dict get $paths $key] is missing"
         }
     }
+    foreach file {cornerMOSlv.lib cornerMOShv.lib cornerRES.lib cornerCAP.lib cornerHBT.lib} {
+        if {![file readable [file join [dict get $paths models] $file]]} {
+            error "nemap: the kit file [file join [dict get $paths models] $file] is missing"
+        }
+    }
     return $paths
+}
+
+# the lines of a SPICE netlist, each continuation line joined to its line
+proc nemap::spice_lines {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "nemap: netlist $path is missing"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set lines {}
+    foreach line [split [string map [list \r {}] $text] \n] {
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
 }
 
 # grid

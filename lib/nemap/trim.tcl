@@ -54,7 +54,7 @@ proc nemap::trim::send {simVar command} {
     dict incr sim marker
     set marker "@@nemap [dict get $sim marker]"
     if {[catch {puts $channel $command; puts $channel "echo $marker"; flush $channel} message]} {
-        error "trim: the simulator has gone ($message)"
+        error "trim: the simulator ended before '$command' could be sent ($message)"
     }
     set lines {}
     while {1} {

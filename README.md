@@ -2,7 +2,14 @@
 
 Nemap is a Tcl library of Magic layout generators for the 1.2 V devices of IHP SG13G2. Each generator draws a cell from one description and writes both its GDS and the SPICE netlist that LVS compares it with. The first block built with it is a sub-1 V current-mode bandgap reference with curvature compensation and two 10-bit trims. A class-AB rail-to-rail buffer follows at schematic level.
 
-The reference's schematic is in xschem/ (bandgap.sch, its symbol and the two trim ladders), and `make` netlists it with xschem to build/spice/bandgap.spice. The document Bandgap reference describes the design and its figures, which so far are at schematic level: the trimmed TC over the three corners from the tc bench, the trim ladders, and the R1 fault.
+The reference's schematic is in xschem/ (bandgap.sch, its symbol and the two trim ladders), and `make` netlists it with xschem to build/spice/bandgap.spice. The document Bandgap reference describes the design and its figures, which so far are at schematic level: the trimmed TC over the three corners from the tc bench, the trim ladders, the amplifier's loop and offset, and the R1 fault. The benches that signoff does not run are run by hand from the project's root, each with `PDK=ihp-sg13g2`:
+
+| command | figures | notes |
+|---|---|---|
+| `tclsh benches/loop.tcl -jobs 4` | loop gain, phase and gain margin, amplifier gain at three corners and three temperatures | about 15 minutes; the 120 C points take longest |
+| `tclsh benches/offset.tcl -jobs 6` | input offset over 40 mismatch samples at tt | about 2 minutes |
+| `tclsh benches/ladder.tcl -run schematic` | the trim ladders' closed and open resistance | six corners, four codes each |
+| `tclsh benches/op_points.tcl` | the operating point at each corner | about a minute |
 
 The library so far holds the npn13G2 array generator (1:8 common-centroid tiles of 3x3, or a plain array, each in a ring of dummy units) and the ptap guard ring generator. The document Primitive cells describes the arrays and their figures. Two further packages serve the benches and need neither Magic nor the kit: `nemap::measure` (box TC, line regulation, trim decoder, settling time and the reader for ngspice tables) and `nemap::trim` (the search for the two trim codes). The document Measurement routines and the trim search describes them.
 

@@ -19,11 +19,15 @@ and the output is Vref = 2 R3 I, because the output mirror is two units. R1, R2,
 
 We feed R4 into both core nodes rather than into one. A single R4 into node B made B rise above A at low currents, so the amplifier held the core off, and the working point shrank to a few millivolts of A - B at fast_hot. A single R4 into node A gives the curvature term the wrong sign.
 
-The amplifier has two stages. An NMOS pair (gates A and B, 60/12 um, six fingers) works into a PMOS mirror (24/12 um). The second stage is a PMOS common source (two of 24/12 um) with an NMOS sink, and its output is the mirror gate. A 1 pF MIM capacitor from the first stage's output to the mirror gate sets the dominant pole, and another 1 pF holds the mirror gate to VDD. The amplifier's bias comes from the mirror itself (MP5 into MN5).
+The amplifier has two stages. An NMOS pair (gates A and B, 60/12 um, six fingers) works into a PMOS mirror (24/12 um). The second stage is a PMOS common source (four of 8/4 um) with a thick-oxide NMOS sink (two sg13_hv_nmos of 20/8 um), and its output is the mirror gate. The sink has its own bias: MP9 (2.5/20 um) on the mirror gate feeds a thick-oxide diode (MN10, 20/8 um). A 6 pF MIM capacitor (63 um square) in series with 155 kohm of rppd (Rz, 0.5/300 um) runs from the first stage's output to the mirror gate. It sets the dominant pole, and Rz moves the Miller zero into the left half-plane. Another 1 pF holds the mirror gate to VDD. The first stage's tail is biased from the mirror itself (MP5 into MN5).
 
-The start-up senses the current in Q1, never a node voltage, because the CTAT resistors conduct long before the HBTs do. A single npn13G2 (Nx = 2, QS) shares Q1's base-emitter voltage. A copy of its current, scaled up 32 times by two mirrors, pulls the node ST low against a weak PMOS (0.15/80 um). While Q1 carries little, ST stays high, an NMOS pulls the mirror gate down and a PMOS holds the amplifier's second stage off, so the two cannot fight. Once Q1 carries a fair share of its current, ST falls and both let go.
+The thin-oxide NMOS is a poor current source at these currents: its Early voltage is about 4 V whatever its length (4/10 um at 2 uA and 27 C: 0.38 uS, 1/20 um: 0.20 uS). With a thin-oxide sink the amplifier's gain was 68 to 76 dB, below the 70 dB that the plan asks for at slow_cold. The thick-oxide sink (20/8 um at 1.5 uA: 0.05 to 0.06 uS) lifts it to 84 to 89 dB. The first design, with 1 pF of Miller capacitance and no Rz, had no phase margin at all, because the mirror gate carries about 6 pF of mirror gates and the core nodes add a pole near 400 kHz. The loop's figures are under Amplifier below.
 
-Node A also carries 50 npn13G2 of Nx = 10, with all three terminals on A (QL in the schematic). Q2's 392 collector-substrate junctions leak about 54 pA each at 120 C, which is 3.5 % of a unit's current. That current is lost to Q2 only, so dVbe grew by 5.5 % above kT/q ln 8 at 120 C and Vref turned up by 5 mV between 100 and 120 C. The leakage twin puts about the same junction leakage on node A. The count, 50, is the one that flattened the hot end at tt in the design study (45 devices still left an upturn, 55 a downturn of 0.4 mV). It costs area, about 5,000 um2 once drawn.
+The start-up senses the current in Q1, never a node voltage, because the CTAT resistors conduct long before the HBTs do. A single npn13G2 (Nx = 2, QS) shares Q1's base-emitter voltage. A copy of its current, scaled up 16 times by two mirrors (1:4 in PMOS of 1/2 um, then 1:4 in NMOS of 1/8 um), pulls the node ST low against a weak PMOS (0.15/40 um). While Q1 carries little, ST stays high, an NMOS pulls the mirror gate down and a PMOS holds the amplifier's second stage off, so the two cannot fight. Once Q1 carries a fair share of its current, ST falls and both let go.
+
+The first sizes (eight NMOS of 1/2 um against a PMOS of 0.15/80 um) failed at fast_hot. With the core off at 120 C, the eight NMOS leaked 171 nA out of ST with their gates at 6 mV, against 71 nA from the PMOS, so ST stayed low and the core had a second, stable state with VREF at 0.8 mV. The loop bench found it. The NMOS of 1/8 um, four of them, leak 32 nA there against 144 nA from a PMOS of 0.15/40 um (single devices in a test deck at ff and 120 C). The PMOS then draws 0.1 to 0.2 uA more while the core runs, and ST is released when Q1 carries about a fifth of its current rather than a twentieth. The startup bench has not been run yet, so this fix is not proven by a power-up.
+
+Node A also carries 50 npn13G2 of Nx = 10, each with its collector on A and its base and emitter on VSS (QL in the schematic). Q2's 392 collector-substrate junctions leak about 54 pA each at 120 C, which is 3.5 % of a unit's current. That current is lost to Q2 only, so dVbe grew by 5.5 % above kT/q ln 8 at 120 C and Vref turned up by 5 mV between 100 and 120 C. The leakage twin puts about the same junction leakage on node A. The count, 50, is the one that flattened the hot end at tt in the design study (45 devices still left an upturn, 55 a downturn of 0.4 mV). It costs area, about 5,000 um2 once drawn. QL was first drawn with all three terminals on A. With that connection the operating point at 120 C failed to converge in most decks of the loop study, and ngspice named QL's internal nodes in its singular-matrix warnings. An operating point at fast_hot and 120 C with QL removed converged at once. With base and emitter on VSS, one device leaks 0.301 nA at 120 C and 0.4 V (bcs), against 0.281 nA with all terminals on A, because its base-collector junction is now reverse biased too. The 7 % more leakage was not re-centred.
 
 | port | direction | meaning |
 |---|---|---|
@@ -39,9 +43,9 @@ At the mid codes (10 0000 0000 on both trims), each corner at its own temperatur
 
 | corner | T (C) | VDD (V) | VREF (V) | node A (V) | node C (V) | mirror gate (V) | A - B (mV) | supply (uA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27 | 1.20 | 0.7074 | 0.5517 | 0.5866 | 0.4966 | -0.017 | 10.29 |
-| slow_cold | -40 | 1.08 | 0.7090 | 0.6686 | 0.7009 | 0.3535 | 0.026 | 9.38 |
-| fast_hot | 120 | 1.32 | 0.7050 | 0.3830 | 0.4196 | 0.6559 | -0.077 | 11.40 |
+| tt | 27 | 1.20 | 0.7068 | 0.5517 | 0.5866 | 0.4967 | 0.038 | 11.68 |
+| slow_cold | -40 | 1.08 | 0.7089 | 0.6686 | 0.7009 | 0.3535 | 0.032 | 10.68 |
+| fast_hot | 120 | 1.32 | 0.7036 | 0.3829 | 0.4195 | 0.6564 | 0.038 | 12.89 |
 
 The branch current is about 1.3 uA at tt. The headroom is tightest at slow_cold, where the core nodes sit at 0.67 V under a 1.08 V supply and the mirror gate at 0.35 V.
 
@@ -81,11 +85,17 @@ The limits are 0.3 %, 0.05 % and 0.05 % of the trimmed resistor. Both ladders mi
 | Q3 current | 2 units, twice the branch current | I3/I1 above e, so that Vbe3 - Vbe1 rises with temperature (design review F8) |
 | input pair | NMOS 60/12 um | offset, and a common mode from 0.38 to 0.67 V |
 | first-stage load | PMOS 24/12 um | a long device has a low threshold here (0.45 V at slow_cold and -40 C for 20/8 um), which keeps the input pair in saturation at 1.08 V |
-| QL | 50 npn13G2, Nx = 10 | leakage twin of Q2 |
+| second stage | PMOS 4 x 8/4 um | the current density of the first-stage load, with a quarter of its gate capacitance on the first stage's output |
+| second-stage sink | sg13_hv_nmos 2 x 20/8 um, about 1.3 uA | Early voltage of 25 to 30 V against about 4 V for the thin-oxide NMOS, for the amplifier's DC gain |
+| sink bias | MP9 2.5/20 um into MN10 sg13_hv_nmos 20/8 um | half a mirror unit |
+| Miller branch | cap_cmim 63 x 63 um (6 pF) in series with rppd 0.5/300 um (155 kohm) | phase margin at every corner, see Amplifier |
+| mirror gate to VDD | cap_cmim 25.82 x 25.82 um (1 pF) | holds the mirror devices' VSG to VDD above the loop's bandwidth, for PSRR (the plan, section on line regulation and PSRR) |
+| start-up | QS Nx = 2; PMOS 1/2 um 1:4; NMOS 1/8 um 1:4; pull-up 0.15/40 um | leakage at fast_hot, see How it works |
+| QL | 50 npn13G2, Nx = 10, base and emitter on VSS | leakage twin of Q2 |
 
-R2 was set by a search over R2 and R4 at tt with the codes at the mid (the design study), so the mid code is at zero TC there (design review F3). The codes that the tc bench finds for R2 lie between 488 and 535, clear of both rails.
+R2 was set by a search over R2 and R4 at tt with the codes at the mid (the design study), so the mid code is at zero TC there (design review F3). The codes that the tc bench finds for R2 lie between 472 and 512, clear of both rails.
 
-R4 was left all rppd. The mix study ran the tc bench at tt with part of each R4 body drawn as rsil (`tclsh benches/r4_mix_study.tcl 0.02 0.05`):
+R4 was left all rppd. The mix study ran the tc bench at tt with part of each R4 body drawn as rsil (`tclsh benches/r4_mix_study.tcl 0.02 0.05`, on the first schematic, before the changes of the Amplifier section):
 
 | rsil share of R4 | codes R2, R4 | TC after trim (ppm/C) |
 |---|---|---|
@@ -103,19 +113,29 @@ The tc bench is a signoff command bench (benches/tc.tcl). For each corner it wri
 
 | corner | code R2 | code R4 | TC (ppm/C) | sweeps | model error (uV) |
 |---|---|---|---|---|---|
-| tt | 535 | 67 | 1.04 | 8 | 53 |
-| slow_cold | 488 | 1023 | 2.82 | 8 | 315 |
-| fast_hot | 518 | 0 | 3.49 | 8 | 754 |
+| tt | 512 | 529 | 0.95 | 8 | 150 |
+| slow_cold | 472 | 1003 | 4.20 | 8 | 9 |
+| fast_hot | 494 | 334 | 0.55 | 8 | 89 |
 
-Every corner holds the specification's 20 ppm/C, and the stretch row of 5 ppm/C as well. The R2 codes are clear of the rails. The R4 codes are not: the search ends at R4's rails at slow_cold and fast_hot, in opposite directions, and near one at tt. Within R4's range the TC changes by a few ppm/C at most, and the model misses its sweeps by 50 to 750 uV against the 20 uV it is held to, so the search returns the best swept pair. The model errors come mainly from the closed gates, whose resistance changes with the code and with temperature, so that Vref is not linear in the ideal ladder's conductance. Each search ended with the mid codes repeated within 1 uV of the first sweep, so the sample kept its mismatch across alterparam and reset (second review S4).
+Every corner holds the specification's 20 ppm/C, and the stretch row of 5 ppm/C as well. No code is at a rail, though R4's code at slow_cold is 20 LSB from the top. The model misses its sweeps by 89 and 150 uV at tt and fast_hot against the 20 uV it is held to, so the search returns the best swept pair there. The model errors come mainly from the closed gates, whose resistance changes with the code and with temperature, so that Vref is not linear in the ideal ladder's conductance. Each search ended with the mid codes repeated within 1 uV of the first sweep, so the sample kept its mismatch across alterparam and reset (second review S4).
+
+The first schematic (before the amplifier, start-up and QL changes of this page) gave 1.04, 2.82 and 3.49 ppm/C with R4 at or near its rails (codes 67, 1023 and 0). The R4 codes moved with the changes to QL's connection, whose leakage at 120 C is 7 % higher, and the amplifier's new systematic offset (A - B of 0.03 to 0.04 mV at the three corners instead of -0.08 to 0.03 mV).
 
 ### The R1 fault
 
-tests/faults/r1_scaled.patch draws R1 1.3 times as long. In the same signoff run the search ended at R2 code 0 at every corner, with status 0 and 7 sweeps, and reported 268.7 ppm/C at tt, 253.4 at slow_cold and 288.7 at fast_hot, so the fault fails tc_trimmed as it must.
+tests/faults/r1_scaled.patch draws R1 1.3 times as long. In the same signoff run the search ended at R2 code 0 (and R4 code 0) at every corner, with status 0 and 7 sweeps, and reported 276.3 ppm/C at tt, 260.3 at slow_cold and 297.4 at fast_hot, so the fault fails tc_trimmed as it must.
 
 ### Amplifier
 
-The loop and offset figures come from the loop and offset benches (Loop and offset results).
+The loop and offset figures come from the loop and offset benches, and Loop and offset results gives the method and every point. From `tclsh benches/loop.tcl`, at the mid codes with 10 pF on VREF, at -40, 27 and 120 C:
+
+| corner | amplifier gain (dB), least | phase margin (deg), least | UGF (kHz) | gain margin (dB), least |
+|---|---|---|---|---|
+| tt | 86.6 | 69.6 | 71 to 171 | 10.7 |
+| slow_cold | 84.3 | 73.2 | 66 to 150 | 11.1 |
+| fast_hot | 86.7 | 67.1 | 93 to 197 | 10.4 |
+
+The input offset over 40 mismatch samples at tt is 0.210 mV sigma against the plan's 0.3 mV (design review F1), with a mean of 0.044 mV (`tclsh benches/offset.tcl -jobs 6`).
 
 ## Open points
 
