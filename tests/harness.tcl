@@ -17,10 +17,11 @@ proc harness::folder {name} {
     return $path
 }
 
-# a file in the test's run folder (the global folder)
+# a file in the test's run folder (the global folder), its folder made
 proc write_file {name text} {
     global folder
     set path [file join $folder $name]
+    file mkdir [file dirname $path]
     set fh [open $path w]
     puts -nonewline $fh $text
     close $fh

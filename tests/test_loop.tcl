@@ -10,16 +10,6 @@ proc close_to {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-proc write_file {name text} {
-    global folder
-    set path [file join $folder $name]
-    file mkdir [file dirname $path]
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
-    return $path
-}
-
 # hand calculation
 
 # |T| and phase of T0 / prod (1 + jf/fi), in dB and degrees

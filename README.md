@@ -2,7 +2,7 @@
 
 Nemap is a Tcl library of Magic layout generators for the 1.2 V devices of IHP SG13G2. Each generator draws a cell from one description and writes both its GDS and the SPICE netlist that LVS compares it with. The first block built with it is a sub-1 V current-mode bandgap reference with curvature compensation and two 10-bit trims. A class-AB rail-to-rail buffer follows at schematic level.
 
-The reference's schematic is in xschem/ (bandgap.sch, its symbol and the two trim ladders), and `make` netlists it with xschem to build/spice/bandgap.spice. The document Bandgap reference describes the design and its figures, which so far are at schematic level: the trimmed TC over the three corners from the tc bench, the trim ladders, the amplifier's loop and offset, and the R1 fault. The benches that signoff does not run are run by hand from the project's root, each with `PDK=ihp-sg13g2`:
+The reference's schematic is in xschem/ (bandgap.sch, its symbol and the two trim ladders), and `make` netlists it with xschem to build/spice/bandgap.spice. The document Bandgap reference describes the design and its figures, which so far are at schematic level: the trimmed TC over the three corners from the tc bench, the trim ladders, the amplifier's loop and offset, and the R1 fault. The benches that signoff does not run are not part of CI. Each runs from the project's root with `PDK=ihp-sg13g2`:
 
 | command | figures | notes |
 |---|---|---|
