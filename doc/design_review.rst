@@ -130,7 +130,7 @@ The schematic changed the plan in the ways below. Each was found by simulation o
      - While ST is high a PMOS holds the second stage off, and the start-up device is 0.5/2 um.
      - No transient has been run yet (pending ``nemap:review_s1_startup``).
    * - N6
-     - The thin-oxide NMOS has an Early voltage of about 4 V at these currents whatever its length, so with a thin-oxide sink the amplifier's DC gain was 68.0 dB at slow_cold, below the plan's 70 dB. With 1 pF of Miller capacitance the loop had no phase margin at any corner (-25 to -45 degrees): about 6 pF of mirror gates on the second stage's output put its pole near 10 kHz, and the core adds one near 400 kHz.
+     - The thin-oxide NMOS has an Early voltage of 3 to 12 V at these currents whatever its length (``tclsh benches/device_study.tcl``), so with a thin-oxide sink the amplifier's DC gain was 68.0 dB at slow_cold (loop bench on the first schematic), below the plan's 70 dB. With 1 pF of Miller capacitance the loop had no phase margin at any corner (-25 to -45 degrees): about 6 pF of mirror gates on the second stage's output put its pole near 10 kHz, and the core adds one near 400 kHz.
      - line_regulation, psrr, settling
      - The second stage's sink is two sg13_hv_nmos of 20/8 um with their own bias (MP9 into MN10), the second stage four PMOS of 8/4 um, and the Miller branch 6 pF in series with 155 kohm of rppd.
      - The loop bench (Loop and offset results): amplifier gain 84.3 to 88.6 dB and phase margin 67.1 to 77.1 degrees at the three corners from -40 to 120 C.
@@ -138,9 +138,9 @@ The schematic changed the plan in the ways below. Each was found by simulation o
      - With the core off at fast_hot and 120 C, the start-up's eight NMOS of 1/2 um leak 171 nA out of ST with their gates at 6 mV, more than the 71 nA of the weak PMOS, so ST stays low and the core has a stable off state (VREF 0.8 mV).
      - startup
      - Four NMOS of 1/8 um (32 nA of leak there) against a PMOS of 0.15/40 um (144 nA), with the first mirror's NMOS also 1/8 um.
-     - Single devices in a test deck at ff and 120 C, and the loop bench no longer finds the off state. The startup bench is not built yet (pending ``nemap:review_s1_startup``).
+     - Single devices in ``tclsh benches/device_study.tcl`` at ff and 120 C, and the loop bench no longer finds the off state. The startup bench is not built yet (pending ``nemap:review_s1_startup``).
    * - N8
      - The leakage twin with all three terminals on node A made the operating point at 120 C fail to converge in most decks; ngspice named its internal nodes in its singular-matrix warnings.
      - every bench at 120 C
-     - Base and emitter on VSS. One device then leaks 0.301 nA at 120 C and 0.4 V instead of 0.281 nA; the twin was not re-centred for the 7 %.
+     - Base and emitter on VSS. One device then leaks 0.301 nA at 120 C and 0.4 V instead of 0.281 nA (``tclsh benches/device_study.tcl``); the twin was not re-centred for the 7 %.
      - The loop bench's operating points at 120 C; the tc bench after the change (Bandgap reference, section TC after trim).

@@ -10,6 +10,7 @@ The reference's schematic is in xschem/ (bandgap.sch, its symbol and the two tri
 | `tclsh benches/offset.tcl -jobs 6` | input offset over 40 mismatch samples at tt | about 2 minutes |
 | `tclsh benches/ladder.tcl -run schematic` | the trim ladders' closed and open resistance | six corners, four codes each |
 | `tclsh benches/op_points.tcl` | the operating point at each corner | about a minute |
+| `tclsh benches/device_study.tcl` | single-device figures behind the sink, start-up and leakage-twin sizes | a few seconds |
 
 The library so far holds the npn13G2 array generator (1:8 common-centroid tiles of 3x3, or a plain array, each in a ring of dummy units) and the ptap guard ring generator. The document Primitive cells describes the arrays and their figures. Two further packages serve the benches and need neither Magic nor the kit: `nemap::measure` (box TC, line regulation, trim decoder, settling time and the reader for ngspice tables) and `nemap::trim` (the search for the two trim codes). The document Measurement routines and the trim search describes them.
 

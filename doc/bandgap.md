@@ -21,13 +21,13 @@ We feed R4 into both core nodes rather than into one. A single R4 into node B ma
 
 The amplifier has two stages. An NMOS pair (gates A and B, 60/12 um, six fingers) works into a PMOS mirror (24/12 um). The second stage is a PMOS common source (four of 8/4 um) with a thick-oxide NMOS sink (two sg13_hv_nmos of 20/8 um), and its output is the mirror gate. The sink has its own bias: MP9 (2.5/20 um) on the mirror gate feeds a thick-oxide diode (MN10, 20/8 um). A 6 pF MIM capacitor (63 um square) in series with 155 kohm of rppd (Rz, 0.5/300 um) runs from the first stage's output to the mirror gate. It sets the dominant pole, and Rz moves the Miller zero into the left half-plane. Another 1 pF holds the mirror gate to VDD. The first stage's tail is biased from the mirror itself (MP5 into MN5).
 
-The thin-oxide NMOS is a poor current source at these currents: its Early voltage is about 4 V whatever its length (4/10 um at 2 uA and 27 C: 0.38 uS, 1/20 um: 0.20 uS). With a thin-oxide sink the amplifier's gain was 68 to 76 dB, below the 70 dB that the plan asks for at slow_cold. The thick-oxide sink (20/8 um at 1.5 uA: 0.05 to 0.06 uS) lifts it to 84 to 89 dB. The first design, with 1 pF of Miller capacitance and no Rz, had no phase margin at all, because the mirror gate carries about 6 pF of mirror gates and the core nodes add a pole near 400 kHz. The loop's figures are under Amplifier below.
+The thin-oxide NMOS is a poor current source at these currents: its Early voltage is 3 to 12 V whatever its length (at 2 uA and 0.5 V at tt, 4/10 um has 0.373 uS of output conductance and 1/20 um 0.181 uS, from `tclsh benches/device_study.tcl`). With a thin-oxide sink the amplifier's gain was 68 to 76 dB, below the 70 dB that the plan asks for at slow_cold. The thick-oxide sink (20/8 um at 1.5 uA and 0.35 V: 0.045 to 0.064 uS over the three corners, same run) lifts it to 84 to 89 dB (loop bench). The first design, with 1 pF of Miller capacitance and no Rz, had no phase margin at all, because the mirror gate carries about 6 pF of mirror gates and the core nodes add a pole near 400 kHz. The loop's figures are under Amplifier below.
 
 The start-up senses the current in Q1, never a node voltage, because the CTAT resistors conduct long before the HBTs do. A single npn13G2 (Nx = 2, QS) shares Q1's base-emitter voltage. A copy of its current, scaled up 16 times by two mirrors (1:4 in PMOS of 1/2 um, then 1:4 in NMOS of 1/8 um), pulls the node ST low against a weak PMOS (0.15/40 um). While Q1 carries little, ST stays high, an NMOS pulls the mirror gate down and a PMOS holds the amplifier's second stage off, so the two cannot fight. Once Q1 carries a fair share of its current, ST falls and both let go.
 
-The first sizes (eight NMOS of 1/2 um against a PMOS of 0.15/80 um) failed at fast_hot. With the core off at 120 C, the eight NMOS leaked 171 nA out of ST with their gates at 6 mV, against 71 nA from the PMOS, so ST stayed low and the core had a second, stable state with VREF at 0.8 mV. The loop bench found it. The NMOS of 1/8 um, four of them, leak 32 nA there against 144 nA from a PMOS of 0.15/40 um (single devices in a test deck at ff and 120 C). The PMOS then draws 0.1 to 0.2 uA more while the core runs, and ST is released when Q1 carries about a fifth of its current rather than a twentieth. The startup bench has not been run yet, so this fix is not proven by a power-up.
+The first sizes (eight NMOS of 1/2 um against a PMOS of 0.15/80 um) failed at fast_hot. With the core off at 120 C, the eight NMOS leaked 171 nA out of ST with their gates at 6 mV, against 71 nA from the PMOS, so ST stayed low and the core had a second, stable state with VREF at 0.8 mV. The loop bench found it. The NMOS of 1/8 um, four of them, leak 32 nA there against 144 nA from a PMOS of 0.15/40 um. These currents come from single devices in `tclsh benches/device_study.tcl`, which also gives 21 nA against 123 nA at fs and 120 C. The PMOS then draws 0.1 to 0.2 uA more while the core runs, and ST is released when Q1 carries about a fifth of its current rather than a twentieth. The startup bench has not been run yet, so this fix is not proven by a power-up.
 
-Node A also carries 50 npn13G2 of Nx = 10, each with its collector on A and its base and emitter on VSS (QL in the schematic). Q2's 392 collector-substrate junctions leak about 54 pA each at 120 C, which is 3.5 % of a unit's current. That current is lost to Q2 only, so dVbe grew by 5.5 % above kT/q ln 8 at 120 C and Vref turned up by 5 mV between 100 and 120 C. The leakage twin puts about the same junction leakage on node A. The count, 50, is the one that flattened the hot end at tt in the design study (45 devices still left an upturn, 55 a downturn of 0.4 mV). It costs area, about 5,000 um2 once drawn. QL was first drawn with all three terminals on A. With that connection the operating point at 120 C failed to converge in most decks of the loop study, and ngspice named QL's internal nodes in its singular-matrix warnings. An operating point at fast_hot and 120 C with QL removed converged at once. With base and emitter on VSS, one device leaks 0.301 nA at 120 C and 0.4 V (bcs), against 0.281 nA with all terminals on A, because its base-collector junction is now reverse biased too. The 7 % more leakage was not re-centred.
+Node A also carries 50 npn13G2 of Nx = 10, each with its collector on A and its base and emitter on VSS (QL in the schematic). Q2's 392 collector-substrate junctions leak about 54 pA each at 120 C, which is 3.5 % of a unit's current. That current is lost to Q2 only, so dVbe grew by 5.5 % above kT/q ln 8 at 120 C and Vref turned up by 5 mV between 100 and 120 C. The leakage twin puts about the same junction leakage on node A. The count, 50, is the one that flattened the hot end at tt in the design study (45 devices still left an upturn, 55 a downturn of 0.4 mV). It costs area, about 5,000 um2 once drawn. QL was first drawn with all three terminals on A. With that connection the operating point at 120 C failed to converge in most decks of the loop study, and ngspice named QL's internal nodes in its singular-matrix warnings. An operating point at fast_hot and 120 C with QL removed converged at once. With base and emitter on VSS, one device leaks 0.301 nA at 120 C and 0.4 V (bcs), against 0.281 nA with all terminals on A (`tclsh benches/device_study.tcl`), because its base-collector junction is now reverse biased too. The 7 % more leakage was not re-centred.
 
 | port | direction | meaning |
 |---|---|---|
@@ -86,7 +86,7 @@ The limits are 0.3 %, 0.05 % and 0.05 % of the trimmed resistor. Both ladders mi
 | input pair | NMOS 60/12 um | offset, and a common mode from 0.38 to 0.67 V |
 | first-stage load | PMOS 24/12 um | a long device has a low threshold here (0.45 V at slow_cold and -40 C for 20/8 um), which keeps the input pair in saturation at 1.08 V |
 | second stage | PMOS 4 x 8/4 um | the current density of the first-stage load, with a quarter of its gate capacitance on the first stage's output |
-| second-stage sink | sg13_hv_nmos 2 x 20/8 um, about 1.3 uA | Early voltage of 25 to 30 V against about 4 V for the thin-oxide NMOS, for the amplifier's DC gain |
+| second-stage sink | sg13_hv_nmos 2 x 20/8 um, about 1.3 uA | Early voltage of 23 to 33 V against 3 to 12 V for the thin-oxide NMOS (device study bench), for the amplifier's DC gain |
 | sink bias | MP9 2.5/20 um into MN10 sg13_hv_nmos 20/8 um | half a mirror unit |
 | Miller branch | cap_cmim 63 x 63 um (6 pF) in series with rppd 0.5/300 um (155 kohm) | phase margin at every corner, see Amplifier |
 | mirror gate to VDD | cap_cmim 25.82 x 25.82 um (1 pF) | holds the mirror devices' VSG to VDD above the loop's bandwidth, for PSRR (the plan, section on line regulation and PSRR) |

@@ -61,7 +61,7 @@ The eight crossing points that ran meet both limits, the least margin 67.4 degre
 
 The first schematic had an NMOS sink of 4/10 um from the tail's bias, a second stage of two 24/12 um PMOS, 1 pF of Miller capacitance and no Rz. The loop bench gave a phase margin below zero at every point (-25 to -45 degrees at the three corners) and an amplifier gain of 68.0 to 75.8 dB. A probe of the loop at tt and 27 C showed why:
 
-- the first stage's gain was only about 35 dB and the second stage's 37 dB, because the thin-oxide NMOS has an Early voltage of about 4 V at these currents (MN1 and MN7 each had 0.19 uS of output conductance against 4 to 8 nS for the PMOS);
+- the first stage's gain was only about 35 dB and the second stage's 37 dB, because the thin-oxide NMOS has an Early voltage of about 4 V at these currents (MN1 and MN7 each had 0.19 uS of output conductance against 4 to 8 nS for the PMOS, in a probe deck of the design study that is not in the repository; `tclsh benches/device_study.tcl` gives 0.373 uS for 4/10 um at 2 uA);
 - the second stage's pole sat near 10 kHz, with about 6 pF of mirror gates and 1 pF of Cd on pg against 15 uS of gm, and 3.3 pF of MP8's gate on the first stage's output;
 - the core adds a pole of its own near 400 kHz: (B - A) / pg falls 3 dB by about 500 kHz.
 
