@@ -44,20 +44,7 @@ proc study::run {folder name text names} {
     if {$failed} {
         error "study: ngspice failed on $name.sp: [string range $output end-300 end]"
     }
-    set found {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> key value]} {
-            dict set found $key $value
-        }
-    }
-    set result {}
-    foreach key $names {
-        if {![dict exists $found $key]} {
-            error "study: $name.sp printed no $key"
-        }
-        dict set result $key [nemap::measure::number [dict get $found $key] "$name $key"]
-    }
-    return $result
+    nemap::measure::printed $output $names
 }
 
 # Each sink mirrors a diode at the same current, with its drain at 0.5 V

@@ -534,23 +534,7 @@ proc loop_bench::complaint {output deck} {
 
 # lines "name = number" from print
 proc loop_bench::figures {output names} {
-    set found {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
-            dict lappend found $name $value
-        }
-    }
-    set result {}
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            error "loop: ngspice printed no $name"
-        }
-        if {[llength [dict get $found $name]] != 1} {
-            error "loop: ngspice printed $name [llength [dict get $found $name]] times"
-        }
-        dict set result $name [nemap::measure::number [dict get $found $name] "ngspice figure $name"]
-    }
-    return $result
+    nemap::measure::printed $output $names
 }
 
 proc loop_bench::read_loop {path} {

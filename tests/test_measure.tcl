@@ -339,4 +339,16 @@ test table_bad_input {
     expect_error {column [read_table [write_file one.txt "1 2\n3 4\n"]] 2} "no column 2"
 }
 
+# printed figures
+
+test printed_figures {
+    set output "No. of Data Rows : 1\nvref = 7.07e-01\n  idd = 1.168e-05\n"
+    set found [nemap::measure::printed $output {vref idd}]
+    expect {[dict get $found vref] == 0.707 && [dict get $found idd] == 1.168e-05} $found
+    expect_error {nemap::measure::printed $output {vref psrr}} "printed no psrr"
+    expect_error {nemap::measure::printed "$output\nvref = 7.1e-01\n" {vref}} "vref 2 times"
+    expect_error {nemap::measure::printed "vref = 7.0.7e-01\n" {vref}} "not a number"
+    expect_error {nemap::measure::printed "vref = nan\n" {vref}} "not a number"
+}
+
 summary

@@ -233,6 +233,28 @@ proc nemap::measure::settle_time {times values args} {
 # Reads what ngspice wrote with wrdata (numbers only, or with a header of
 # vector names) or with print (title, Index header, page breaks). Returns a
 # dict of names and columns; print's index column is checked and dropped.
+# The named figures of ngspice's output, from lines "name = number" (print,
+# echo); each must be printed once and be a number.
+proc nemap::measure::printed {output names} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            dict lappend found $name $value
+        }
+    }
+    set result {}
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "measure: ngspice printed no $name"
+        }
+        if {[llength [dict get $found $name]] != 1} {
+            error "measure: ngspice printed $name [llength [dict get $found $name]] times"
+        }
+        dict set result $name [number [dict get $found $name] "ngspice figure $name"]
+    }
+    return $result
+}
+
 proc nemap::measure::read_table {path args} {
     set opts [options {min_rows 2 columns 0} $args]
     if {![file isfile $path] || ![file readable $path]} {

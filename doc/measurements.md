@@ -20,6 +20,7 @@ The routines take lists of numbers, usually the columns of a table that ngspice 
 | `trim_code code`, `trim_pattern code` | integer, pattern | a code in either form |
 | `settle_time times values -start -target ?-band -min_run?` | dict of time and settled | last entry into target +-1 % that holds to the end, timed from start |
 | `read_table path ?-min_rows -columns?` | dict of names and columns | a table written by wrdata or print |
+| `printed output names` | dict of names and numbers | the figures that ngspice printed as `name = number`, each once |
 
 The box TC is referred to the mean of the sweep's values, not to the value at 27 C, unless `-reference` gives a nominal value. Both the box TC and the line regulation use max - min, so a curve that bows between its end points is not read as flat. The sweep must reach both ends of the range, because a sweep that stops at 115 C would report a TC that is too low.
 
