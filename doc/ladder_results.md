@@ -63,7 +63,7 @@ R2's ladder meets the closed-gate limit at tt, fast_hot and fast_mos_slow_passiv
 
 R4's ladder misses almost everywhere. At node A the NMOS has only VDD less 0.55 to 0.67 V of gate drive and the PMOS only the node voltage, so at slow_cold and -40 C neither is well on (1.78 % closed, 1.34 % change with temperature).
 
-The effect on the reference is far smaller than these percentages suggest, for two reasons. At the codes the search picks only some of the ten gates are closed, and R4 sets only the curvature current, about 5 % of the branch current, so 1 % of R4 moves Vref by about 0.05 %. The tc bench on the same netlist gives 1.0 to 3.5 ppm/C after trim at the three corners (Bandgap reference, section Results). The misses stay on the pending list.
+The effect on the reference is far smaller than these percentages suggest, for two reasons. At the codes the search picks only some of the ten gates are closed, and R4 sets only the curvature current, about 5 % of the branch current, so 1 % of R4 moves Vref by about 0.05 %. The tc bench gives 0.55 to 4.20 ppm/C after trim at the three corners on the present schematic, whose ladders are the ones measured here (`signoff run signoff/bandgap.toml`, Bandgap reference, section Results). The misses stay on the pending list.
 
 The code 0 error follows the rppd corner (-110 LSB at bcs, +123 LSB at wcs) and the rppd TC, and is reported but not judged.
 
