@@ -27,13 +27,7 @@ proc study::header {mos passive temp} {
 
 # runs one deck in its folder and returns the figures it printed
 proc study::run {folder name text names} {
-    file mkdir $folder
-    set fh [open [file join $folder .spiceinit] w]
-    puts $fh "set num_threads=1"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $fh "osdi [file join [dict get [nemap::kit_paths] osdi] $model.osdi]"
-    }
-    close $fh
+    nemap::spiceinit $folder
     set fh [open [file join $folder $name.sp] w]
     puts $fh $text
     close $fh

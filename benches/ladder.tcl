@@ -327,14 +327,9 @@ proc ladder::models {} {
 }
 
 proc ladder::write_spiceinit {folder} {
-    set osdi [file join [file dirname [models]] osdi]
-    set fh [open [file join $folder .spiceinit] w]
-    puts $fh "set num_threads=1"
-    puts $fh "set rndseed=1"
-    foreach name {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $fh "osdi [file join $osdi $name.osdi]"
+    if {[catch {nemap::spiceinit $folder "set rndseed=1"} message]} {
+        error "ladder: $message"
     }
-    close $fh
 }
 
 proc ladder::bits {code} {

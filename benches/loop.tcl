@@ -55,24 +55,11 @@ proc loop_bench::options {defaults arguments} {
 # kit
 
 proc loop_bench::kit {} {
-    set paths [nemap::kit_paths]
-    foreach name {psp103 psp103_nqs r3_cmc mosvar} {
-        set path [file join [dict get $paths osdi] $name.osdi]
-        if {![file readable $path]} {
-            error "loop: $path is missing"
-        }
-    }
-    return $paths
+    nemap::kit_paths
 }
 
 proc loop_bench::spiceinit {folder} {
-    set osdi [dict get [kit] osdi]
-    set fh [open [file join $folder .spiceinit] w]
-    puts $fh "set num_threads=1"
-    foreach name {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $fh "osdi [file join $osdi $name.osdi]"
-    }
-    close $fh
+    nemap::spiceinit $folder
 }
 
 proc loop_bench::model_lines {mos passive} {

@@ -372,6 +372,42 @@ test kit_files_must_be_there {
     expect {$failed && [string match "*is missing*" $message]} "an empty kit folder gave '$message'"
 }
 
+# the library's .spiceinit writer, which the loop bench uses
+test spiceinit_lists_the_kit_models {
+    set path [file join $folder spiceinit]
+    loop_bench::spiceinit $path
+    nemap::spiceinit [file join $path seeded] "set rndseed=1"
+    set fh [open [file join $path .spiceinit]]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    expect {[lindex $lines 0] eq "set num_threads=1" && [llength $lines] == 5} $lines
+    foreach line [lrange $lines 1 end] name {psp103 psp103_nqs r3_cmc mosvar} {
+        expect {[regexp "^osdi /\\S+/$name\\.osdi\$" $line] && [file readable [lindex $line 1]]} $line
+    }
+    set fh [open [file join $path seeded .spiceinit]]
+    set seeded [split [string trim [read $fh]] \n]
+    close $fh
+    expect {[lrange $seeded 0 4] eq $lines && [lindex $seeded 5] eq "set rndseed=1"} $seeded
+}
+
+# a kit tree with every file that kit_paths checks but no OSDI models
+test spiceinit_needs_the_osdi_models {
+    set kit [file join $folder osdi_kit ihp-sg13g2]
+    foreach file {libs.tech/magic/ihp-sg13g2.magicrc libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+            libs.tech/ngspice/models/cornerMOSlv.lib libs.tech/ngspice/models/cornerMOShv.lib
+            libs.tech/ngspice/models/cornerRES.lib libs.tech/ngspice/models/cornerCAP.lib
+            libs.tech/ngspice/models/cornerHBT.lib} {
+        file mkdir [file dirname [file join $kit $file]]
+        close [open [file join $kit $file] w]
+    }
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [file dirname $kit]
+    set failed [catch {loop_bench::spiceinit [file join $folder osdi_run]} message]
+    set env(PDK_ROOT) $saved
+    expect {$failed && [string match "*psp103.osdi is missing*" $message]} "no OSDI models gave '$message'"
+    expect {![file exists [file join $folder osdi_run .spiceinit]]} "a .spiceinit was written"
+}
+
 test start_sweep_must_reach_the_temperature {
     set opts [dict merge $loop_bench::defaults [list netlist [write_file netlist.sp $netlist]]]
     set deck [loop_bench::start_deck tt 120 $opts]

@@ -40,6 +40,24 @@ proc nemap::kit_paths {} {
     return $paths
 }
 
+# The .spiceinit of a bench's run folder: one thread and the kit's OSDI
+# models, each checked; extra lines (a seed, say) follow.
+proc nemap::spiceinit {folder args} {
+    set osdi [dict get [kit_paths] osdi]
+    set lines [list "set num_threads=1"]
+    foreach name {psp103 psp103_nqs r3_cmc mosvar} {
+        set path [file join $osdi $name.osdi]
+        if {![file readable $path]} {
+            error "nemap: the kit file $path is missing"
+        }
+        lappend lines "osdi $path"
+    }
+    file mkdir $folder
+    set fh [open [file join $folder .spiceinit] w]
+    puts $fh [join [concat $lines $args] \n]
+    close $fh
+}
+
 # the lines of a SPICE netlist, each continuation line joined to its line
 proc nemap::spice_lines {path} {
     if {![file isfile $path] || ![file readable $path]} {
