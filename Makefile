@@ -13,7 +13,10 @@ all: gds netlists
 
 gds: $(CELLS:%=build/gds/%.gds)
 
-netlists: $(CELLS:%=build/spice/%.spice) build/spice/bandgap.spice
+TESTBENCHES := line supply spread psrr startup
+
+netlists: $(CELLS:%=build/spice/%.spice) build/spice/bandgap.spice \
+	$(TESTBENCHES:%=build/spice/tb_%.spice)
 
 build/gds/%.gds build/spice/%.spice: tests/cases/%.case $(LIBRARY)
 	tclsh lib/nemap/build.tcl $< build
@@ -32,6 +35,18 @@ build/spice/bandgap.spice: $(SCHEMATICS)
 	@if grep -q -i -e 'not found' -e 'error' -e 'unable' build/log/bandgap.xschem.log; then \
 		cat build/log/bandgap.xschem.log; rm -f $@; exit 1; fi
 	@grep -q '^\.subckt bandgap ' $@ || { echo "$@ holds no .subckt bandgap"; rm -f $@; exit 1; }
+	@echo "xschem: $@"
+
+# the testbenches, netlisted as plain decks for signoff
+build/spice/tb_%.spice: xschem/tb_%.sch $(SCHEMATICS)
+	@mkdir -p build/spice build/log
+	@rm -f $@
+	xschem --rcfile xschem/xschemrc -n -s -q -x -r -o build/spice -N tb_$*.spice $< \
+		< /dev/null > build/log/tb_$*.xschem.log 2>&1 \
+		|| { cat build/log/tb_$*.xschem.log; rm -f $@; exit 1; }
+	@if grep -q -i -e 'not found' -e 'error' -e 'unable' -e 'skipping' build/log/tb_$*.xschem.log; then \
+		cat build/log/tb_$*.xschem.log; rm -f $@; exit 1; fi
+	@grep -q '^\.control' $@ || { echo "$@ holds no control block"; rm -f $@; exit 1; }
 	@echo "xschem: $@"
 
 test: all
@@ -53,9 +68,10 @@ signoff: all
 benches:
 	tclsh benches/npn_bench.tcl > benches/npn.sp
 
-# so are the ladder schematics and symbols
+# so are the ladder schematics and symbols, and the testbenches' trim code
 ladders:
 	tclsh xschem/trim_ladder.tcl
+	tclsh xschem/trim_code.tcl
 
 clean:
 	rm -rf build
