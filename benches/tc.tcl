@@ -96,7 +96,41 @@ proc tcbench::run {} {
     close $channel
 
     set result [nemap::trim::search -deck $deck -folder $folder -r2 $r2 -r4 $r4 {*}$::argv]
+    write_trimmed $folder $result
     puts [nemap::trim::report $result]
+}
+
+# The search keeps the first sweep of each pair of codes, so the mid codes'
+# repeat at the end is never the one whose TC is printed.
+proc tcbench::chosen_sweep {result} {
+    lassign [dict get $result codes] chosen2 chosen4
+    foreach entry [dict get $result log] {
+        lassign $entry count code2 code4
+        if {$code2 == $chosen2 && $code4 == $chosen4} {
+            return $count
+        }
+    }
+    error "tc: no sweep at the chosen codes $chosen2, $chosen4"
+}
+
+# Vref(T) at the chosen codes as trimmed.txt, checked against the printed TC
+proc tcbench::write_trimmed {folder result} {
+    set count [chosen_sweep $result]
+    set table [nemap::measure::read_table [file join $folder sweep_$count.txt] -columns 2]
+    set temps [nemap::measure::column $table 0]
+    set values [nemap::measure::column $table 1]
+    set tc [nemap::measure::box_tc $temps $values]
+    if {abs($tc - [dict get $result tc_ppm]) > 1e-9 * abs($tc) + 1e-12} {
+        error "tc: sweep_$count.txt gives $tc ppm/C, the search [dict get $result tc_ppm]"
+    }
+
+    set lines [list "temp vref"]
+    foreach temp $temps value $values {
+        lappend lines "$temp $value"
+    }
+    set channel [open [file join $folder trimmed.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -1,4 +1,4 @@
-# tc bench: the deck's trim decoding in ngspice, its inputs and its .spiceinit
+# tc bench: the deck's trim decoding in ngspice, its inputs, its .spiceinit and trimmed.txt
 
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
 package require nemap::measure
@@ -80,6 +80,52 @@ test spiceinit_needs_the_kit {
     set text [tcbench::spiceinit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]]
     expect {[regexp {osdi \S+psp103\.osdi} $text]} "no psp103 line"
     expect {[string match "*set num_threads=1*" $text]} "no thread line"
+}
+
+# The fake simulator reads a core dict as its deck, so -deck in the arguments
+# replaces the bench's own deck while the bench still writes it.
+test trimmed_holds_the_chosen_sweep {
+    source [file join $root tests core_model.tcl]
+    set run [file join $folder trimmed]
+    file mkdir $run
+    set core [file join $run core.tcl]
+    set fh [open $core w]
+    puts $fh $core::nominal
+    close $fh
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_DIR $run SIGNOFF_HEADER $header SIGNOFF_NETLIST $standin \
+        SIGNOFF_VDD 1.2]
+    set failed [catch {exec [info nameofexecutable] [file join $root benches tc.tcl] \
+        -simulator [list [info nameofexecutable] [file join $root tests fake_ngspice.tcl]] \
+        -deck $core -r2 [core::resistor $core::nominal r2] \
+        -r4 [core::resistor $core::nominal r4]} output]
+    unset ::env(SIGNOFF_DIR) ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST) ::env(SIGNOFF_VDD)
+    array set ::env $saved
+    expect {!$failed} "the bench failed: $output"
+
+    set figures [nemap::measure::printed $output {code_r2 code_r4 tc_ppm sweeps}]
+    set code2 [expr {int([dict get $figures code_r2])}]
+    set code4 [expr {int([dict get $figures code_r4])}]
+    expect {[list $code2 $code4] ne {512 512}} "the chosen codes are the mid codes, so any sweep would do"
+    set fh [open [file join $run trimmed.txt] r]
+    set first [gets $fh]
+    close $fh
+    expect {$first eq "temp vref"} "header '$first'"
+    set table [nemap::measure::read_table [file join $run trimmed.txt] -columns 2]
+    set expected [core::sweep $core::nominal $code2 $code4]
+    set temps [nemap::measure::column $table 0]
+    set values [nemap::measure::column $table 1]
+    expect {[llength $values] == 33 && [lindex $temps 0] == -40 && [lindex $temps end] == 120} \
+        "[llength $values] rows from [lindex $temps 0] to [lindex $temps end]"
+    foreach value $values model $expected temp $temps {
+        expect {abs($value - $model) < 1e-8} "at $temp C trimmed.txt has $value, the core $model"
+    }
+    set tc [nemap::measure::box_tc $temps $values]
+    expect {abs($tc - [dict get $figures tc_ppm]) < 1e-4} "box TC $tc, printed [dict get $figures tc_ppm]"
+
+    # a result whose codes were never swept
+    set result [dict create codes {100 200} tc_ppm 1.0 log {{1 512 512} {2 640 512}}]
+    expect_error {tcbench::write_trimmed $run $result} "no sweep at the chosen codes"
 }
 
 summary
