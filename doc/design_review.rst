@@ -16,7 +16,7 @@ The plan of the reference was reviewed before design work, by reading and arithm
      - The spread was worked at 27 C with 16 Q1 units. At 120 C every HBT term is 31 % larger, and Q1 also reaches Vref through Vbe1 into R2 and R4, so sigma/mean is 1.0 to 1.1 % at fast_hot against 0.833 %.
      - blocks untrimmed_spread
      - Q1 and Q3 are 49 units each and Q2 is 392 (7 x 7 tiles of 3x3), and the amplifier's offset is held to 0.3 mV sigma. The budget is worked at 120 C to 0.70 %.
-     - The arrays exist: npn_1to8_7x7 (49 Q1, 392 Q2) and npn_plain_7x7 (49 Q3) pass drc, lvs and the npn bench in ``signoff run signoff/primitives.toml``. The offset bench gives 0.210 mV sigma of amplifier offset over 40 samples at tt, load included, against 0.3 mV (Loop and offset results, section Offset). The spread bench is not built yet (pending ``bandgap:spec:untrimmed_spread``, ``nemap:spread_budget``).
+     - The arrays exist: npn_1to8_7x7 (49 Q1, 392 Q2) and npn_plain_7x7 (49 Q3) pass drc, lvs and the npn bench in ``signoff run signoff/primitives.toml``. The spread bench in ``signoff run signoff/bandgap.toml`` (40 fixed-seed samples at each corner, schematic) gives sigma/mean 0.612 % at tt, 0.569 % at slow_cold and 0.702 % at fast_hot against 0.833 %. The fast_hot figure misses the 0.70 % target by 0.002 %. With one mismatch group at a time at fast_hot (``tclsh benches/spread_budget.tcl``) the HBTs give 4.31 mV, the amplifier 2.60 mV, the mirrors 1.74 mV and the resistors 1.50 mV sigma. The amplifier is above its 2.1 mV share, while the offset bench gives 0.210 mV sigma at tt. The design change waits for the mirror's redesign (pending ``nemap:spread_budget``).
    * - F2
      - Ladders at the grounded end with NMOS switches leak about 150 kohm across the 512 LSB segment at ff and 120 C, so the TC is about 200 ppm/C. An NMOS at the R4 node cannot close at ss and -40 C.
      - blocks tc_trimmed
@@ -36,7 +36,7 @@ The plan of the reference was reviewed before design work, by reading and arithm
      - With the start-up device removed the core stays at 0 V. Judged against the run's own last point it reports started = 1 and a settling time of 0.
      - startup and settling rows, start-up fault
      - Started is 1 only inside a window of 0.63 to 0.77 V written in the deck at the end of the 1 ms ramp. Settling is measured against the same target, a missing crossing gives the run's length, and that measure is in may_fail.
-     - The settling routine is built. Its target comes from the caller, a signal that ends outside the band reports the run's length, and a core that stays at 0 V is one of its tests (tests/test_measure.tcl). The startup bench and the fault are not built yet (pending ``bandgap:spec:startup``, ``bandgap:spec:settling``, ``nemap:fault_startup_removed``).
+     - The startup bench (xschem/tb_startup.sch) takes its target from the working point at the same corner, writes the window 0.63 to 0.77 V in the deck, and lists the crossing measures in may_fail. The settling routine reports the run's length for a signal that ends outside the band, and a core that stays at 0 V is one of its tests (tests/test_measure.tcl, tests/test_testbenches.tcl). In ``signoff run signoff/bandgap.toml`` on the schematic every core started at the three corners (settling 18.23, 14.53 and 22.09 us at tt, slow_cold and fast_hot), and with the start-up's pull-down removed (tests/faults/startup_removed.patch) the core stayed at 0 V and started was 0 at all three, so the fault fails the startup row.
    * - F6
      - Separate rppd bodies are legal from 0.18 to 0.36 um and from 0.82 um up, so a cut from 0.82 to 0.30 um passes the deck.
      - the spacing fault
@@ -71,17 +71,17 @@ Four more cases came from a second reading of the plan and the specification, wi
      - At -40 C a start-up that lets go once A and B reach 0.45 V leaves Q1 and Q2 at a few picoamperes while R2a and R2b already conduct. The amplifier then sees about 0.02 mV against 0.3 mV sigma of offset, and in about half the parts VREF rests near 0.35 V. A start-up bench without mismatch does not show it.
      - startup and startup_mismatch rows
      - Start-up senses the current in Q1 and lets go only once Q1 carries a set share of its final current. The locked row startup_mismatch runs the start-up over 10 samples at each corner, and both ramps are run at every corner and crossing.
-     - Not built yet (pending ``bandgap:spec:startup_mismatch``, ``nemap:review_s1_startup``).
+     - The locked row startup_mismatch runs the startup bench over 10 samples, which signoff draws at tt only because the row names no corners: started was 1 in every sample, with settling from 17.97 to 18.53 us. Both ramps ran at the three corners. The samples at slow_cold and fast_hot and the crossings have not been run (pending ``nemap:review_s1_startup``).
    * - S2
      - Settling judged against the window 0.63 to 0.77 V reports about 15 us for an output that enters the window at 15 us and creeps to its final value with a 40 us time constant, and a loop that rings by 5 % passes.
      - settling and startup rows
      - The final value comes from an operating point at the same corner and must lie in 0.63 to 0.77 V. The settling time is the last entry into 1 % of it that holds to the end of a run of at least 200 us.
-     - The settling routine takes the last entry into 1 % that holds to the end and refuses a run shorter than the caller's minimum. Its tests include a slow creep, an entry into the window followed by a 40 us creep, and 5 % ringing (tests/test_measure.tcl). The startup bench is not built yet (pending ``bandgap:spec:settling``, ``nemap:review_s2_settling``).
+     - The settling routine takes the last entry into 1 % that holds to the end and refuses a run shorter than the caller's minimum. Its tests include a slow creep, an entry into the window followed by a 40 us creep, and 5 % ringing (tests/test_measure.tcl). The startup bench takes its target from the working point at the same corner and runs the 10 us ramp to 300 us with a minimum of 200 us. In ``signoff run signoff/bandgap.toml`` it gave 18.23, 14.53 and 22.09 us at tt, slow_cold and fast_hot against 50 us.
    * - S3
      - Code 01 1111 1111 closes nine R2 gates. The NMOS drive follows VDD, so a trimmed part can reach about 3.3 mV/V while the mid code shows a tenth of that.
      - line_regulation row
      - The line bench sweeps VDD at R2 codes 0, 511, 512 and 1023 and reports each. The gate budget limits the change of the closed gates from 1.08 to 1.32 V to 0.05 % of the trimmed resistor.
-     - Not built yet (pending ``bandgap:spec:line_regulation``, ``nemap:review_s3_line_codes``).
+     - The line bench sweeps at the four codes. It misses at each, and mostly not because of the gates: at tt code 0, with every R2 gate open, it gives 5.2 mV/V, because the output mirror's VDS differs from the core's (finding N9). At code 1023 it gives 40.91, 24.47 and 67.03 mV/V at tt, slow_cold and fast_hot. The ladder bench's VDD figure still misses at the slow corners (pending ``nemap:ladder_bench``).
 
 The fourth case (S4) claimed that a reset after alterparam draws the mismatch again, so that the sweeps of one trim search would come from different parts. It did not hold here. In ngspice 45 with the kit's mismatch libraries and a fixed seed, the run of benches/reset_study.sp (``signoff sim benches/reset_study.toml reset_study --corner tt --samples 4``, 25 December 2026) printed the same delta-Vbe after a plain reset and after an alterparam, reset and return, to the last printed digit (0.1 uV) in every sample, while the samples differed from each other (53.95 to 60.18 mV for the 1:8 tile). The trim search still returns to the mid codes after its other sweeps and fails when the first sweep does not come back within 1 uV. Its tests hold that with a stand-in simulator whose output moves by 0.24 uV (passes) and 0.26 uV (fails) at each reset. On the schematic, every run of the tc bench in ``signoff run signoff/bandgap.toml`` repeated the mid codes within 1 uV at all three corners.
 
@@ -144,3 +144,14 @@ The schematic changed the plan in the ways below. Each was found by simulation o
      - every bench at 120 C
      - Base and emitter on VSS. One device then leaks 0.301 nA at 120 C and 0.4 V instead of 0.281 nA (``tclsh benches/device_study.tcl``); the twin was not re-centred for the 7 %.
      - The loop bench's operating points at 120 C; the tc bench after the change (Bandgap reference, section TC after trim).
+   * - N9
+     - VREF sits at 0.70 V and the core nodes at 0.38 to 0.66 V, so the output mirror (MP4) has less VDS than the core's (MP1, MP2), and at 1.08 V MP4 (5/20 um at about 0.3 V of overdrive) is close to the edge of saturation. Their output conductances differ by about 1 %/V, so VREF moves with VDD while node A does not: 5.20, 14.01, 12.92 and 40.91 mV/V at tt and R2 codes 0, 511, 512 and 1023, while node A moves by 10 uV. The higher the code, the higher VREF and the closer MP4 is to triode.
+     - line_regulation, psrr
+     - None adopted yet. Widening the mirror to 20/20 um and cascoding it (gates 0.12 V below the mirror gate) gave 1.8 to 3.6 mV/V at tt with 4 um cascodes and 1.1 to 5.9 mV/V with 12 um ones (``tclsh benches/line_study.tcl``), which still misses 2 mV/V, and the cascode leaves 0.13 V of headroom at slow_cold and code 1023.
+     - The line bench in ``signoff run signoff/bandgap.toml`` (pending ``bandgap:spec:line_regulation``).
+   * - N10
+     - On the 1 ms supply ramp the start-up hunts near VDD = 0.59 V. It lets go once Q1 carries its share, the core cannot yet hold its current at that supply and falls back, and the start-up takes hold again, a cycle of a few microseconds. ngspice's step control then collapsed on the edges (time step 1e-18 s at 0.496 ms, at tt).
+     - startup (simulation), and the supply current during a slow ramp
+     - None in the circuit yet. The startup bench holds the time step to 250 ns, with which every run went through. Hysteresis on ST would end the hunting.
+     - The startup bench (pending ``nemap:startup_hunting``).
+

@@ -230,9 +230,6 @@ proc nemap::measure::settle_time {times values args} {
 
 # tables
 
-# Reads what ngspice wrote with wrdata (numbers only, or with a header of
-# vector names) or with print (title, Index header, page breaks). Returns a
-# dict of names and columns; print's index column is checked and dropped.
 # The named figures of ngspice's output, from lines "name = number" (print,
 # echo); each must be printed once and be a number.
 proc nemap::measure::printed {output names} {
@@ -255,6 +252,9 @@ proc nemap::measure::printed {output names} {
     return $result
 }
 
+# Reads what ngspice wrote with wrdata (numbers only, or with a header of
+# vector names) or with print (title, Index header, page breaks). Returns a
+# dict of names and columns; print's index column is checked and dropped.
 proc nemap::measure::read_table {path args} {
     set opts [options {min_rows 2 columns 0} $args]
     if {![file isfile $path] || ![file readable $path]} {

@@ -50,7 +50,7 @@ The search drives one ngspice process in pipe mode (`ngspice -p DECK`) in its ru
     dc temp -40 120 5
     wrdata sweep_N.txt v(vref)
 
-Each command is followed by an echoed marker, and its answer is read up to that marker. The deck must define `.param trim_r2=512 trim_r4=512` and decode them into the gate voltages, and the run folder must hold the `.spiceinit` for the kit's models. The caller gives each trimmed resistor as its value with every segment shorted and its LSB (`-r2 {BASE LSB}`), because the model works in conductance. Note that ngspice solves a DC sweep point only to reltol, and the chain of B-sources in the first test deck left errors of about 1 uV at the default reltol. The tc bench must therefore run with a tight reltol, or the model error will include solver noise.
+Each command is followed by an echoed marker, and its answer is read up to that marker. The deck must define `.param trim_r2=512 trim_r4=512` and decode them into the gate voltages, and the run folder must hold the `.spiceinit` for the kit's models. The caller gives each trimmed resistor as its value with every segment shorted and its LSB (`-r2 {BASE LSB}`), because the model works in conductance. Note that ngspice solves a DC sweep point only to reltol, and the chain of B-sources in the first test deck left errors of about 1 uV at the default reltol. The tc bench must therefore run with a tight reltol, or the model error will include solver noise. After the search, the tc bench writes the sweep at the chosen codes to trimmed.txt in its run folder (columns temp and vref), and fails if that sweep's box TC is not the one printed. benches/vref_plot.py draws the Vref(T) plot of the bandgap document from these files.
 
 From a bench or a shell, on the behavioural test deck of the core (the nominal core of the synthetic model below, run in ngspice):
 
