@@ -11,16 +11,6 @@ namespace eval line_post {
     variable agreement 1e-3
 }
 
-proc line_post::read_file {path} {
-    if {![file readable $path]} {
-        error "line: $path is missing"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
-
 # The deck sweeps VDD inside a temperature sweep, so a table holds one block of
 # VDD points for each temperature, each starting at the first row's VDD, and
 # the corner's block comes last.
@@ -37,7 +27,7 @@ proc line_post::figures {folder} {
     variable to
     variable agreement
     set names [lmap code $codes {string cat line_vector_ $code}]
-    set meas [nemap::measure::printed [read_file [file join $folder run.log]] $names]
+    set meas [nemap::measure::printed [nemap::measure::read_text [file join $folder run.log]] $names]
     set result {}
     foreach code $codes {
         set table [nemap::measure::read_table [file join $folder line_$code] -columns 2]

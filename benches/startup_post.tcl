@@ -11,16 +11,6 @@ namespace eval startup_post {
     variable hold 200e-6
 }
 
-proc startup_post::read_file {path} {
-    if {![file readable $path]} {
-        error "startup: $path is missing"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
-
 proc startup_post::wave {path} {
     set table [nemap::measure::read_table $path -columns 2]
     list [nemap::measure::column $table 0] [nemap::measure::column $table 1]
@@ -58,7 +48,7 @@ proc startup_post::judge {low high target fast slow} {
 
 proc startup_post::figures {folder} {
     set names {startup_window_low_v startup_window_high_v startup_final_v}
-    set printed [nemap::measure::printed [read_file [file join $folder run.log]] $names]
+    set printed [nemap::measure::printed [nemap::measure::read_text [file join $folder run.log]] $names]
     judge [dict get $printed startup_window_low_v] [dict get $printed startup_window_high_v] \
         [dict get $printed startup_final_v] \
         [wave [file join $folder startup_fast.txt]] [wave [file join $folder startup_slow.txt]]

@@ -4,7 +4,7 @@
 namespace eval nemap::measure {
     variable version 0.1
     namespace export box_tc box_ppm line_reg line_mv_per_v trim_code trim_pattern \
-        trim_ohms settle_time read_table column
+        trim_ohms settle_time read_table read_text column
 }
 
 # numbers
@@ -229,6 +229,17 @@ proc nemap::measure::settle_time {times values args} {
 }
 
 # tables
+
+# a whole text file, such as a run's log
+proc nemap::measure::read_text {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "measure: $path is missing"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    return $text
+}
 
 # The named figures of ngspice's output, from lines "name = number" (print,
 # echo); each must be printed once and be a number.
