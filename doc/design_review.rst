@@ -71,7 +71,7 @@ Four more cases came from a second reading of the plan and the specification, wi
      - At -40 C a start-up that lets go once A and B reach 0.45 V leaves Q1 and Q2 at a few picoamperes while R2a and R2b already conduct. The amplifier then sees about 0.02 mV against 0.3 mV sigma of offset, and in about half the parts VREF rests near 0.35 V. A start-up bench without mismatch does not show it.
      - startup and startup_mismatch rows
      - Start-up senses the current in Q1 and lets go only once Q1 carries a set share of its final current. The locked row startup_mismatch runs the start-up over 10 samples at each corner, and both ramps are run at every corner and crossing.
-     - The locked row startup_mismatch runs the startup bench over 10 samples, which signoff draws at tt only because the row names no corners: started was 1 in every sample, with settling from 17.97 to 18.53 us. Both ramps ran at the three corners. The samples at slow_cold and fast_hot and the crossings have not been run (pending ``nemap:review_s1_startup``).
+     - The locked row startup_mismatch runs the startup bench over 10 samples, which signoff draws at tt only because the row names no corners: started was 1 in every sample, with settling from 17.97 to 18.53 us. Both ramps ran at the three corners. Outside CI (``signoff sim signoff/bandgap.toml startup --corner slow_cold,fast_hot --samples 10 --schematic``) every sample started at slow_cold and 9 of 10 at fast_hot, where sample 1 failed in simulation at 0.53 ms of the 1 ms ramp. The crossings have not been run (pending ``nemap:review_s1_startup``).
    * - S2
      - Settling judged against the window 0.63 to 0.77 V reports about 15 us for an output that enters the window at 15 us and creeps to its final value with a 40 us time constant, and a loop that rings by 5 % passes.
      - settling and startup rows

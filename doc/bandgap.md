@@ -241,7 +241,7 @@ The startup bench found every core started, on both ramps, at every corner:
 | slow_cold | 0.7089 | 14.53 | 1 |
 | fast_hot | 0.7036 | 22.09 | 1 |
 
-Over 10 mismatch samples at tt the settling time was 17.97 to 18.53 us and started was 1 in every sample. The samples at slow_cold and fast_hot were not run, because signoff draws them at tt only. The settling times depend on the time step that the bench holds. With 250 ns instead of 50 ns slow_cold gave 15.4 us instead of 14.5 us, so the figures are good to about 1 us, well inside the 50 us limit.
+Over 10 mismatch samples at tt the settling time was 17.97 to 18.53 us and started was 1 in every sample. Signoff draws these samples at tt only, so slow_cold and fast_hot were run outside CI with `signoff sim signoff/bandgap.toml startup --corner slow_cold,fast_hot --samples 10 --schematic`. Every sample started at slow_cold (settling 11.2 to 16.3 us). At fast_hot 9 of 10 started, and sample 1 gave no figure, because ngspice's step control failed at 0.53 ms on the 1 ms ramp, as in finding N10. The settling times depend on the time step that the bench holds. With 250 ns instead of 50 ns slow_cold gave 15.4 us instead of 14.5 us, so the figures are good to about 1 us, well inside the 50 us limit.
 
 The start-up fault (tests/faults/startup_removed.patch, the pull-down MS6 removed from the schematic) ran in the same signoff run. The core stayed off at all three corners, started was 0 at each, and the fault failed the startup row as it must. The R1 fault still fails tc_trimmed in the same run.
 
@@ -250,6 +250,6 @@ On the 1 ms ramp the start-up hunts near VDD = 0.59 V. It lets go once Q1 carrie
 
 ## Open points
 
-- In the design study the core showed a second DC state in which the mirror gate sits near ground and B is far above A. The amplifier's bias grows with the mirror current, and the first stage's output cannot fall below its tail node, so the second stage's sink wins over its PMOS. Every power-up of the startup bench (both ramps, three corners, 10 samples each) ended in the working state, but the state itself is still there.
+- In the design study the core showed a second DC state in which the mirror gate sits near ground and B is far above A. The amplifier's bias grows with the mirror current, and the first stage's output cannot fall below its tail node, so the second stage's sink wins over its PMOS. Every power-up of the startup bench that ran through ended in the working state (sample 1 at fast_hot failed in simulation), but the state itself is still there.
 - The amplifier's input pair draws about 1 nA of gate current at fast_hot and 120 C from each core node.
 - The trim model misses its tolerance on this circuit, as above.
