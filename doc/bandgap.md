@@ -203,11 +203,11 @@ PSRR at 1 kHz follows the line figure, because the loop's bandwidth is far above
 
 ### Supply current
 
-The whole block draws 11.68 uA at tt, 10.74 uA at slow_cold and 12.84 uA at fast_hot, all at 1.2 V (supply bench), against 15 uA.
+The whole block draws 11.68 uA at tt, 10.74 uA at slow_cold and 12.84 uA at fast_hot, all at 1.2 V (supply bench in `signoff run signoff/bandgap.toml`, 25 December 2026), against 15 uA.
 
 ### Untrimmed spread
 
-The spread bench gives sigma/mean of VREF over 40 fixed-seed samples at the mid codes:
+The spread bench in the same signoff run gives sigma/mean of VREF over 40 fixed-seed samples at the mid codes:
 
 | corner | mean (V) | sigma (mV) | sigma/mean (%) |
 |---|---|---|---|
@@ -233,7 +233,7 @@ After trim, the spread no longer matters for the TC. The trim search on the 40 s
 
 ### Start-up and settling
 
-The startup bench found every core started, on both ramps, at every corner:
+In the same signoff run the startup bench found every core started, on both ramps, at every corner:
 
 | corner | target (V) | settling on the 10 us ramp (us) | started on the 1 ms ramp |
 |---|---|---|---|
