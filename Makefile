@@ -68,10 +68,12 @@ signoff: all
 benches:
 	tclsh benches/npn_bench.tcl > benches/npn.sp
 
-# so are the ladder schematics and symbols, and the testbenches' trim code
+# so are the ladders' and their drivers' schematics and symbols, and the testbenches' trim code
 ladders:
 	tclsh xschem/trim_ladder.tcl
 	tclsh xschem/trim_code.tcl
+	$(MAKE) build/spice/bandgap.spice
+	tclsh xschem/thermal_nodesets.tcl build/spice/bandgap.spice $(TESTBENCHES:%=xschem/tb_%.sch)
 
 clean:
 	rm -rf build

@@ -11,13 +11,14 @@ namespace eval line_post {
     variable agreement 1e-3
 }
 
-# The deck sweeps VDD inside a temperature sweep, so a table holds one block of
-# VDD points for each temperature, each starting at the first row's VDD, and
-# the corner's block comes last.
-proc line_post::last_block {supplies values} {
-    set start [lsearch -exact -real -all $supplies [lindex $supplies 0]]
-    set start [lindex $start end]
-    list [lrange $supplies $start end] [lrange $values $start end]
+# A table holds the temperature, VDD, the temperature again and VREF. The
+# deck sweeps the temperature inside a VDD sweep, and every temperature block
+# ends at the corner's, which the last row holds, so the rows at that
+# temperature make the line.
+proc line_post::corner_rows {temps supplies values} {
+    set corner [lindex $temps end]
+    set rows [lsearch -exact -real -all $temps $corner]
+    list [lmap row $rows {lindex $supplies $row}] [lmap row $rows {lindex $values $row}]
 }
 
 # figures of one run folder, as a list of code and mV/V
@@ -30,9 +31,9 @@ proc line_post::figures {folder} {
     set meas [nemap::measure::printed [nemap::measure::read_text [file join $folder run.log]] $names]
     set result {}
     foreach code $codes {
-        set table [nemap::measure::read_table [file join $folder line_$code] -columns 2]
-        lassign [last_block [nemap::measure::column $table 0] [nemap::measure::column $table 1]] \
-            supplies values
+        set table [nemap::measure::read_table [file join $folder line_$code] -columns 4]
+        lassign [corner_rows [nemap::measure::column $table 0] [nemap::measure::column $table 1] \
+            [nemap::measure::column $table 3]] supplies values
         set own [nemap::measure::line_reg $supplies $values -from $from -to $to]
         set other [dict get $meas line_vector_$code]
         if {abs($own - $other) > $agreement * max(abs($own), abs($other), 1e-3)} {

@@ -4,9 +4,9 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require nemap
 package require nemap::measure
+package require nemap::bench
 
 namespace eval loop_bench {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corners {
         tt         {mos mos_tt passive typ vdd 1.2}
         slow_cold  {mos mos_ss passive wcs vdd 1.08}
@@ -23,123 +23,12 @@ namespace eval loop_bench {
         cc {} rz {} cd {} jobs 2
     }
     # The sweep's scale, checked against the rows of every table.
-    variable sweep {dec 20 1 100meg}
-    variable points 161
-    variable vref_window {0.63 0.77}
-    # Newton from the nodesets at 120 C failed or, through gmin and source
-    # stepping, landed on another state in most runs of the design study, so
-    # above settle_above C each operating point is a 1 ms transient from the
-    # nodesets, without Newton first. Below it Newton converges at once, and
-    # the transient took 20 minutes at -40 C. Every operating point must
-    # agree with the start sweep.
-    variable settle "optran 0 0 0 1u 1m 0"
-    variable settle_above 100
+    variable sweep {dec 20 0.01 100meg}
+    variable points 201
     variable agree {op_vref 1e-4 op_pg 1e-3}
 }
 
-proc loop_bench::options {defaults arguments} {
-    if {[llength $arguments] % 2} {
-        error "loop: options must come in pairs, got '$arguments'"
-    }
-    set result $defaults
-    foreach {key value} $arguments {
-        set name [string trimleft $key -]
-        if {![string match -* $key] || ![dict exists $defaults $name]} {
-            error "loop: unknown option '$key'"
-        }
-        dict set result $name $value
-    }
-    return $result
-}
-
-# kit
-
-proc loop_bench::kit {} {
-    nemap::kit_paths
-}
-
-proc loop_bench::spiceinit {folder} {
-    nemap::spiceinit $folder
-}
-
-proc loop_bench::model_lines {mos passive} {
-    set models [dict get [kit] models]
-    set lines {}
-    foreach {file section} [list cornerMOSlv.lib $mos cornerMOShv.lib $mos cornerRES.lib res_$passive \
-            cornerCAP.lib cap_$passive cornerHBT.lib hbt_$passive] {
-        lappend lines ".lib [file join $models $file] $section"
-    }
-    join $lines \n
-}
-
 # netlist
-
-# continuation lines joined, so that every device is one line
-proc loop_bench::read_netlist {path} {
-    if {[catch {nemap::spice_lines $path} lines]} {
-        error "loop: $lines"
-    }
-    return $lines
-}
-
-# first and last line of the subcircuit bandgap
-proc loop_bench::block {lines} {
-    set first -1
-    set index 0
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {$first < 0} {
-            if {[string equal -nocase [lindex $words 0] .subckt]
-                    && [string equal -nocase [lindex $words 1] bandgap]} {
-                set first $index
-            }
-        } elseif {[string match -nocase .ends* [lindex $words 0]]} {
-            return [list $first $index]
-        }
-        incr index
-    }
-    if {$first < 0} {
-        error "loop: the netlist has no subcircuit bandgap"
-    }
-    error "loop: the subcircuit bandgap has no .ends"
-}
-
-proc loop_bench::ports {lines} {
-    lassign [block $lines] first
-    set ports {}
-    foreach word [lrange [regexp -all -inline {\S+} [lindex $lines $first]] 2 end] {
-        if {[string first = $word] >= 0} {
-            break
-        }
-        lappend ports $word
-    }
-    return $ports
-}
-
-# HBT self-heating off (selft=0) on every npn13G2 instance of the copy. At
-# these currents the start sweep finds each HBT's thermal node below 1 mK,
-# and with it on the operating point at 120 C failed in gmin and source
-# stepping, the first iteration giving the model's temperature limiter NaN.
-proc loop_bench::no_self_heating {lines} {
-    set result {}
-    set count 0
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string match -nocase x* [lindex $words 0]] && [lsearch -exact -nocase $words npn13G2] > 0} {
-            if {[lsearch -glob -nocase $words selft=*] >= 0} {
-                error "loop: [lindex $words 0] already sets selft"
-            }
-            lappend words selft=0
-            set line [join $words]
-            incr count
-        }
-        lappend result $line
-    }
-    if {$count == 0} {
-        error "loop: the netlist has no npn13G2 instance"
-    }
-    return $result
-}
 
 # Breaks the loop at the amplifier's output: the drains of XMP8 and XMN7 and
 # the Miller branch move to pgo, and pg and pgo become ports. The Miller
@@ -148,8 +37,8 @@ proc loop_bench::no_self_heating {lines} {
 # rppd, added after XCc when the netlist has none), and resize XCd (0
 # removes it); sizes are in um.
 proc loop_bench::open_loop {lines args} {
-    set opts [options {cc {} rz {} cd {}} $args]
-    lassign [block $lines] first last
+    set opts [nemap::bench::options {cc {} rz {} cd {}} $args]
+    lassign [nemap::bench::block $lines] first last
     set moved [dict create xmp8 0 xmn7 0 xcc 0 xrz 0 xcd 0 branch 0]
     set result [lrange $lines 0 [expr {$first - 1}]]
     set words [regexp -all -inline {\S+} [lindex $lines $first]]
@@ -264,51 +153,6 @@ proc loop_bench::resize {words side} {
     return $words
 }
 
-# The instance line, by port name, so that the port order of the netlist
-# does not matter. A trim bit of 1 is tied to VDD.
-proc loop_bench::instance {ports code_r2 code_r4} {
-    set codes [dict create r2 [nemap::measure::trim_code $code_r2] r4 [nemap::measure::trim_code $code_r4]]
-    set nets {}
-    foreach port $ports {
-        set key [string tolower $port]
-        if {[regexp {^trim_(r2|r4)\[(\d)\]$} $key -> ladder bit]} {
-            lappend nets [expr {([dict get $codes $ladder] >> $bit) & 1 ? "vdd" : "0"}]
-        } elseif {$key in {vdd vref pg pgo}} {
-            lappend nets $key
-        } elseif {$key eq "vss"} {
-            lappend nets 0
-        } else {
-            error "loop: the bench has no net for port $port"
-        }
-    }
-    set seen [lsearch -all -inline -regexp [lmap port $ports {string tolower $port}] {^trim_r[24]\[}]
-    if {[llength [lsort -unique $seen]] != 20} {
-        error "loop: the subcircuit has [llength [lsort -unique $seen]] trim ports, expected 20"
-    }
-    return "Xdut [join $nets] bandgap"
-}
-
-# The nodesets that lead the operating point to the working solution, as
-# node and value pairs. pg is a port of the open-loop copy and a node inside
-# the closed one. The node between XCc and a series resistor sits at pg, and
-# left at 0 V it sent the operating point into minutes of gmin stepping.
-proc loop_bench::nodeset_values {vdd pg} {
-    set pg_value [format %.3f [expr {$vdd - 0.73}]]
-    list xdut.a 0.67 xdut.b 0.67 xdut.bq 0.63 xdut.c 0.70 vref 0.71 \
-        xdut.nb 0.35 xdut.x1 0.7 xdut.x2 0.7 xdut.tail 0.3 xdut.st 0 xdut.sg 0.4 \
-        xdut.sc 0.6 xdut.nbh 0.6 $pg $pg_value xdut.ccz $pg_value xdut.stb $vdd
-}
-
-# six nodes to a line
-proc loop_bench::nodeset_line {values} {
-    set lines {}
-    set pairs [lmap {node value} $values {format "v(%s)=%s" $node $value}]
-    for {set first 0} {$first < [llength $pairs]} {incr first 6} {
-        lappend lines ".nodeset [join [lrange $pairs $first [expr {$first + 5}]] " "]"
-    }
-    join $lines \n
-}
-
 # control block
 
 # Middlebrook's double injection at the break: a voltage run (Vloop) and a
@@ -343,20 +187,20 @@ proc loop_bench::circuit {corner temp opts nodesets} {
         error "loop: unknown corner '$corner'"
     }
     set settings [dict get $corners $corner]
-    set ports [ports [read_netlist [dict get $opts netlist]]]
+    set ports [nemap::bench::ports [nemap::bench::read_netlist [dict get $opts netlist]]]
     lappend ports pg pgo
     join [list \
         "loop gain of the bandgap, $corner at $temp C" \
-        [model_lines [dict get $settings mos] [dict get $settings passive]] \
+        [nemap::bench::model_lines [dict get $settings mos] [dict get $settings passive]] \
         ".include dut.sp" \
         ".temp $temp" \
         ".option reltol=1e-5" \
         "Vdd vdd 0 [dict get $settings vdd]" \
-        [instance $ports [dict get $opts code_r2] [dict get $opts code_r4]] \
+        [nemap::bench::instance $ports [dict get $opts code_r2] [dict get $opts code_r4]] \
         "Cload vref 0 [dict get $opts load]" \
         "Vloop pg pgo dc 0 ac 1" \
         "Iloop 0 pgo dc 0 ac 0" \
-        [nodeset_line $nodesets]] \n
+        [nemap::bench::nodeset_line $nodesets]] \n
 }
 
 # The operating point from the nodesets is reliable at 27 C only. Elsewhere
@@ -370,7 +214,14 @@ proc loop_bench::circuit {corner temp opts nodesets} {
 proc loop_bench::start_deck {corner temp opts} {
     variable corners
     set vdd [dict get $corners $corner vdd]
-    set values [nodeset_values $vdd pg]
+    set values [nemap::bench::nodeset_values $vdd pg]
+    foreach {driver key} {d2 code_r2 d4 code_r4} {
+        set code [nemap::measure::trim_code [dict get $opts $key]]
+        for {set bit 0} {$bit < 10} {incr bit} {
+            set on [expr {($code >> $bit) & 1}]
+            lappend values xdut.${driver}g\[$bit\] [expr {0.843 * $on}] xdut.${driver}gb\[$bit\] [expr {0.843 * (1 - $on)}]
+        }
+    }
     set steps [expr {max(1, int(ceil(abs($temp - 27) / 5.0)))}]
     set step [expr {$temp == 27 ? 1 : ($temp - 27) / double($steps)}]
     join [list [circuit $corner 27 $opts $values] .control \
@@ -404,125 +255,27 @@ proc loop_bench::start_values {path temp} {
 
 # writes the loop deck from the start sweep's last point
 proc loop_bench::prepare_loop {opts job} {
-    variable settle
-    variable settle_above
     set corner [dict get $job corner]
     set temp [dict get $job temp]
     variable corners
     set path [file join [dict get $job folder] start.txt]
     set found [start_values $path $temp]
-    set values {}
-    foreach {node value} [nodeset_values [dict get $corners $corner vdd] pg] {
+    foreach {node value} [nemap::bench::nodeset_values [dict get $corners $corner vdd] pg] {
         if {![dict exists $found $node]} {
             error "loop: $path has no node $node"
         }
-        lappend values $node [dict get $found $node]
     }
+    set values [dict remove $found vdd]
     set fh [open [file join [dict get $job folder] loop.sp] w]
     puts $fh [circuit $corner $temp $opts $values]
     puts $fh [control xdut.a xdut.b {
-        op_vref v(vref) op_pg v(pg) op_offset_mv {1000 * (v(xdut.a) - v(xdut.b))}} [expr {$temp > $settle_above ? [list $settle] : {}}]]
+        op_vref v(vref) op_pg v(pg) op_offset_mv {1000 * (v(xdut.a) - v(xdut.b))}} \
+        [expr {$temp > $nemap::bench::settle_above ? [list $nemap::bench::settle] : {}}]]
     puts $fh .end
     close $fh
 }
 
-# simulation
-
-# Runs ngspice -b on each job, at most width at a time. A job is a dict with
-# its folder and a list of decks (steps) that run one after the other in it.
-# Before each step after the first, the command prefix in prepare is called
-# with the job, whose output then holds the previous step's output, and it
-# writes that step's deck. Returns the jobs with the output of their last
-# step and a failure message, empty when every step finished cleanly.
-proc loop_bench::run_all {jobs width} {
-    variable pool
-    set pool [dict create waiting $jobs running 0 done {}]
-    while {[llength [dict get $pool waiting]] > 0 || [dict get $pool running] > 0} {
-        while {[dict get $pool running] < $width && [llength [dict get $pool waiting]] > 0} {
-            set job [lindex [dict get $pool waiting] 0]
-            dict set pool waiting [lrange [dict get $pool waiting] 1 end]
-            dict set job step 0
-            dict set job output ""
-            dict set job failure ""
-            start $job
-        }
-        if {[dict get $pool running] > 0} {
-            vwait loop_bench::pool
-        }
-    }
-    return [dict get $pool done]
-}
-
-proc loop_bench::start {job} {
-    variable pool
-    variable output
-    set deck [lindex [dict get $job steps] [dict get $job step]]
-    set here [pwd]
-    cd [dict get $job folder]
-    set failed [catch {open |[list ngspice -b $deck 2>@1] r} channel]
-    cd $here
-    if {$failed} {
-        dict set job failure "ngspice did not start: $channel"
-        dict lappend pool done $job
-        return
-    }
-    dict incr pool running
-    set output($channel) ""
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list loop_bench::collect $channel $job]
-}
-
-proc loop_bench::collect {channel job} {
-    variable pool
-    variable output
-    append output($channel) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    dict set job output $output($channel)
-    unset output($channel)
-    fconfigure $channel -blocking 1
-    set deck [lindex [dict get $job steps] [dict get $job step]]
-    set failure ""
-    if {[catch {close $channel} message]} {
-        set failure "ngspice failed on $deck ([lindex $::errorCode 0] [lindex $::errorCode end])"
-    }
-    set fh [open [file join [dict get $job folder] [file rootname $deck].log] w]
-    puts -nonewline $fh [dict get $job output]
-    close $fh
-    if {$failure eq ""} {
-        set failure [complaint [dict get $job output] $deck]
-    }
-    dict incr pool running -1
-    dict incr job step
-    if {$failure eq "" && [dict get $job step] < [llength [dict get $job steps]]} {
-        if {[catch {{*}[dict get $job prepare] $job} message]} {
-            set failure $message
-        } else {
-            start $job
-            return
-        }
-    }
-    dict set job failure $failure
-    dict lappend pool done $job
-}
-
-# The first line of the output that reports a failed analysis. The singular
-# matrix and gmin stepping warnings of the first iterations are not failures,
-# because ngspice goes on to converge or reports an error.
-proc loop_bench::complaint {output deck} {
-    foreach line [split $output \n] {
-        if {[regexp -nocase {\merror\M|\maborted\M|timestep too small|no convergence} $line]} {
-            return "ngspice on $deck: [string trim $line]"
-        }
-    }
-    return ""
-}
-
-# lines "name = number" from print
-proc loop_bench::figures {output names} {
-    nemap::measure::printed $output $names
-}
+# ngspice output
 
 proc loop_bench::read_loop {path} {
     variable points
@@ -678,13 +431,12 @@ proc loop_bench::misses {amp_db pm} {
 
 # figures of one finished run
 proc loop_bench::result {job} {
-    variable vref_window
     if {[dict get $job failure] ne ""} {
         error [dict get $job failure]
     }
-    set op [figures [dict get $job output] {op_vref op_pg op_offset_mv}]
+    set op [nemap::bench::figures [dict get $job output] {op_vref op_pg op_offset_mv}]
     agrees $op [file join [dict get $job folder] start.txt] [dict get $job temp]
-    lassign $vref_window low high
+    lassign $nemap::bench::vref_window low high
     if {[dict get $op op_vref] < $low || [dict get $op op_vref] > $high} {
         error [format "loop: VREF %.4f V lies outside %s to %s V, so the core is off its working point" \
             [dict get $op op_vref] $low $high]
@@ -748,13 +500,12 @@ proc loop_bench::compensation {opts} {
 }
 
 proc loop_bench::main {arguments} {
-    variable root
     variable limits
-    set opts [options $::loop_bench::defaults $arguments]
+    set opts [nemap::bench::options $::loop_bench::defaults $arguments]
     foreach key {netlist folder} {
         set path [dict get $opts $key]
         if {[file pathtype $path] ne "absolute"} {
-            dict set opts $key [file join $root $path]
+            dict set opts $key [file join $nemap::bench::root $path]
         }
     }
     foreach key {jobs} {
@@ -762,7 +513,7 @@ proc loop_bench::main {arguments} {
             error "loop: -$key must be a positive integer"
         }
     }
-    set lines [open_loop [no_self_heating [read_netlist [dict get $opts netlist]]] \
+    set lines [open_loop [nemap::bench::no_self_heating [nemap::bench::read_netlist [dict get $opts netlist]]] \
         -cc [dict get $opts cc] -rz [dict get $opts rz] -cd [dict get $opts cd]]
 
     set jobs {}
@@ -771,7 +522,7 @@ proc loop_bench::main {arguments} {
             set folder [file join [dict get $opts folder] ${corner}_$temp]
             file delete -force $folder
             file mkdir $folder
-            spiceinit $folder
+            nemap::spiceinit $folder
             set fh [open [file join $folder dut.sp] w]
             puts $fh [join $lines \n]
             close $fh
@@ -779,10 +530,10 @@ proc loop_bench::main {arguments} {
             puts -nonewline $fh [start_deck $corner $temp $opts]
             close $fh
             lappend jobs [dict create corner $corner temp $temp folder $folder \
-                steps {start.sp loop.sp} prepare [list loop_bench::prepare_loop $opts]]
+                steps {start.sp loop.sp} prepare [list ::loop_bench::prepare_loop $opts]]
         }
     }
-    set done [run_all $jobs [dict get $opts jobs]]
+    set done [nemap::bench::run_all $jobs [dict get $opts jobs]]
 
     # report in the order of the options
     set order [lmap job $jobs {list [dict get $job corner] [dict get $job temp]}]

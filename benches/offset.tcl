@@ -1,7 +1,10 @@
 #!/usr/bin/env tclsh
 # Input offset of the bandgap amplifier over fixed-seed mismatch samples at tt
 
-source [file join [file dirname [file normalize [info script]]] loop.tcl]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require nemap
+package require nemap::measure
+package require nemap::bench
 
 namespace eval offset_bench {
     variable defaults {
@@ -20,19 +23,19 @@ namespace eval offset_bench {
 # a 2 ms one agreed within 0.001 uV. The transient alone took 1 to 15
 # minutes a sample, Newton about a second.
 proc offset_bench::deck {seed opts} {
-    set lines [loop_bench::read_netlist [dict get $opts netlist]]
-    set ports [loop_bench::ports $lines]
+    set lines [nemap::bench::read_netlist [dict get $opts netlist]]
+    set ports [nemap::bench::ports $lines]
     join [list \
         "input offset of the bandgap amplifier, seed $seed" \
-        [loop_bench::model_lines mos_tt_mismatch typ_mismatch] \
+        [nemap::bench::model_lines mos_tt_mismatch typ_mismatch] \
         ".include dut.sp" \
         ".temp 27" \
         ".option reltol=1e-5 seed=$seed" \
         "Vdd vdd 0 1.2" \
-        [loop_bench::instance $ports [dict get $opts code_r2] [dict get $opts code_r4]] \
+        [nemap::bench::instance $ports [dict get $opts code_r2] [dict get $opts code_r4]] \
         "Cload vref 0 [dict get $opts load]" \
-        [loop_bench::nodeset_line [loop_bench::nodeset_values 1.2 xdut.pg]] \
-        .control [string map {"optran 0 " "optran 1 "} $loop_bench::settle] "set numdgt=12" op \
+        [nemap::bench::nodeset_line [nemap::bench::nodeset_values 1.2 xdut.pg]] \
+        .control [string map {"optran 0 " "optran 1 "} $nemap::bench::settle] "set numdgt=12" op \
         "let op_offset_mv = 1000 * (v(xdut.a) - v(xdut.b))" "print op_offset_mv" \
         "let op_vref = v(vref)" "print op_vref" \
         .endc .end ""] \n
@@ -70,8 +73,8 @@ proc offset_bench::result {job} {
     if {[dict get $job failure] ne ""} {
         error "seed [dict get $job seed]: [dict get $job failure]"
     }
-    set found [loop_bench::figures [dict get $job output] {op_offset_mv op_vref}]
-    lassign $loop_bench::vref_window low high
+    set found [nemap::bench::figures [dict get $job output] {op_offset_mv op_vref}]
+    lassign $nemap::bench::vref_window low high
     if {[dict get $found op_vref] < $low || [dict get $found op_vref] > $high} {
         error [format "offset: seed %d gives VREF %.4f V, outside %s to %s V, so the core is off its working point" \
             [dict get $job seed] [dict get $found op_vref] $low $high]
@@ -92,11 +95,11 @@ proc offset_bench::check_samples {offsets again} {
 
 proc offset_bench::main {arguments} {
     variable sigma_limit
-    set opts [loop_bench::options $offset_bench::defaults $arguments]
+    set opts [nemap::bench::options $offset_bench::defaults $arguments]
     foreach key {netlist folder} {
         set path [dict get $opts $key]
         if {[file pathtype $path] ne "absolute"} {
-            dict set opts $key [file join $loop_bench::root $path]
+            dict set opts $key [file join $nemap::bench::root $path]
         }
     }
     foreach key {samples jobs} {
@@ -109,7 +112,7 @@ proc offset_bench::main {arguments} {
         error "offset: -samples must be at least 2"
     }
     # self-heating off, as in the loop bench
-    set netlist [loop_bench::no_self_heating [loop_bench::read_netlist [dict get $opts netlist]]]
+    set netlist [nemap::bench::no_self_heating [nemap::bench::read_netlist [dict get $opts netlist]]]
 
     set jobs {}
     set seeds {}
@@ -121,7 +124,7 @@ proc offset_bench::main {arguments} {
         set folder [file join [dict get $opts folder] seed_$name]
         file delete -force $folder
         file mkdir $folder
-        loop_bench::spiceinit $folder
+        nemap::spiceinit $folder
         set fh [open [file join $folder dut.sp] w]
         puts $fh [join $netlist \n]
         close $fh
@@ -130,7 +133,7 @@ proc offset_bench::main {arguments} {
         close $fh
         lappend jobs [dict create name $name seed $seed folder $folder steps offset.sp prepare {}]
     }
-    set done [loop_bench::run_all $jobs [dict get $opts jobs]]
+    set done [nemap::bench::run_all $jobs [dict get $opts jobs]]
 
     set results {}
     foreach job $done {

@@ -1,10 +1,12 @@
 #!/usr/bin/env tclsh
 # Spread budget of the untrimmed VREF: sigma/mean with every contributor group's mismatch alone
 
-source [file join [file dirname [file normalize [info script]]] loop.tcl]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require nemap::measure
+package require nemap::bench
 
 namespace eval spread_budget {
-    variable root $loop_bench::root
+    variable root $nemap::bench::root
     variable defaults {
         netlist build/spice/bandgap.spice deck build/spice/tb_spread.spice
         folder build/spread_budget corner fast_hot samples 40 jobs 4 signoff signoff
@@ -26,9 +28,9 @@ namespace eval spread_budget {
     variable groups {
         hbt        {cells npn13G2  subckts *              names *}
         amplifier  {cells mos      subckts bandgap        names {XMN1 XMN2 XMP6 XMP7 XMN6 XMN5 XMP8 XMN7 XMN10}}
-        mirrors    {cells mos      subckts bandgap        names {XMP1 XMP2 XMP3 XMP4 XMP5 XMP9 XMC* XMNB}}
+        mirrors    {cells mos      subckts bandgap        names {XMP1 XMP2 XMP3* XMP4* XMP5 XMP9 XMC* XMPB XMNB* XMPH}}
         resistors  {cells rppd     subckts *              names *}
-        gates      {cells mos      subckts trim_ladder_r* names *}
+        gates      {cells mos      subckts trim_*         names *}
         startup    {cells mos      subckts bandgap        names XMS*}
         capacitors {cells cap_cmim subckts *              names *  constant 1}
     }
@@ -37,7 +39,7 @@ namespace eval spread_budget {
 proc spread_budget::settings {arguments} {
     variable defaults
     variable root
-    set opts [loop_bench::options $defaults $arguments]
+    set opts [nemap::bench::options $defaults $arguments]
     foreach key {netlist deck folder} {
         set path [dict get $opts $key]
         if {[file pathtype $path] ne "absolute"} {
@@ -97,7 +99,7 @@ proc spread_budget::matches {patterns name} {
 # name, cell and subcircuit. Instances of the netlist's own subcircuits are
 # passed over; any other element fails.
 proc spread_budget::instances {lines} {
-    loop_bench::block $lines
+    nemap::bench::block $lines
     set kit [kit_cells]
     set defined {}
     foreach line $lines {
@@ -390,7 +392,7 @@ proc spread_budget::agrees {ours theirs} {
 
 # every sample within the working window of the loop bench
 proc spread_budget::check_window {values group} {
-    lassign $loop_bench::vref_window low high
+    lassign $nemap::bench::vref_window low high
     set seed 0
     foreach value $values {
         incr seed
@@ -500,7 +502,7 @@ proc spread_budget::main {arguments} {
             error "spread_budget: $path is missing"
         }
     }
-    set lines [loop_bench::read_netlist [dict get $opts netlist]]
+    set lines [nemap::bench::read_netlist [dict get $opts netlist]]
     set instances [instances $lines]
     set assigned [classify $instances]
     set members [dict create all [llength $instances]]

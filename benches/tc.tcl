@@ -2,6 +2,7 @@
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require nemap::trim
+package require nemap::bench
 
 namespace eval tcbench {
     # trimmed resistors as {value with every segment shorted, LSB}, from the schematic
@@ -40,10 +41,34 @@ proc tcbench::spiceinit {pdkRoot} {
     join $lines \n
 }
 
+# top-level nodes and the drivers' gates
+proc tcbench::nodesets {vdd} {
+    set pairs {}
+    foreach {node value} {a 0.665 b 0.665 bq 0.623 c 0.697 nb 0.27 nbh 0.63 sg 0.28 st 0.026 tail 0.46 vh 0.843} {
+        lappend pairs "v(xdut.$node)=$value"
+    }
+    lappend pairs "v(vref)=0.6"
+    foreach {node drop} {m1 0.17 m2 0.17 m3a 0.17 m3b 0.17 m4a 0.17 m4b 0.17 m5 0.185 m9 0.185
+            pg 0.44 pgf 0.44 sc 0.36 vcg 0.56 x1 0.38 x2 0.38 stb 0} {
+        lappend pairs "v(xdut.$node)=[format %.3f [expr {$vdd - $drop}]]"
+    }
+    foreach {driver name} {d2 trim_r2 d4 trim_r4} {
+        for {set bit 0} {$bit < 10} {incr bit} {
+            set value "(floor($name/[expr {1 << $bit}])-2*floor($name/[expr {2 << $bit}]))"
+            lappend pairs "v(xdut.${driver}g\[$bit\])={0.843*$value}" "v(xdut.${driver}gb\[$bit\])={0.843*(1-$value)}"
+        }
+    }
+    set lines {}
+    for {set first 0} {$first < [llength $pairs]} {incr first 4} {
+        lappend lines ".nodeset [join [lrange $pairs $first [expr {$first + 3}]]]"
+    }
+    return $lines
+}
+
 # The deck decodes the codes from trim_r2 and trim_r4, so alterparam and reset set them.
 # The core has a dead state and a second state with the mirror fully on, and the first
 # point of a sweep starts from scratch, so the nodesets put it next to the working state.
-proc tcbench::deck {header netlist vdd} {
+proc tcbench::deck {header netlist thermal vdd} {
     set bits {}
     set pins {}
     foreach name {r2 r4} {
@@ -55,20 +80,18 @@ proc tcbench::deck {header netlist vdd} {
             lappend pins trim_${name}_$bit
         }
     }
-    set pg [format %.3f [expr {$vdd - 0.73}]]
     return [join [list \
         "tc bench: trim search and box TC of the bandgap" \
         ".include $header" \
         ".include $netlist" \
+        ".include $thermal" \
         ".option reltol=1e-5" \
         ".param trim_r2=512 trim_r4=512" \
         "Vdd vdd 0 {vdd}" \
         {*}$bits \
         "Xdut vdd 0 vref $pins bandgap" \
         "Cload vref 0 10p" \
-        ".nodeset v(xdut.a)=0.67 v(xdut.b)=0.67 v(xdut.bq)=0.63 v(xdut.c)=0.70 v(vref)=0.71\
-            v(xdut.nb)=0.35 v(xdut.x1)=0.7 v(xdut.x2)=0.7 v(xdut.tail)=0.3 v(xdut.st)=0\
-            v(xdut.sg)=0.4 v(xdut.sc)=0.6 v(xdut.pg)=$pg v(xdut.stb)=$vdd" \
+        {*}[nodesets $vdd] \
         ".end"] \n]\n
 }
 
@@ -90,9 +113,13 @@ proc tcbench::run {} {
     set channel [open [file join $folder .spiceinit] w]
     puts $channel [spiceinit $pdkRoot]
     close $channel
+    set thermal [file join $folder thermal_nodesets.spice]
+    set channel [open $thermal w]
+    puts $channel [join [nemap::bench::thermal_nodesets [nemap::bench::read_netlist $netlist]] \n]
+    close $channel
     set deck [file join $folder tc.sp]
     set channel [open $deck w]
-    puts -nonewline $channel [deck $header $netlist $vdd]
+    puts -nonewline $channel [deck $header $netlist $thermal $vdd]
     close $channel
 
     set result [nemap::trim::search -deck $deck -folder $folder -r2 $r2 -r4 $r4 {*}$::argv]

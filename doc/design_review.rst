@@ -16,17 +16,17 @@ The plan of the reference was reviewed before design work, by reading and arithm
      - The spread was worked at 27 C with 16 Q1 units. At 120 C every HBT term is 31 % larger, and Q1 also reaches Vref through Vbe1 into R2 and R4, so sigma/mean is 1.0 to 1.1 % at fast_hot against 0.833 %.
      - blocks untrimmed_spread
      - Q1 and Q3 are 49 units each and Q2 is 392 (7 x 7 tiles of 3x3), and the amplifier's offset is held to 0.3 mV sigma. The budget is worked at 120 C to 0.70 %.
-     - The arrays exist: npn_1to8_7x7 (49 Q1, 392 Q2) and npn_plain_7x7 (49 Q3) pass drc, lvs and the npn bench in ``signoff run signoff/primitives.toml``. The spread bench in ``signoff run signoff/bandgap.toml`` (40 fixed-seed samples at each corner, schematic) gives sigma/mean 0.612 % at tt, 0.569 % at slow_cold and 0.702 % at fast_hot against 0.833 %. The fast_hot figure misses the 0.70 % target by 0.002 %. With one mismatch group at a time at fast_hot (``tclsh benches/spread_budget.tcl``) the HBTs give 4.31 mV, the amplifier 2.60 mV, the mirrors 1.74 mV and the resistors 1.50 mV sigma. The amplifier is above its 2.1 mV share, while the offset bench gives 0.210 mV sigma at tt. The design change waits for the mirror's redesign (pending ``nemap:spread_budget``).
+     - The arrays exist: npn_1to8_7x7 (49 Q1, 392 Q2) and npn_plain_7x7 (49 Q3) pass drc, lvs and the npn bench in ``signoff run signoff/primitives.toml``. The spread bench in ``signoff run signoff/bandgap.toml`` (40 fixed-seed samples at each corner, schematic with the cascoded mirror) gives sigma/mean 0.716 % at tt, 0.659 % at slow_cold and 0.823 % at fast_hot against 0.833 %, above the 0.70 % target at fast_hot. The first schematic gave 0.612, 0.569 and 0.702 %. The mirror units in weak inversion raised the relative spread (Bandgap reference, section Untrimmed spread), and the budget by group has not been run on the cascoded mirror (pending ``nemap:spread_budget``).
    * - F2
      - Ladders at the grounded end with NMOS switches leak about 150 kohm across the 512 LSB segment at ff and 120 C, so the TC is about 200 ppm/C. An NMOS at the R4 node cannot close at ss and -40 C.
      - blocks tc_trimmed
      - Every ladder uses CMOS transmission gates, each PMOS in its own n-well tied to the node-side terminal. The schematic changed the fix in two ways (see the schematic's findings below): the NMOS is thick-oxide (sg13_hv_nmos 40/0.45 um), and R2's ladder sits at a tap at 0.35 of the node voltage, because at the node end neither device of a gate is well on at slow_cold and -40 C.
-     - The ladder bench (``tclsh benches/ladder.tcl -run schematic``, six corners and crossings): R2's ladder 7 of 18 figures within the limits, R4's 2 of 18, both missing at the slow MOS corners (closed gates up to 0.94 % and 1.78 % of the trimmed resistor). The tc bench holds 20 ppm/C at all three corners all the same (0.55 to 4.20 ppm/C). The misses are pending (``nemap:ladder_bench``).
+     - The ladder bench (``tclsh benches/ladder.tcl -run schematic``, six corners and crossings) on the lv gates driven from VH (row L2): 39 of 60 figures within the limits, the closed gates and their change with temperature still missing at the slow MOS corners (up to 0.34 % of R2 and 1.97 % of R4). The tc bench holds 20 ppm/C at all three corners (Bandgap reference, section TC after trim). The misses are pending (``nemap:ladder_bench``).
    * - F3
      - Equal PTAT and CTAT halves give about +400 ppm/C at the mid code, and zero TC needs R2 22 to 25 % lower, beyond a 20 % trim.
      - blocks tc_trimmed
      - R2 is sized for zero TC at the mid code at tt, and its trim spans about 12 % each way.
-     - The tc bench in ``signoff run signoff/bandgap.toml`` found R2 codes 512 (tt), 472 (slow_cold) and 494 (fast_hot), clear of both rails. The study of the codes over 40 samples is not run yet (pending ``nemap:trimmed_spread_study``).
+     - The tc bench in ``signoff run signoff/bandgap.toml`` found R2 codes 570 (tt), 615 (slow_cold) and 527 (fast_hot) on the cascoded mirror, clear of both rails. The trim search over 40 samples at tt found R2 codes from 410 to 570 on the first schematic (Trimmed spread at tt) and has not been run on the cascoded mirror (pending ``nemap:trimmed_spread_cascoded``).
    * - F4
      - A bisection on R2 and a golden-section search on R4 take 51 to 53 sweeps against a bound of 48, only re-tilt the curve, and exit non-zero at a rail, which would make the R1 fault a crash.
      - blocks tc_trimmed and the R1 fault
@@ -35,8 +35,8 @@ The plan of the reference was reviewed before design work, by reading and arithm
    * - F5
      - With the start-up device removed the core stays at 0 V. Judged against the run's own last point it reports started = 1 and a settling time of 0.
      - startup and settling rows, start-up fault
-     - Started is 1 only inside a window of 0.63 to 0.77 V written in the deck at the end of the 1 ms ramp. Settling is measured against the same target, a missing crossing gives the run's length, and that measure is in may_fail.
-     - The startup bench (xschem/tb_startup.sch) takes its target from the working point at the same corner, writes the window 0.63 to 0.77 V in the deck, and lists the crossing measures in may_fail. The settling routine reports the run's length for a signal that ends outside the band, and a core that stays at 0 V is one of its tests (tests/test_measure.tcl, tests/test_testbenches.tcl). In ``signoff run signoff/bandgap.toml`` on the schematic every core started at the three corners (settling 18.23, 14.53 and 22.09 us at tt, slow_cold and fast_hot), and with the start-up's pull-down removed (tests/faults/startup_removed.patch) the core stayed at 0 V and started was 0 at all three, so the fault fails the startup row.
+     - Started is 1 only inside a window written in the deck at the end of the 1 ms ramp (0.63 to 0.77 V, and 0.50 to 0.64 V since VREF was lowered to about 0.57 V for the cascoded mirror). Settling is measured against the same target, a missing crossing gives the run's length, and that measure is in may_fail.
+     - The startup bench (xschem/tb_startup.sch) takes its target from the working point at the same corner, writes the window (now 0.50 to 0.64 V) in the deck, and lists the crossing measures in may_fail. The settling routine reports the run's length for a signal that ends outside the band, and a core that stays at 0 V is one of its tests (tests/test_measure.tcl, tests/test_testbenches.tcl). In ``signoff run signoff/bandgap.toml`` on the schematic every core started at the three corners (settling 18.23, 14.53 and 22.09 us at tt, slow_cold and fast_hot), and with the start-up's pull-down removed (tests/faults/startup_removed.patch) the core stayed at 0 V and started was 0 at all three, so the fault fails the startup row.
    * - F6
      - Separate rppd bodies are legal from 0.18 to 0.36 um and from 0.82 um up, so a cut from 0.82 to 0.30 um passes the deck.
      - the spacing fault
@@ -75,13 +75,13 @@ Four more cases came from a second reading of the plan and the specification, wi
    * - S2
      - Settling judged against the window 0.63 to 0.77 V reports about 15 us for an output that enters the window at 15 us and creeps to its final value with a 40 us time constant, and a loop that rings by 5 % passes.
      - settling and startup rows
-     - The final value comes from an operating point at the same corner and must lie in 0.63 to 0.77 V. The settling time is the last entry into 1 % of it that holds to the end of a run of at least 200 us.
+     - The final value comes from an operating point at the same corner and must lie in the deck's window (0.50 to 0.64 V since VREF was lowered). The settling time is the last entry into 1 % of it that holds to the end of a run of at least 200 us.
      - The settling routine takes the last entry into 1 % that holds to the end and refuses a run shorter than the caller's minimum. Its tests include a slow creep, an entry into the window followed by a 40 us creep, and 5 % ringing (tests/test_measure.tcl). The startup bench takes its target from the working point at the same corner and runs the 10 us ramp to 300 us with a minimum of 200 us. In ``signoff run signoff/bandgap.toml`` it gave 18.23, 14.53 and 22.09 us at tt, slow_cold and fast_hot against 50 us.
    * - S3
      - Code 01 1111 1111 closes nine R2 gates. The NMOS drive follows VDD, so a trimmed part can reach about 3.3 mV/V while the mid code shows a tenth of that.
      - line_regulation row
      - The line bench sweeps VDD at R2 codes 0, 511, 512 and 1023 and reports each. The gate budget limits the change of the closed gates from 1.08 to 1.32 V to 0.05 % of the trimmed resistor.
-     - The line bench sweeps at the four codes. It misses at each, and mostly not because of the gates: at tt code 0, with every R2 gate open, it gives 5.2 mV/V, because the output mirror's VDS differs from the core's (finding N9). At code 1023 it gives 40.91, 24.47 and 67.03 mV/V at tt, slow_cold and fast_hot. The ladder bench's VDD figure still misses at the slow corners (pending ``nemap:ladder_bench``).
+     - The line bench sweeps at the four codes. On the first schematic it missed at each, mostly because of the output mirror (finding N9). With the cascoded mirror and the gates driven from VH it meets 2 mV/V at every corner and code (row N9), and the ladder bench's VDD figure is 0.0035 % of the trimmed resistor at most (Trim ladder results).
 
 The fourth case (S4) claimed that a reset after alterparam draws the mismatch again, so that the sweeps of one trim search would come from different parts. It did not hold here. In ngspice 45 with the kit's mismatch libraries and a fixed seed, the run of benches/reset_study.sp (``signoff sim benches/reset_study.toml reset_study --corner tt --samples 4``, 25 December 2026) printed the same delta-Vbe after a plain reset and after an alterparam, reset and return, to the last printed digit (0.1 uV) in every sample, while the samples differed from each other (53.95 to 60.18 mV for the 1:8 tile). The trim search still returns to the mid codes after its other sweeps and fails when the first sweep does not come back within 1 uV. Its tests hold that with a stand-in simulator whose output moves by 0.24 uV (passes) and 0.26 uV (fails) at each reset. On the schematic, every run of the tc bench in ``signoff run signoff/bandgap.toml`` repeated the mid codes within 1 uV at all three corners.
 
@@ -117,12 +117,12 @@ The schematic changed the plan in the ways below. Each was found by simulation o
    * - N3
      - A thin-oxide NMOS gate at VDD passes gate current into the ladder: 14 nA for 20/0.3 um at fast_hot and 120 C, 140 nA into R2's tap with ten gates closed, 28 % of R2's current. The trim model then missed by millivolts.
      - tc_trimmed
-     - The ladder NMOS is sg13_hv_nmos.
-     - The ladder bench shows at most 2.3 nA of leak after the change (it was 140 nA).
+     - The ladder NMOS was sg13_hv_nmos in the first schematic. The cascoded design went back to sg13_lv_nmos with the gates driven from VH (0.74 to 0.80 V) instead of VDD (row L2).
+     - The ladder bench: 5.28 nA for R2's closed gates and 1.22 nA for R4's at fast_hot and 120 C (pending ``nemap:ladder_bench``).
    * - N4
      - With the node at 0.67 V at slow_cold and -40 C, a transmission gate at the node end has 0.41 V of NMOS drive and 0.67 V of PMOS drive, and the review's trial gate (NMOS 20/0.13 um, PMOS 80/0.13 um) measured 37 kohm there.
      - tc_trimmed
-     - R2's ladder sits at a tap at 0.35 of the node voltage. R4's ladder has no such point and stays at the node, with a wider PMOS.
+     - R2's ladder sits at a tap at 0.35 of the node voltage. R4's ladder has no such point and stays at the node. With the gates driven from VH the cascoded design tried R2's ladder at the node end again and went back to the tap (Bandgap reference, section Trim).
      - The ladder bench (R4 still misses its limits, pending ``nemap:ladder_bench``).
    * - N5
      - During start-up the amplifier drives the mirror gate up against the start-up device, and in the design study a strong start-up device with the amplifier fighting it held the core in a latched state.
@@ -147,11 +147,51 @@ The schematic changed the plan in the ways below. Each was found by simulation o
    * - N9
      - VREF sits at 0.70 V and the core nodes at 0.38 to 0.66 V, so the output mirror (MP4) has less VDS than the core's (MP1, MP2), and at 1.08 V MP4 (5/20 um at about 0.3 V of overdrive) is close to the edge of saturation. Their output conductances differ by about 1 %/V, so VREF moves with VDD while node A does not: 5.20, 14.01, 12.92 and 40.91 mV/V at tt and R2 codes 0, 511, 512 and 1023, while node A moves by 10 uV. The higher the code, the higher VREF and the closer MP4 is to triode.
      - line_regulation, psrr
-     - None adopted yet. Widening the mirror to 20/20 um and cascoding it (gates 0.12 V below the mirror gate) gave 1.8 to 3.6 mV/V at tt with 4 um cascodes and 1.1 to 5.9 mV/V with 12 um ones (``tclsh benches/line_study.tcl``), which still misses 2 mV/V, and the cascode leaves 0.13 V of headroom at slow_cold and code 1023.
-     - The line bench in ``signoff run signoff/bandgap.toml`` (pending ``bandgap:spec:line_regulation``).
+     - Every mirror output is cascoded: units of 80/20 um (eight fingers) with cascodes of 40/1 um, whose gate comes from a diode-connected PMOS (1.2/8 um) fed by its own NMOS on the tail bias, so that it draws nothing from the mirror gate. MP5, MP9 and the VH source sit on a low-pass copy of the mirror gate. R3 is shorter, so VREF is about 0.57 V and the output stack fits at 1.08 V. The trim gates take their drive from VH instead of VDD (rows L2 and L3 below).
+     - The line bench in ``signoff run signoff/bandgap.toml``: 0.21 to 0.49 mV/V at the three corners and R2 codes 0, 511, 512 and 1023 (0.49 mV/V at fast_hot the worst), and psrr -45.29 to -75.27 dB. The headroom bench gives at least 64.8 mV at 1.08 V (MP3A, ff with wcs passives, -40 C, Headroom results).
    * - N10
      - On the 1 ms supply ramp the start-up hunts near VDD = 0.59 V. It lets go once Q1 carries its share, the core cannot yet hold its current at that supply and falls back, and the start-up takes hold again, a cycle of a few microseconds. ngspice's step control then collapsed on the edges (time step 1e-18 s at 0.496 ms, at tt).
      - startup (simulation), and the supply current during a slow ramp
-     - None in the circuit yet. The startup bench holds the time step to 250 ns, with which every run went through. Hysteresis on ST would end the hunting.
-     - The startup bench (pending ``nemap:startup_hunting``).
+     - None in the circuit yet. The startup bench holds the time step to 250 ns, with which every run of the first schematic went through. Hysteresis on ST would end the hunting.
+     - The startup bench. With the cascoded mirror 9 of 33 runs stop on the step control at 0.50 to 0.62 ms of the 1 ms ramp, at the sense device QS (pending ``bandgap:spec:startup/schematic``, ``bandgap:spec:startup_mismatch/schematic`` and ``nemap:startup_hunting``).
+
+The cascoded mirror
+-------------------
+
+The review of the cascoded mirror and the trim gates found five cases, each checked against the schematic as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - With the lv sink that the device set asks for, the amplifier's gain falls to 66 to 71 dB. The mirror gate rises 0.24 V over the supply range, so the input-referred error moves by 60 to 106 uV, which is 1.7 to 3 mV/V at VREF from the loop alone.
+     - line_regulation
+     - Not taken up in this change. The sink is still the thick-oxide sg13_hv_nmos (four of 20/8 um), so the amplifier keeps its gain, and the swap to the device set's lv devices waits (pending ``nemap:review_l1_lv_sink``).
+     - The loop bench gives an amplifier gain of 81.4 to 87.8 dB and a phase margin of 73.9 to 92.2 degrees at the three corners from -40 to 120 C (Loop and offset results), and the change of A - B over the supply range is 7 to 17 uV on the line deck's copies (Bandgap reference, section Line regulation and PSRR), above the 10 uV of the fix at fast_hot. The line bench holds 2 mV/V with the hv sink all the same (row N9).
+   * - L2
+     - A closed lv NMOS switch passes 19 to 67 nA of gate current at 120 C into R2 with its gate at VDD, which is 2 to 12 mV of VREF at the mid code and 18 to 96 mV between codes 511 and 512, a term the trim model cannot follow.
+     - tc_trimmed
+     - The gates are driven from VH (0.74 to 0.80 V) instead of VDD, and R2's ladder sits at the tap.
+     - The ladder bench at code 1023 and 120 C: 5.28 nA for R2's ladder and 1.22 nA for R4's at fast_hot, against about 1 nA, so the row is not met (pending ``nemap:ladder_bench``). The tc bench holds 20 ppm/C with it, and 5 ppm/C too: 2.18, 2.91 and 1.69 ppm/C at tt, slow_cold and fast_hot.
+   * - L3
+     - An open PMOS with its gate held at its own well sits at VGS = 0 and shunts its segment at 120 C, about 0.4 % of R2 at the mid code, a hot-end error that no trim removes.
+     - tc_trimmed
+     - An open PMOS holds its gate at VH.
+     - The ladder bench, all gates open at 120 C: the gate is at least 0.599 V above R2's string and 0.328 V above R4's at every corner. At -40 C R4's margin is 0.11 to 0.13 V, where the PMOS leaks below 0.001 % of the resistor (pending ``nemap:ladder_bench``). R2's open NMOS at the tap leak instead, 1.3 % of R2 at fast_hot, a term the trim sees in its sweeps.
+   * - L4
+     - The output stack's headroom is tightest at fast_hot and 1.08 V, where saturation voltages grow with kT/q, not at slow_cold, which the plan checked.
+     - line_regulation
+     - Headroom is held at both points, with a lower VREF (R3 0.5/421.54 um, about 0.57 V) as the reserve that was used.
+     - ``tclsh benches/headroom.tcl`` at 1.08 and 1.32 V, R2 codes 0 and 1023, three corners and six crossings: every device keeps at least 50 mV, the least 64.8 mV (MP3A, ff with wcs passives, -40 C, code 0, 1.08 V), 75.8 mV at fast_hot and 1.08 V (MC4A, code 1023) and 65.3 mV at slow_cold (Headroom results).
+   * - L5
+     - Two cores for 60 minutes give 120 CPU-minutes, and a bench budget of 100 leaves about 10 minutes for install, build, tests, DRC, LVS and extraction.
+     - CI
+     - Every stage is timed on two cores, and the benches are held to what is left with 20 % margin.
+     - Not held by this change. The spec stage of ``signoff run signoff/bandgap.toml`` took 855 s on eight cores in the work tree, with startup_mismatch now at 30 samples, and the startup deck's time steps cannot be raised while the start-up hunts (pending ``nemap:review_l5_ci_time``).
 

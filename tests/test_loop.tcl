@@ -1,6 +1,8 @@
 # Loop and offset benches: margins, gain, offset statistics, netlist edits, tables
 
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
+package require nemap::bench
+source [file join $harness::root benches loop.tcl]
 source [file join $harness::root benches offset.tcl]
 
 set root $harness::root
@@ -198,22 +200,22 @@ test amplifier_gain_at_the_first_point {
 proc loop_text {rows {header "frequency loop_re loop_im amp_re amp_im"}} {
     set lines [list " $header"]
     for {set i 0} {$i < $rows} {incr i} {
-        lappend lines [format " %.6e %.6e %.6e %.6e %.6e" [expr {10 ** ($i / 20.0)}] 100.0 -1.0 1000.0 0.0]
+        lappend lines [format " %.6e %.6e %.6e %.6e %.6e" [expr {10 ** ($i / 20.0 - 2)}] 100.0 -1.0 1000.0 0.0]
     }
     return "[join $lines \n]\n"
 }
 
 test loop_table_read {
-    set table [loop_bench::read_loop [write_file good.txt [loop_text 161]]]
-    expect {[llength [nemap::measure::column $table 1]] == 161} "161 rows"
+    set table [loop_bench::read_loop [write_file good.txt [loop_text 201]]]
+    expect {[llength [nemap::measure::column $table 1]] == 201} "201 rows"
 }
 
 test loop_table_refused {
     expect_error {loop_bench::read_loop [file join $folder none.txt]} "missing"
-    expect_error {loop_bench::read_loop [write_file short.txt [loop_text 160]]} "fewer than 161"
-    expect_error {loop_bench::read_loop [write_file long.txt [loop_text 162]]} "the sweep has 161"
-    expect_error {loop_bench::read_loop [write_file names.txt [loop_text 161 "frequency t_re t_im amp_re amp_im"]]} "columns"
-    set text [loop_text 161]
+    expect_error {loop_bench::read_loop [write_file short.txt [loop_text 200]]} "fewer than 201"
+    expect_error {loop_bench::read_loop [write_file long.txt [loop_text 202]]} "the sweep has 201"
+    expect_error {loop_bench::read_loop [write_file names.txt [loop_text 201 "frequency t_re t_im amp_re amp_im"]]} "columns"
+    set text [loop_text 201]
     set garbled [string map {"1.000000e+02 -1.000000e+00 1.000000e+03" "1.000000e+02 -1.0.0e+00 1.000000e+03"} $text]
     expect_error {loop_bench::read_loop [write_file garbled.txt $garbled]} "not a number"
     set lines [split $text \n]
@@ -223,19 +225,19 @@ test loop_table_refused {
 
 test printed_figures {
     set output "No. of Data Rows : 1\nop_vref = 6.996560e-01\nop_pg = 4.98e-01\n"
-    set found [loop_bench::figures $output {op_vref op_pg}]
+    set found [nemap::bench::figures $output {op_vref op_pg}]
     expect {[dict get $found op_vref] == 0.699656} [dict get $found op_vref]
-    expect_error {loop_bench::figures $output {op_vref op_offset_mv}} "printed no op_offset_mv"
-    expect_error {loop_bench::figures "$output\nop_pg = 5e-01\n" {op_pg}} "2 times"
-    expect_error {loop_bench::figures "op_pg = nan\n" {op_pg}} "not a number"
+    expect_error {nemap::bench::figures $output {op_vref op_offset_mv}} "printed no op_offset_mv"
+    expect_error {nemap::bench::figures "$output\nop_pg = 5e-01\n" {op_pg}} "2 times"
+    expect_error {nemap::bench::figures "op_pg = nan\n" {op_pg}} "not a number"
 }
 
 test ngspice_complaints {
     set good "Warning: singular matrix:  check node xdut.bh\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
-    expect {[loop_bench::complaint $good loop.sp] eq ""} "warnings taken for a failure"
-    expect {[string match "*operating point could not*" [loop_bench::complaint "$good\nError: The operating point could not be simulated successfully.\n" loop.sp]]} "missed error"
-    expect {[loop_bench::complaint "doAnalyses: TRAN:  Timestep too small\n" loop.sp] ne ""} "missed timestep"
-    expect {[loop_bench::complaint "Note: Transient op started\nError: Transient op failed, timestep too small\n" loop.sp] ne ""} "missed a failed transient op"
+    expect {[nemap::bench::complaint $good loop.sp] eq ""} "warnings taken for a failure"
+    expect {[string match "*operating point could not*" [nemap::bench::complaint "$good\nError: The operating point could not be simulated successfully.\n" loop.sp]]} "missed error"
+    expect {[nemap::bench::complaint "doAnalyses: TRAN:  Timestep too small\n" loop.sp] ne ""} "missed timestep"
+    expect {[nemap::bench::complaint "Note: Transient op started\nError: Transient op failed, timestep too small\n" loop.sp] ne ""} "missed a failed transient op"
 }
 
 # netlist edits
@@ -264,8 +266,8 @@ proc device {lines name} {
 
 test loop_opened_at_the_amplifier_output {
     set path [write_file netlist.sp $netlist]
-    set lines [loop_bench::open_loop [loop_bench::read_netlist $path]]
-    expect {[lrange [loop_bench::ports $lines] end-1 end] eq {pg pgo}} [loop_bench::ports $lines]
+    set lines [loop_bench::open_loop [nemap::bench::read_netlist $path]]
+    expect {[lrange [nemap::bench::ports $lines] end-1 end] eq {pg pgo}} [nemap::bench::ports $lines]
     foreach name {XMP8[0] XMP8[1] XMN7} {
         expect {[lindex [device $lines $name] 1] eq "pgo"} [device $lines $name]
     }
@@ -277,7 +279,7 @@ test loop_opened_at_the_amplifier_output {
 }
 
 test compensation_in_the_copy {
-    set lines [loop_bench::read_netlist [write_file netlist.sp $netlist]]
+    set lines [nemap::bench::read_netlist [write_file netlist.sp $netlist]]
     set opened [loop_bench::open_loop $lines -cc 90 -rz 300 -cd 0]
     expect {[device $opened XCc] eq "XCc x2 ccz cap_cmim w=90u l=90u m=1"} [device $opened XCc]
     expect {[device $opened XRz] eq "XRz ccz pgo VSS rppd w=0.5u l=300u"} [device $opened XRz]
@@ -293,17 +295,17 @@ test compensation_in_the_copy {
 test self_heating_off_in_the_copy {
     set lines [list "XQ1\[0\] a a VSS VSS npn13G2 Nx=1" "XMP1 a pg VDD VDD sg13_lv_pmos w=5u l=20u" \
         "XQL\[3\] a a a VSS npn13G2 Nx=10"]
-    set copy [loop_bench::no_self_heating $lines]
+    set copy [nemap::bench::no_self_heating $lines]
     expect {[lindex $copy 0] eq "XQ1\[0\] a a VSS VSS npn13G2 Nx=1 selft=0"} [lindex $copy 0]
     expect {[lindex $copy 1] eq [lindex $lines 1]} [lindex $copy 1]
     expect {[lindex $copy 2] eq "XQL\[3\] a a a VSS npn13G2 Nx=10 selft=0"} [lindex $copy 2]
-    expect_error {loop_bench::no_self_heating [lrange $lines 1 1]} "no npn13G2"
-    expect_error {loop_bench::no_self_heating [list "XQ1 a a VSS VSS npn13G2 selft=1"]} "already sets"
+    expect_error {nemap::bench::no_self_heating [lrange $lines 1 1]} "no npn13G2"
+    expect_error {nemap::bench::no_self_heating [list "XQ1 a a VSS VSS npn13G2 selft=1"]} "already sets"
 }
 
 # the schematic's own series resistor from ccz to pg
 test miller_branch_through_the_series_resistor {
-    set lines [loop_bench::read_netlist [write_file netlist.sp $netlist]]
+    set lines [nemap::bench::read_netlist [write_file netlist.sp $netlist]]
     set drawn [lmap line $lines {string map {"XCc x2 pg" "XCc x2 ccz"} $line}]
     set drawn [linsert $drawn [lsearch $drawn .ends] "XRz ccz pg VSS rppd w=0.5u l=300u m=1 b=0"]
     set opened [loop_bench::open_loop $drawn]
@@ -320,32 +322,32 @@ test miller_branch_through_the_series_resistor {
 }
 
 test netlists_that_cannot_be_opened {
-    set lines [loop_bench::read_netlist [write_file netlist.sp $netlist]]
+    set lines [nemap::bench::read_netlist [write_file netlist.sp $netlist]]
     expect_error {loop_bench::open_loop [lmap line $lines {string map {"XMN7 pg" "XMN7 out"} $line}]} "not pg"
     expect_error {loop_bench::open_loop [lsearch -all -inline -not $lines XCc*]} "found 2, 1, 0 and 0"
     expect_error {loop_bench::open_loop [lsearch -all -inline -not $lines .ends]} "no .ends"
     expect_error {loop_bench::open_loop [lmap line $lines {string map {".subckt bandgap" ".subckt core"} $line}]} "no subcircuit bandgap"
-    expect_error {loop_bench::read_netlist [file join $folder none.sp]} "missing"
+    expect_error {nemap::bench::read_netlist [file join $folder none.sp]} "missing"
 }
 
 test instance_by_port_name {
-    set lines [loop_bench::read_netlist [write_file netlist.sp $netlist]]
-    set ports [loop_bench::ports [loop_bench::open_loop $lines]]
-    set nets [lrange [loop_bench::instance $ports {10 0000 0000} {00 0000 0001}] 1 end-1]
+    set lines [nemap::bench::read_netlist [write_file netlist.sp $netlist]]
+    set ports [nemap::bench::ports [loop_bench::open_loop $lines]]
+    set nets [lrange [nemap::bench::instance $ports {10 0000 0000} {00 0000 0001}] 1 end-1]
     expect {[lrange $nets 0 2] eq {vdd 0 vref}} $nets
     # R4 runs from bit 0 and R2 from bit 9 in this netlist
     expect {[lrange $nets 3 12] eq {vdd 0 0 0 0 0 0 0 0 0}} "R4 bits [lrange $nets 3 12]"
     expect {[lrange $nets 13 22] eq {vdd 0 0 0 0 0 0 0 0 0}} "R2 bits [lrange $nets 13 22]"
     expect {[lrange $nets end-1 end] eq {pg pgo}} $nets
-    expect_error {loop_bench::instance [linsert $ports 3 EN] 512 512} "no net for port EN"
-    expect_error {loop_bench::instance [lreplace $ports 3 3] 512 512} "19 trim ports"
-    expect_error {loop_bench::instance $ports 1024 512} "neither"
+    expect_error {nemap::bench::instance [linsert $ports 3 EN] 512 512} "no net for port EN"
+    expect_error {nemap::bench::instance [lreplace $ports 3 3] 512 512} "19 trim ports"
+    expect_error {nemap::bench::instance $ports 1024 512} "neither"
 }
 
 test kit_must_be_ihp_sg13g2 {
     set saved [array get env PDK]
     set env(PDK) nokit
-    set failed [catch {loop_bench::kit} message]
+    set failed [catch {nemap::kit_paths} message]
     unset env(PDK)
     array set env $saved
     expect {$failed && [string match *ihp-sg13g2* $message]} "PDK nokit gave '$message'"
@@ -354,7 +356,7 @@ test kit_must_be_ihp_sg13g2 {
 # a start table of the chosen nodes, each at 0.5 V but a at 0.55 and pg at
 # 0.66, with a node that is not chosen and a branch current
 proc start_table {temps} {
-    set nodes [dict keys [loop_bench::nodeset_values 1.2 pg]]
+    set nodes [dict keys [nemap::bench::nodeset_values 1.2 pg]]
     set lines [list " temp-sweep [join $nodes] xdut.other temp-sweep vdd#branch"]
     foreach temp $temps {
         set values [lmap node $nodes {expr {$node eq "xdut.a" ? 0.55 : $node eq "pg" ? 0.66 : 0.5}}]
@@ -367,7 +369,7 @@ test kit_files_must_be_there {
     set saved $env(PDK_ROOT)
     set env(PDK_ROOT) [file join $folder no_kit]
     file mkdir $env(PDK_ROOT)
-    set failed [catch {loop_bench::kit} message]
+    set failed [catch {nemap::kit_paths} message]
     set env(PDK_ROOT) $saved
     expect {$failed && [string match "*is missing*" $message]} "an empty kit folder gave '$message'"
 }
@@ -375,7 +377,7 @@ test kit_files_must_be_there {
 # the library's .spiceinit writer, which the loop bench uses
 test spiceinit_lists_the_kit_models {
     set path [file join $folder spiceinit]
-    loop_bench::spiceinit $path
+    nemap::spiceinit $path
     nemap::spiceinit [file join $path seeded] "set rndseed=1"
     set fh [open [file join $path .spiceinit]]
     set lines [split [string trim [read $fh]] \n]
@@ -402,7 +404,7 @@ test spiceinit_needs_the_osdi_models {
     }
     set saved $env(PDK_ROOT)
     set env(PDK_ROOT) [file dirname $kit]
-    set failed [catch {loop_bench::spiceinit [file join $folder osdi_run]} message]
+    set failed [catch {nemap::spiceinit [file join $folder osdi_run]} message]
     set env(PDK_ROOT) $saved
     expect {$failed && [string match "*psp103.osdi is missing*" $message]} "no OSDI models gave '$message'"
     expect {![file exists [file join $folder osdi_run .spiceinit]]} "a .spiceinit was written"
@@ -423,8 +425,9 @@ test start_sweep_must_reach_the_temperature {
     set text [read $fh]
     close $fh
     expect {[string match "*.nodeset v(xdut.a)=0.55 v(xdut.b)=0.5 *" $text]} "nodesets from the last point"
-    expect {[string match "* v(pg)=0.66 *" $text]} "pg from the last point"
-    expect {![string match "*xdut.other*" $text] && ![string match "*branch*" $text]} "a node not chosen, or a branch, set"
+    expect {[regexp {v\(pg\)=0\.66\M} $text]} "pg from the last point"
+    expect {[string match "* v(xdut.other)=0.9*" $text]} "every node of the last point set"
+    expect {![string match "*branch*" $text]} "a branch set"
     expect {[string match "*.control\noptran 0 0 0 1u 1m 0\n*" $text]} "no transient operating point at 120 C"
     write_file job/start.txt [start_table {27}]
     loop_bench::prepare_loop $opts [dict replace $job temp 27]
@@ -457,7 +460,7 @@ test nodesets_six_to_a_line {
     for {set i 0} {$i < 13} {incr i} {
         lappend values n$i 0.$i
     }
-    set lines [split [loop_bench::nodeset_line $values] \n]
+    set lines [split [nemap::bench::nodeset_line $values] \n]
     expect {[llength $lines] == 3} "[llength $lines] lines"
     expect {[lindex $lines 2] eq ".nodeset v(n12)=0.12"} [lindex $lines 2]
 }
@@ -506,7 +509,7 @@ test offset_deck_draws_mismatch {
     }
     expect {[string match "*seed=7\n*" $deck]} "no seed"
     expect {[string match "*.control\noptran 1 0 0 1u 1m 0\n*" $deck]} "no Newton first, then the transient operating point"
-    expect {[string match "*v(xdut.pg)=0.470 *" $deck]} "pg nodeset"
+    expect {[regexp {v\(xdut\.pg\)=0\.760\M} $deck]} "pg nodeset"
 }
 
 # the bench's deck on a loop of ideal elements in ngspice
@@ -533,7 +536,7 @@ proc run_case {name sign} {
     cd $path
     set failed [catch {exec {*}$ngspice -b case.sp 2>@1} output]
     cd $here
-    if {$failed || [loop_bench::complaint $output case.sp] ne ""} {
+    if {$failed || [nemap::bench::complaint $output case.sp] ne ""} {
         error "ngspice failed on [file join $path case.sp]: [string range $output end-300 end]"
     }
     set table [loop_bench::read_loop [file join $path loop.txt]]

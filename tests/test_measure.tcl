@@ -1,4 +1,4 @@
-# Measurement routines: box TC, line regulation, trim decoder, settling, tables
+# Measurement routines: box TC, line regulation, trim decoder, settling, tones, tables
 
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
 package require nemap::measure
@@ -337,6 +337,252 @@ test table_bad_input {
     expect_error {read_table [write_file nan.txt "1 2\n3 nan\n"]} "not a number"
     expect_error {read_table [write_file width.txt "1 2\n3 4\n"] -columns 3} "expected 3"
     expect_error {column [read_table [write_file one.txt "1 2\n3 4\n"]] 2} "no column 2"
+}
+
+# tones
+
+# from 0 to length in steps of step, or of 0.2 to 1.8 step at random
+proc run_times {length step uneven} {
+    expr {srand(7)}
+    set times {}
+    set t 0.0
+    while {$t <= $length} {
+        lappend times $t
+        if {$uneven} {
+            set t [expr {$t + $step * (0.2 + 1.6 * rand())}]
+        } else {
+            set t [expr {[llength $times] * $step}]
+        }
+    }
+    return $times
+}
+
+# amplitude times cos(2 pi frequency t + phase), phase in degrees
+proc sine {times amplitude phase {frequency 1e3}} {
+    set radians [expr {$phase * acos(-1) / 180}]
+    lmap t $times {expr {$amplitude * cos(2 * acos(-1) * $frequency * $t + $radians)}}
+}
+
+proc add {first second} {
+    lmap a $first b $second {expr {$a + $b}}
+}
+
+# distance between two tones as phasors
+proc tone_distance {found amplitude phase} {
+    set radians [expr {[dict get $found phase] * acos(-1) / 180}]
+    set expected [expr {$phase * acos(-1) / 180}]
+    expr {hypot([dict get $found amplitude] * cos($radians) - $amplitude * cos($expected),
+        [dict get $found amplitude] * sin($radians) - $amplitude * sin($expected))}
+}
+
+proc wrap_degrees {angle} {
+    expr {$angle - 360 * round($angle / 360.0)}
+}
+
+# The window starts between time points, so both edges are interpolated.
+set tone_start 1.30217e-3
+
+test tone_pure_sine {
+    global tone_start
+    foreach uneven {0 1} {
+        set times [run_times 8e-3 5e-6 $uneven]
+        set found [tone $times [sine $times 10e-3 30] -frequency 1e3 -start $tone_start -periods 5]
+        set error [expr {[tone_distance $found 10e-3 30] / 10e-3}]
+        puts [format "  %s grid of %d points: %.7f mV at %.5f deg, off by %.2g of the amplitude" \
+            [expr {$uneven ? "uneven" : "uniform"}] [llength $times] \
+            [expr {1e3 * [dict get $found amplitude]}] [dict get $found phase] $error]
+        expect {$error < 1e-4} "off by $error"
+        expect {abs([dict get $found mean]) < 1e-7} "mean [dict get $found mean]"
+    }
+}
+
+test tone_phase_sense {
+    set times [run_times 8e-3 5e-6 0]
+    foreach phase {-150 -90 0 90 150} {
+        set found [tone $times [sine $times 10e-3 $phase] -frequency 1e3 -start 1e-3 -periods 3]
+        expect {[close_to [wrap_degrees [expr {[dict get $found phase] - $phase}]] 0 1e-3]} \
+            "[dict get $found phase] deg for $phase deg"
+    }
+}
+
+test tone_offset {
+    global tone_start
+    foreach uneven {0 1} {
+        set times [run_times 8e-3 5e-6 $uneven]
+        set values [sine $times 10e-3 30]
+        set plain [tone $times $values -frequency 1e3 -start $tone_start -periods 5]
+        set raised [tone $times [lmap v $values {expr {$v + 0.7}}] -frequency 1e3 -start $tone_start -periods 5]
+        set leak [tone_distance $raised [dict get $plain amplitude] [dict get $plain phase]]
+        expect {$leak <= 0.7e-6} "0.7 V moves the tone by $leak V"
+        expect {[tone_distance $raised 10e-3 30] / 10e-3 < 1e-4} "off by [tone_distance $raised 10e-3 30] V"
+        expect {[close_to [dict get $raised mean] 0.7 1e-7]} "mean [dict get $raised mean]"
+    }
+}
+
+# A ramp of height D over N whole periods has a component of exactly
+# D / (pi N) at the tone's frequency, 63.7 uV for 1 mV over 5 periods.
+test tone_offset_and_drift {
+    global tone_start
+    set estimate [expr {1e-3 / (acos(-1) * 5)}]
+    foreach uneven {0 1} {
+        set times [run_times 8e-3 5e-6 $uneven]
+        set drift [lmap t $times {expr {0.7 + 1e-3 * ($t - $tone_start) / 5e-3}}]
+        set found [tone $times [add [sine $times 10e-3 30] $drift] -frequency 1e3 -start $tone_start -periods 5]
+        set error [tone_distance $found 10e-3 30]
+        puts [format "  1 mV drift on the %s grid: off by %.2f uV (%.3f %%, %.4f mV at %.3f deg), estimate %.2f uV" \
+            [expr {$uneven ? "uneven" : "uniform"}] [expr {1e6 * $error}] [expr {1e2 * $error / 10e-3}] \
+            [expr {1e3 * [dict get $found amplitude]}] [dict get $found phase] [expr {1e6 * $estimate}]]
+        expect {abs($error / $estimate - 1) < 0.01} "off by $error V, estimate $estimate V"
+        expect {[close_to [dict get $found mean] 0.7005 1e-7]} "mean [dict get $found mean]"
+    }
+}
+
+test tone_second_harmonic {
+    global tone_start
+    foreach uneven {0 1} {
+        set times [run_times 8e-3 5e-6 $uneven]
+        set values [sine $times 10e-3 30]
+        set plain [tone $times $values -frequency 1e3 -start $tone_start -periods 5]
+        set both [tone $times [add $values [sine $times 100e-3 -70 2e3]] -frequency 1e3 -start $tone_start -periods 5]
+        set change [expr {[tone_distance $both [dict get $plain amplitude] [dict get $plain phase]] / 10e-3}]
+        puts [format "  second harmonic of 100 mV on the %s grid moves the tone by %.2g of it" \
+            [expr {$uneven ? "uneven" : "uniform"}] $change]
+        expect {$change < 1e-4} "moved by $change"
+    }
+}
+
+test tone_windows_in_either_order {
+    set times [run_times 10e-3 5e-6 1]
+    set values [sine $times 10e-3 30]
+    foreach {first periods1 second periods2} {1.30217e-3 3 4.6e-3 5  1.30217e-3 5 6.4e-3 3} {
+        set one [tone $times $values -frequency 1e3 -start $first -periods $periods1]
+        set two [tone $times $values -frequency 1e3 -start $second -periods $periods2]
+        set change [expr {abs([dict get $two amplitude] / [dict get $one amplitude] - 1)}]
+        expect {$change < 1e-4} "$periods1 periods give [dict get $one amplitude], $periods2 give [dict get $two amplitude]"
+        expect {[close_to [dict get $two phase] [dict get $one phase] 1e-2]} \
+            "phases [dict get $one phase] and [dict get $two phase] deg"
+    }
+}
+
+test tone_ratio {
+    set times [run_times 8e-3 5e-6 1]
+    set output [tone $times [sine $times 20e-6 -120] -frequency 1e3 -start 2e-3 -periods 5]
+    set input [tone $times [sine $times 10e-3 0] -frequency 1e3 -start 2e-3 -periods 5]
+    set ratio [tone_ratio_db $output $input]
+    set swapped [tone_ratio_db $input $output]
+    puts [format "  20 uV over 10 mV: %.4f dB, swapped %.4f dB" $ratio $swapped]
+    expect {[close_to $ratio [expr {20 * log10(0.002)}] 0.01]} "$ratio dB"
+    expect {[close_to $ratio -53.98 0.01] && [close_to $swapped 53.98 0.01]} "$ratio and $swapped dB"
+    expect {[tone_ratio_db {amplitude 20e-6 phase 0} {amplitude 10e-3 phase 0}] == 20 * log10(0.002)} "from amplitudes"
+}
+
+test tone_window_edges {
+    set times [run_times 6e-3 5e-6 0]
+    set values [sine $times 10e-3 30]
+    expect {[dict exists [tone $times $values -frequency 1e3 -start 0 -periods 6] amplitude]} "the whole run"
+    expect_error {tone $times $values -frequency 1e3 -start -1e-9 -periods 5} "before the run's first point"
+    expect {[dict exists [tone $times $values -frequency 1e3 -start 1e-3 -periods 5] amplitude]} "up to the last point"
+    expect_error {tone $times $values -frequency 1e3 -start 1.000001e-3 -periods 5} "past the run's last point"
+    expect_error {tone $times $values -frequency 1e3 -start 1e-3 -periods 6} "past the run's last point"
+    expect_error {tone $times $values -frequency 1e3 -start 7e-3 -periods 1} "past the run's last point"
+}
+
+# count points in each 1 ms period from start, and one point beyond each edge
+proc period_times {start counts} {
+    set times [list [expr {$start - 0.1e-3}]]
+    set index 0
+    foreach count $counts {
+        for {set point 0} {$point < $count} {incr point} {
+            lappend times [expr {$start + 1e-3 * ($index + ($point + 0.5) / $count)}]
+        }
+        incr index
+    }
+    lappend times [expr {$start + 1e-3 * ($index + 0.1)}]
+}
+
+test tone_too_coarse {
+    set times [period_times 1e-3 {20 20 20 20 20}]
+    expect {[dict exists [tone $times [sine $times 10e-3 0] -frequency 1e3 -start 1e-3 -periods 5] amplitude]} \
+        "20 points in every period"
+    set times [period_times 1e-3 {19 40 40 40 40}]
+    expect_error {tone $times [sine $times 10e-3 0] -frequency 1e3 -start 1e-3 -periods 5} "too coarse, period 1 of 5 holds 19"
+    set times [period_times 1e-3 {40 40 40 40 19}]
+    expect_error {tone $times [sine $times 10e-3 0] -frequency 1e3 -start 1e-3 -periods 5} "too coarse, period 5 of 5 holds 19"
+    set times [run_times 6e-3 [expr {1e-3 / 19}] 0]
+    expect_error {tone $times [sine $times 10e-3 0] -frequency 1e3 -start 0.5e-3 -periods 5} "too coarse"
+    set times [period_times 1e-3 {40 40 40 40 40}]
+    expect_error {tone $times [sine $times 10e-3 0] -frequency 1e3 -start 1e-3 -periods 5 -min_points 41} "needs 41"
+}
+
+test tone_bad_input {
+    set times [run_times 6e-3 5e-6 0]
+    set values [sine $times 10e-3 30]
+    foreach periods {0 -1 2.5 3.0 abc 0x3} {
+        expect_error {tone $times $values -frequency 1e3 -start 0 -periods $periods} "not a positive integer"
+    }
+    expect_error {tone $times $values -frequency 0 -start 0 -periods 3} "must be positive"
+    expect_error {tone $times $values -frequency -1e3 -start 0 -periods 3} "must be positive"
+    expect_error {tone $times $values -frequency 1kHz -start 0 -periods 3} "not a number"
+    expect_error {tone $times $values -frequency 1e3 -start 1m -periods 3} "not a number"
+    expect_error {tone $times $values -start 0 -periods 3} "needs -frequency"
+    expect_error {tone $times $values -frequency 1e3 -periods 3} "needs -start"
+    expect_error {tone $times $values -frequency 1e3 -start 0} "needs -periods"
+    expect_error {tone $times $values -frequency 1e3 -start 0 -periods 3 -window 3} "unknown option"
+    expect_error {tone [lrange $times 1 end] $values -frequency 1e3 -start 0 -periods 3} "times and"
+    expect_error {tone $times [lrange $values 1 end] -frequency 1e3 -start 0 -periods 3} "times and"
+    expect_error {tone {} {} -frequency 1e3 -start 0 -periods 3} "two points"
+    expect_error {tone [lreplace $times 600 600 3.1e-3] $values -frequency 1e3 -start 0 -periods 3} "do not rise at"
+    expect_error {tone [lreplace $times 600 600 [lindex $times 599]] $values -frequency 1e3 -start 0 -periods 3} "do not rise at"
+    expect_error {tone [lreverse $times] $values -frequency 1e3 -start 0 -periods 3} "do not rise at"
+    expect_error {tone $times [lreplace $values 600 600 7.1.0e-03] -frequency 1e3 -start 0 -periods 3} "not a number"
+    expect_error {tone $times [lreplace $values 600 600 NaN] -frequency 1e3 -start 0 -periods 3} "not a number"
+    expect_error {tone [lreplace $times 600 600 abc] $values -frequency 1e3 -start 0 -periods 3} "not a number"
+}
+
+test tone_ratio_bad_input {
+    set tone {amplitude 10e-3 phase 0}
+    expect_error {tone_ratio_db $tone {amplitude 0 phase 0}} "input tone is zero"
+    expect_error {tone_ratio_db {amplitude 0.0 phase 0} $tone} "output tone is zero"
+    expect_error {tone_ratio_db $tone 10e-3} "no amplitude"
+    expect_error {tone_ratio_db {phase 0} $tone} "no amplitude"
+    expect_error {tone_ratio_db $tone {amplitude -1e-3 phase 0}} "negative"
+    expect_error {tone_ratio_db {amplitude nan phase 0} $tone} "not a number"
+}
+
+# An RC low pass with its corner at 1 kHz in ngspice, read at 1 kHz, must
+# give 1/sqrt(2) (-3.0103 dB) and -45 deg.
+test tone_rc_in_ngspice {
+    global folder
+    set ngspice [auto_execok ngspice]
+    if {$ngspice eq ""} {
+        error "ngspice is not on the path"
+    }
+    set deck [file join $harness::root tests cases tone_rc.sp]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec {*}$ngspice -b $deck 2>@1} output]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $deck: [string range $output end-300 end]"
+    }
+    set table [read_table [file join $folder tone_rc.txt] -columns 3]
+    expect {[dict get $table names] eq {time v(in) v(out)}} "columns [dict get $table names]"
+
+    set times [column $table 0]
+    set input [tone $times [column $table 1] -frequency 1e3 -start 2e-3 -periods 5]
+    set output [tone $times [column $table 2] -frequency 1e3 -start 2e-3 -periods 5]
+    set gain [tone_ratio_db $output $input]
+    set shift [wrap_degrees [expr {[dict get $output phase] - [dict get $input phase]}]]
+    set corner [expr {1 / (2 * acos(-1) * 159.155e3 * 1e-9)}]
+    puts [format "  ngspice, %d points: in %.5f mV at %.3f deg, out %.5f mV at %.3f deg" [llength $times] \
+        [expr {1e3 * [dict get $input amplitude]}] [dict get $input phase] \
+        [expr {1e3 * [dict get $output amplitude]}] [dict get $output phase]]
+    puts [format "  gain %.4f dB, phase %.3f deg; by hand %.4f dB, %.3f deg (corner %.3f Hz)" $gain $shift \
+        [expr {20 * log10(sqrt(0.5))}] -45.0 $corner]
+    expect {[close_to [dict get $input amplitude] 10e-3 1e-6]} "input [dict get $input amplitude] V"
+    expect {[close_to [dict get $input phase] -90 0.01]} "input phase [dict get $input phase] deg, a sine is -90 deg"
+    expect {[close_to $gain [expr {20 * log10(sqrt(0.5))}] 0.05]} "gain $gain dB"
+    expect {[close_to $shift -45 0.5]} "phase $shift deg"
 }
 
 # printed figures

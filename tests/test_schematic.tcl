@@ -9,11 +9,12 @@ set netlist_path [file join $root build spice bandgap.spice]
 # instance counts of each device kind, by subcircuit
 set kinds {
     bandgap {
-        npn13G2 541 sg13_lv_pmos 22 sg13_lv_nmos 11 sg13_hv_nmos 3 rppd 9 cap_cmim 2
-        trim_ladder_r2 2 trim_ladder_r4 2
+        npn13G2 541 sg13_lv_pmos 36 sg13_lv_nmos 13 sg13_hv_nmos 5 rppd 11 cap_cmim 2
+        trim_ladder_r2 2 trim_ladder_r4 2 trim_driver 2
     }
-    trim_ladder_r2 {rppd 10 sg13_hv_nmos 10 sg13_lv_nmos 10 sg13_lv_pmos 20}
-    trim_ladder_r4 {rppd 10 sg13_hv_nmos 10 sg13_lv_nmos 10 sg13_lv_pmos 20}
+    trim_ladder_r2 {rppd 10 sg13_lv_nmos 10 sg13_lv_pmos 10}
+    trim_ladder_r4 {rppd 10 sg13_lv_nmos 10 sg13_lv_pmos 10}
+    trim_driver {sg13_lv_pmos 20 sg13_lv_nmos 60}
 }
 
 # bipolar arrays: count, nodes and Nx of each unit
@@ -24,13 +25,57 @@ set arrays {
     QL {50 {a VSS VSS VSS} 10}
 }
 
-# the benches probe these inside the bandgap
-set probed {a b bq c pg x1 x2 tail nb nbh ccz sc sg st stb ah a2 bh b2 a4 b4}
+# the benches probe these nets and devices inside the bandgap
+set probed {
+    a b bq c pg pgf vcg vh m1 m2 m3a m3b m4a m4b m5 m9 x1 x2 tail nb nbh ccz
+    sc sg st stb ah a2 bh b2 a4 b4
+}
+set probed_devices {
+    XMP1 XMP2 XMP3A XMP3B XMP4A XMP4B XMP5 XMP9 XMPH XMPB XMNB0
+    XMC1 XMC2 XMC3A XMC3B XMC4A XMC4B XMC5 XMC9
+}
+
+# R2's string: its ladder sits at the tap between the upper and the lower
+# resistor, where the gates' drive from vh is largest
+set strings {
+    XR2ha {a ah} XL2a {ah a2} XR2a {a2 VSS}
+    XR2hb {b bh} XL2b {bh b2} XR2b {b2 VSS}
+    XL4a {a a4} XR4pa {a4 c} XL4b {b b4} XR4pb {b4 c}
+}
+
+# each driver, the trim bus on its input and the ladders on its outputs
+set drivers {
+    XD2 {bus TRIM_R2 ladders {XL2a XL2b}}
+    XD4 {bus TRIM_R4 ladders {XL4a XL4b}}
+}
 
 set ladder_lsb {trim_ladder_r2 182.3 trim_ladder_r4 195.5}
 
 proc bits {prefix} {
     lmap bit {9 8 7 6 5 4 3 2 1 0} {string cat $prefix "\[$bit\]"}
+}
+
+proc subcircuit_ports {cell} {
+    switch -glob $cell {
+        bandgap {concat VDD VSS VREF [bits TRIM_R2] [bits TRIM_R4]}
+        trim_ladder_* {concat P N VSS [bits G] [bits GB]}
+        trim_driver {concat VH VSS [bits TRIM] [bits G] [bits GB]}
+    }
+}
+
+# port -> node of one instance of our subcircuits, empty if the subcircuit is
+# missing or its ports are wrong (reported on their own)
+proc connections {circuits instance} {
+    lassign $instance name nodes model
+    if {![dict exists $circuits $model]
+        || [dict get $circuits $model ports] ne [subcircuit_ports $model]} {
+        return {}
+    }
+    set map {}
+    foreach port [dict get $circuits $model ports] node $nodes {
+        dict set map $port $node
+    }
+    return $map
 }
 
 proc si {text} {
@@ -119,24 +164,16 @@ proc read_netlist {path} {
 
 # every problem found in the bandgap's netlist, one line each
 proc problems {circuits} {
-    global kinds arrays probed
+    global kinds arrays probed probed_devices drivers strings
     set found {}
-
-    set ports [concat VDD VSS VREF [bits TRIM_R2] [bits TRIM_R4]]
-    if {[dict get $circuits bandgap ports] ne $ports} {
-        lappend found "bandgap port order is [join [dict get $circuits bandgap ports]]"
-    }
 
     dict for {cell expected} $kinds {
         if {![dict exists $circuits $cell]} {
             lappend found "no .subckt $cell"
             continue
         }
-        if {$cell ne "bandgap"} {
-            set ladder_ports [concat P N VDD VSS [bits TRIM]]
-            if {[dict get $circuits $cell ports] ne $ladder_ports} {
-                lappend found "$cell port order is [join [dict get $circuits $cell ports]]"
-            }
+        if {[dict get $circuits $cell ports] ne [subcircuit_ports $cell]} {
+            lappend found "$cell port order is [join [dict get $circuits $cell ports]]"
         }
         set counts {}
         foreach instance [dict get $circuits $cell instances] {
@@ -147,7 +184,7 @@ proc problems {circuits} {
             }
             dict incr counts $model
             if {[dict exists $params m]} {
-                if {[string match trim_ladder_* $model]} {
+                if {[dict exists $kinds $model]} {
                     lappend found "$cell: m= on $name, a subcircuit of ours"
                 } elseif {[dict get $params m] ne "1"} {
                     lappend found "$cell: m=[dict get $params m] on $name"
@@ -187,23 +224,104 @@ proc problems {circuits} {
         }
     }
 
-    # each trim bit drives the same bit of both of its ladders
-    foreach {ladder bus names} {trim_ladder_r2 TRIM_R2 {XL2a XL2b} trim_ladder_r4 TRIM_R4 {XL4a XL4b}} {
-        if {![dict exists $circuits $ladder]} {
+    # each trim bit drives its driver's bit, and each driver output the same
+    # gate of both of its ladders
+    dict for {driver spec} $drivers {
+        set instance [lsearch -inline -index 0 $instances $driver]
+        if {$instance eq ""} {
+            lappend found "no driver instance $driver"
             continue
         }
-        set ladder_ports [dict get $circuits $ladder ports]
-        foreach name $names {
-            set instance [lsearch -inline -index 0 $instances $name]
-            if {$instance eq ""} {
+        set outputs [connections $circuits $instance]
+        if {![dict size $outputs]} {
+            continue
+        }
+        if {[dict get $outputs VH] ne "vh"} {
+            lappend found "$driver: VH is on [dict get $outputs VH], not vh"
+        }
+        foreach port [bits TRIM] want [bits [dict get $spec bus]] {
+            if {[dict get $outputs $port] ne $want} {
+                lappend found "$driver: $port is driven by [dict get $outputs $port]"
+            }
+        }
+        foreach name [dict get $spec ladders] {
+            set ladder [lsearch -inline -index 0 $instances $name]
+            if {$ladder eq ""} {
                 lappend found "no ladder instance $name"
                 continue
             }
-            foreach port $ladder_ports node [lindex $instance 1] {
-                if {[regexp {^TRIM\[(\d)\]$} $port -> bit] && $node ne "$bus\[$bit\]"} {
-                    lappend found "$name: $port is driven by $node"
+            set gates [connections $circuits $ladder]
+            if {![dict size $gates]} {
+                continue
+            }
+            foreach port [concat [bits G] [bits GB]] {
+                set want [dict get $outputs $port]
+                if {[dict get $gates $port] ne $want} {
+                    lappend found "$name: $port is on [dict get $gates $port], not $driver's $port ($want)"
                 }
             }
+        }
+    }
+
+    # ladders: segment 0 at P, each bridged by an nmos on G and a pmos on GB
+    # whose bulk is the segment's P-side node
+    foreach ladder {trim_ladder_r2 trim_ladder_r4} {
+        if {![dict exists $circuits $ladder]} {
+            continue
+        }
+        set devices [dict get $circuits $ladder instances]
+        for {set bit 0} {$bit <= 9} {incr bit} {
+            set top [expr {$bit ? "s$bit" : "P"}]
+            set bottom [expr {$bit < 9 ? "s[expr {$bit + 1}]" : "N"}]
+            foreach {name want} [list \
+                XR$bit [list $top $bottom VSS] \
+                XMN$bit [list $top G\[$bit\] $bottom VSS] \
+                XMP$bit [list $top GB\[$bit\] $bottom $top]] {
+                set instance [lsearch -inline -index 0 $devices $name]
+                if {$instance eq ""} {
+                    lappend found "$ladder: no $name"
+                } elseif {[lindex $instance 1] ne $want} {
+                    lappend found "$ladder: $name is on [join [lindex $instance 1]], not [join $want]"
+                }
+            }
+        }
+    }
+
+    # drivers: per bit TRIM to GB and GB to G, each an inverter on VH whose
+    # nmos is a stack of three
+    if {[dict exists $circuits trim_driver]} {
+        set devices [dict get $circuits trim_driver instances]
+        for {set bit 0} {$bit <= 9} {incr bit} {
+            foreach {stage input output} [list A TRIM\[$bit\] GB\[$bit\] B GB\[$bit\] G\[$bit\]] {
+                set expected [list XM$stage${bit}p [list $output $input VH VH]]
+                set drain $output
+                for {set k 1} {$k <= 3} {incr k} {
+                    set source [expr {$k < 3 ? "n$stage${bit}_$k" : "VSS"}]
+                    lappend expected XM$stage${bit}n$k [list $drain $input $source VSS]
+                    set drain $source
+                }
+                foreach {name want} $expected {
+                    set instance [lsearch -inline -index 0 $devices $name]
+                    if {$instance eq ""} {
+                        lappend found "trim_driver: no $name"
+                    } elseif {[lindex $instance 1] ne $want} {
+                        lappend found "trim_driver: $name is on [join [lindex $instance 1]], not [join $want]"
+                    }
+                }
+            }
+        }
+    }
+
+    foreach name $probed_devices {
+        if {[lsearch -index 0 $instances $name] < 0} {
+            lappend found "no device $name in the bandgap"
+        }
+    }
+
+    foreach {name ends} $strings {
+        set instance [lsearch -inline -index 0 $instances $name]
+        if {$instance ne "" && [lrange [lindex $instance 1] 0 1] ne $ends} {
+            lappend found "$name runs from [join [lrange [lindex $instance 1] 0 1] { to }], not [join $ends { to }]"
         }
     }
 
@@ -265,7 +383,10 @@ test ladder_files_match_generator {
     set fresh [file join $work ladders]
     file mkdir $fresh
     exec tclsh [file join $root xschem trim_ladder.tcl] $fresh
-    foreach file {trim_ladder_r2.sch trim_ladder_r2.sym trim_ladder_r4.sch trim_ladder_r4.sym} {
+    foreach file {
+        trim_ladder_r2.sch trim_ladder_r2.sym trim_ladder_r4.sch trim_ladder_r4.sym
+        trim_driver.sch trim_driver.sym
+    } {
         set texts {}
         foreach folder [list [file join $root xschem] $fresh] {
             set fh [open [file join $folder $file] r]
@@ -298,8 +419,8 @@ test ladders_against_hand_figures {
         set ideal [expr {1023 * $lsb}]
         puts "  $ladder: [format %.1f $total] ohm from the drawn sizes, 1023 LSB = [format %.1f $ideal] ohm"
         expect {abs($total - $ideal) < 5e-4 * $ideal} "$ladder totals $total ohm, not $ideal"
-        expect {[lindex [lsearch -inline -index 0 $instances XR9] 1 0] eq "P"} "$ladder: XR9 is not at P"
-        expect {[lindex [lsearch -inline -index 0 $instances XR0] 1 1] eq "N"} "$ladder: XR0 is not at N"
+        expect {[lindex [lsearch -inline -index 0 $instances XR0] 1 0] eq "P"} "$ladder: XR0 is not at P"
+        expect {[lindex [lsearch -inline -index 0 $instances XR9] 1 1] eq "N"} "$ladder: XR9 is not at N"
     }
 }
 
@@ -343,32 +464,73 @@ test multiplier_on_a_ladder {
     refused ladder_m {regsub {(\nXL2a [^\n]*)} $text {\1 m=1}} "subcircuit of ours"
 }
 
+test multiplier_on_a_driver {
+    refused driver_m {regsub {(\nXD4 [^\n]*)} $text {\1 m=1}} "m= on XD4"
+}
+
 test ideal_source_in_the_bandgap {
     refused source {regsub {\n\.ends} $text "\nVr4a a4m c 0\n.ends"} "ideal element Vr4a"
 }
 
 test ideal_resistor_in_a_ladder {
-    refused resistor {regsub {(\.subckt trim_ladder_r4 [^\n]*)} $text "\\1\nRx P N 1k"} "ideal element Rx"
+    refused resistor {regsub {(\.subckt trim_ladder_r4 [^\n]*(?:\n\+[^\n]*)*)} $text "\\1\nRx P N 1k"} "ideal element Rx"
+}
+
+test ideal_source_in_a_driver {
+    refused driver_source {regsub {(\.subckt trim_driver [^\n]*(?:\n\+[^\n]*)*)} $text "\\1\nVg VH VSS 1.2"} "ideal element Vg"
 }
 
 test ports_in_the_wrong_order {
     refused ports {regsub {\.subckt bandgap VDD VSS VREF} $text {.subckt bandgap VSS VDD VREF}} "port order"
 }
 
+test ladder_ports_in_the_wrong_order {
+    refused ladder_ports {regsub {\.subckt trim_ladder_r2 P N VSS} $text {.subckt trim_ladder_r2 N P VSS}} "trim_ladder_r2 port order"
+}
+
 test one_pmos_too_many {
-    refused pmos_over {regsub {(\nXMS9 [^\n]*)} $text "\\1\nXMS9b x2 stb VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 m=1"} "23 sg13_lv_pmos instances, not 22"
+    refused pmos_over {regsub {(\nXMS9 [^\n]*)} $text "\\1\nXMS9b x2 stb VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 m=1"} "37 sg13_lv_pmos instances, not 36"
 }
 
 test one_ladder_segment_short {
-    refused segment_short {regsub {\nXR4 s5 s6 VSS rppd [^\n]*} $text {}} "9 rppd instances, not 10"
+    refused segment_short {regsub {\nXR4 s4 s5 VSS rppd [^\n]*} $text {}} "9 rppd instances, not 10"
+}
+
+test ladder_gate_on_the_wrong_bit {
+    refused gate_bit {regsub {\nXMN0 P G\[0\] s1} $text "\nXMN0 P G\[9\] s1"} {XMN0 is on P G\[9\] s1 VSS}
+}
+
+test ladder_pmos_bulk_on_the_far_side {
+    refused pmos_bulk {regsub {\nXMP3 s3 GB\[3\] s4 s3 } $text "\nXMP3 s3 GB\[3\] s4 s4 "} {XMP3 is on s3 GB\[3\] s4 s4}
+}
+
+test one_driver_stack_device_short {
+    refused stack_short {regsub {\nXMB5n2 [^\n]*} $text {}} "59 sg13_lv_nmos instances, not 60"
 }
 
 test trim_bits_crossed {
-    refused crossed {regsub {(\nXL4b b b4 VDD VSS TRIM_R4\[9\]) TRIM_R4\[8\]} $text {\1 TRIM_R4[7]}} {TRIM\[8\] is driven by TRIM_R4\[7\]}
+    refused crossed {regsub {(\nXD4 vh VSS TRIM_R4\[9\]) TRIM_R4\[8\]} $text {\1 TRIM_R4[7]}} {TRIM\[8\] is driven by TRIM_R4\[7\]}
+}
+
+test ladder_gates_crossed {
+    refused gates_crossed {regsub {(\nXL4b b b4 VSS d4g\[9\]) d4g\[8\]} $text {\1 d4g[7]}} {XL4b: G\[8\] is on d4g\[7\]}
+}
+
+test driver_on_vdd {
+    refused driver_supply {regsub {\nXD2 vh } $text "\nXD2 VDD "} "XD2: VH is on VDD"
 }
 
 test probed_net_renamed {
     refused renamed_net {regsub -all {\mtail\M} $text {tail1}} "no net tail"
+}
+
+test r2_ladder_at_the_node {
+    refused ladder_at_node {regsub {\nXR2ha a ah } [regsub {\nXL2a ah a2 } $text "\nXL2a a ah "] "\nXR2ha ah a2 "} \
+        "XL2a runs from a to ah, not ah to a2"
+}
+
+test probed_device_renamed {
+    refused renamed_device {regsub {\nXMC4A } $text "\nXMC4\[0\] "} "no device XMC4A"
 }
 
 summary

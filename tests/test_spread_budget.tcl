@@ -63,7 +63,7 @@ set expected {
 
 proc lines_of {text} {
     set path [write_file netlist.spice $text]
-    loop_bench::read_netlist $path
+    nemap::bench::read_netlist $path
 }
 
 proc grouped {text} {
@@ -148,7 +148,7 @@ test empty_group_fails {
 }
 
 test missing_netlist_fails {
-    expect_error {loop_bench::read_netlist [file join $::folder absent.spice]} "missing"
+    expect_error {nemap::bench::read_netlist [file join $::folder absent.spice]} "missing"
 }
 
 test netlist_without_bandgap_fails {
@@ -336,9 +336,9 @@ test ratio_agreement_limit {
 }
 
 test window_limits {
-    spread_budget::check_window {0.63 0.70 0.77} all
-    expect_error {spread_budget::check_window {0.70 0.7701} hbt} "hbt seed 2 gives VREF 0.7701"
-    expect_error {spread_budget::check_window {0.6299 0.70} hbt} "hbt seed 1 gives VREF 0.6299"
+    spread_budget::check_window {0.50 0.57 0.64} all
+    expect_error {spread_budget::check_window {0.57 0.6401} hbt} "hbt seed 2 gives VREF 0.6401"
+    expect_error {spread_budget::check_window {0.4999 0.57} hbt} "hbt seed 1 gives VREF 0.4999"
 }
 
 # statistics
@@ -436,7 +436,7 @@ close $fh
 file delete -force $out
 set values {}
 for {set seed 1} {$seed <= $samples} {incr seed} {
-    set vref 0.7
+    set vref 0.57
     set index 0
     foreach line $lines {
         incr index

@@ -8,11 +8,13 @@ set root $harness::root
 set folder [harness::folder tc_bench]
 set header [file join $root tests cases tc_header.sp]
 set standin [file join $root tests cases tc_standin.sp]
+set thermal [file join $folder thermal.sp]
+write_file thermal.sp "* no HBT in the stand-in\n"
 
 # the bit voltages that ngspice gives for a pair of codes, as two 10-bit patterns
 proc decoded {code2 code4} {
-    global folder header standin
-    set deck [tcbench::deck $header $standin 1.2]
+    global folder header standin thermal
+    set deck [tcbench::deck $header $standin $thermal 1.2]
     set prints {}
     foreach name {r2 r4} {
         for {set bit 9} {$bit >= 0} {incr bit -1} {
@@ -54,10 +56,11 @@ test deck_decodes_the_codes {
 }
 
 test deck_pins_in_port_order {
-    set deck [tcbench::deck $header $standin 1.08]
+    set deck [tcbench::deck $header $standin $thermal 1.08]
     expect {[regexp {\nXdut vdd 0 vref trim_r2_9 trim_r2_8 (\S+ ){7}trim_r2_0 trim_r4_9 (\S+ ){8}trim_r4_0 bandgap\n} $deck]} \
         "Xdut line"
-    expect {[string match "*v(xdut.pg)=0.350 *" $deck]} "mirror gate nodeset at 1.08 V"
+    expect {[regexp {v\(xdut\.pg\)=0\.640\M} $deck]} "mirror gate nodeset at 1.08 V"
+    expect {[string match "*\n.include $thermal\n*" $deck]} "self-heating nodesets"
 }
 
 test missing_environment_fails {

@@ -10,12 +10,14 @@ set folder [harness::folder testbenches]
 
 # line bench
 
-# a sweep from 0 to 1.32 V in 20 mV steps, vref given as an expression of vdd
+# a sweep from 0 to 1.32 V in 20 mV steps, vref given as an expression of vdd,
+# at one temperature; columns as the deck writes them: temperature, VDD,
+# temperature, VREF
 proc sweep {name expression} {
     set rows {}
     for {set step 0} {$step <= 66} {incr step} {
         set vdd [expr {$step * 0.02}]
-        lappend rows [format "%.10g %.12g" $vdd [expr $expression]]
+        lappend rows [format "27 %.10g 27 %.12g" $vdd [expr $expression]]
     }
     write_file $name [join $rows \n]\n
 }
@@ -57,22 +59,22 @@ test line_reads_max_minus_min {
     expect {abs([dict get $figures 0] - 2.0) < 1e-3} "bow gives [dict get $figures 0] mV/V, expected 2.0"
 }
 
-test line_takes_the_last_block {
-    # a block at another temperature (slope 10 mV/V) before the corner's (2 mV/V),
-    # each swept down from 1.32 V as the deck does
+test line_takes_the_corner_temperature {
+    # at each VDD a sweep from 25 C to the corner's 120 C; 10 mV/V at 25 C and
+    # 2 mV/V at 120 C
     foreach code {0 511 512 1023} {
         set rows {}
-        foreach slope {0.010 0.002} {
-            for {set step 0} {$step <= 12} {incr step} {
-                set vdd [expr {1.32 - $step * 0.02}]
-                lappend rows [format "%.10g %.12g" $vdd [expr {0.7 + $slope * ($vdd - 1.08)}]]
+        for {set step 0} {$step <= 6} {incr step} {
+            set vdd [expr {1.08 + $step * 0.04}]
+            foreach temp {25 72.5 120} slope {0.010 0.006 0.002} {
+                lappend rows [format "%g %.10g %g %.12g" $temp $vdd $temp [expr {0.7 + $slope * ($vdd - 1.08)}]]
             }
         }
-        write_file blocks/line_$code [join $rows \n]\n
+        write_file corner/line_$code [join $rows \n]\n
     }
-    write_file blocks/run.log "line_vector_0 = 2\nline_vector_511 = 2\nline_vector_512 = 2\nline_vector_1023 = 2\n"
-    set figures [line_post::figures [file join $folder blocks]]
-    expect {abs([dict get $figures 512] - 2.0) < 1e-6} "the last block gives [dict get $figures 512] mV/V, expected 2"
+    write_file corner/run.log "line_vector_0 = 2\nline_vector_511 = 2\nline_vector_512 = 2\nline_vector_1023 = 2\n"
+    set figures [line_post::figures [file join $folder corner]]
+    expect {abs([dict get $figures 512] - 2.0) < 1e-6} "the corner's rows give [dict get $figures 512] mV/V, expected 2"
 }
 
 test line_ngspice_disagreeing_fails {
@@ -96,7 +98,7 @@ test line_missing_sweep_fails {
 
 test line_garbled_sweep_fails {
     set path [line_run garbled {0.002 0.002 0.002 0.002}]
-    write_file garbled/line_1023 "0 0.1\n0.02 nan\n"
+    write_file garbled/line_1023 "27 0 27 0.1\n27 0.02 27 nan\n"
     expect_error {line_post::figures $path} "not a number"
 }
 
@@ -105,7 +107,7 @@ test line_short_sweep_fails {
     set path [line_run short {0.002 0.002 0.002 0.002}]
     set rows {}
     for {set step 0} {$step <= 65} {incr step} {
-        lappend rows "[expr {$step * 0.02}] 0.7"
+        lappend rows "27 [expr {$step * 0.02}] 27 0.7"
     }
     write_file short/line_0 [join $rows \n]\n
     expect_error {line_post::figures $path} "sweep covers"
@@ -119,8 +121,9 @@ test line_against_meas_in_ngspice {
         ".model dmod d is=1e-15 n=1.5" ".temp 27" ".option reltol=1e-7"] \n]
     set sweeps {}
     foreach code {0 511 512 1023} {
-        lappend sweeps "dc vdd 1.08 1.32 0.02 temp -41 27 17" "let total = length(v(out))" \
-            "let output = v(out)\[total - 13, total - 1\]" "wrdata line_$code v(out)" \
+        lappend sweeps "dc temp -41 27 17 vdd 1.08 1.32 0.02" "wrdata line_$code v(vdd) v(out)" \
+            "let output = vector(13)" "let index = 0" "while index < 13" \
+            "let output\[index\] = v(out)\[index * 5 + 4\]" "let index = index + 1" end \
             "let change = 1000 * (vecmax(output) - vecmin(output)) / 0.24" \
             "echo line_vector_$code = \$&change"
     }

@@ -8,15 +8,23 @@ C {iopin.sym} -300 -1000 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -960 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -920 0 0 {name=p3 lab=TRIM_R2[9:0]}
 C {ipin.sym} -300 -880 0 0 {name=p4 lab=TRIM_R4[9:0]}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -820 0 0 {name=MP1 w=5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -820 0 0 {name=MP1 w=80u l=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 120 -850 120 -880 {}
 N 120 -820 150 -820 {}
 N 150 -820 150 -880 {}
 N 80 -820 60 -820 {}
 C {lab_pin.sym} 60 -820 0 0 {name=l9 lab=pg}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -720 0 0 {name=MC1 w=40u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 120 -790 120 -750 {}
+N 120 -770 100 -770 {}
+C {lab_pin.sym} 100 -770 0 0 {name=l400 lab=m1}
+N 120 -720 150 -720 {}
+N 150 -720 150 -820 {}
+N 80 -720 60 -720 {}
+C {lab_pin.sym} 60 -720 0 0 {name=l401 lab=vcg}
 N 60 -620 950 -620 {}
 C {lab_pin.sym} 60 -620 0 0 {name=l11 lab=a}
-N 120 -790 120 -620 {}
+N 120 -690 120 -620 {}
 C {sg13g2_pr/npn13G2.sym} 100 -450 0 0 {name=Q1[48:0] model=npn13G2 spiceprefix=X Nx=1}
 N 120 -620 120 -480 {}
 N 80 -450 80 -510 {}
@@ -35,48 +43,43 @@ C {lab_pin.sym} 320 -400 0 1 {name=l27 lab=VSS}
 N 320 -450 360 -450 {}
 N 360 -450 360 -400 {}
 C {lab_pin.sym} 360 -400 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/rppd.sym} 600 -530 0 0 {name=R2ha w=0.5u l=971.25u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 600 -620 600 -560 {}
-C {trim_ladder_r2.sym} 600 -370 0 0 {name=XL2a}
-N 600 -500 600 -450 {}
-N 600 -480 580 -480 {}
-C {lab_pin.sym} 580 -480 0 0 {name=l36 lab=ah}
-N 660 -400 680 -400 {}
-C {lab_pin.sym} 680 -400 0 1 {name=l38 lab=VDD}
-N 660 -340 680 -340 {}
-C {lab_pin.sym} 680 -340 0 1 {name=l40 lab=VSS}
-N 540 -370 500 -370 {}
-C {lab_pin.sym} 500 -370 0 0 {name=l42 lab=TRIM_R2[9:0]}
 C {sg13g2_pr/rppd.sym} 600 -210 0 0 {name=R2a w=0.5u l=343.85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 600 -290 600 -240 {}
 N 600 -270 580 -270 {}
 C {lab_pin.sym} 580 -270 0 0 {name=l46 lab=a2}
 N 600 -180 600 -160 {}
 C {lab_pin.sym} 600 -160 0 1 {name=l48 lab=VSS}
-C {trim_ladder_r4.sym} 950 -460 0 0 {name=XL4a}
-N 950 -620 950 -540 {}
-N 1010 -490 1030 -490 {}
-C {lab_pin.sym} 1030 -490 0 1 {name=l52 lab=VDD}
-N 1010 -430 1030 -430 {}
-C {lab_pin.sym} 1030 -430 0 1 {name=l54 lab=VSS}
-N 890 -460 850 -460 {}
-C {lab_pin.sym} 850 -460 0 0 {name=l56 lab=TRIM_R4[9:0]}
-C {sg13g2_pr/rppd.sym} 950 -300 0 0 {name=R4pa w=0.5u l=769.42u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 950 -380 950 -330 {}
-N 950 -360 930 -360 {}
-C {lab_pin.sym} 930 -360 0 0 {name=l60 lab=a4}
-N 950 -270 950 -250 {}
-C {lab_pin.sym} 950 -250 0 1 {name=l62 lab=c}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -820 0 0 {name=MP2 w=5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {trim_ladder_r4.sym} 950 -500 0 0 {name=XL4a}
+N 950 -620 950 -580 {}
+N 890 -520 870 -520 {}
+C {lab_pin.sym} 870 -520 0 0 {name=l52 lab=d4g[9:0]}
+N 890 -480 870 -480 {}
+C {lab_pin.sym} 870 -480 0 0 {name=l53 lab=d4gb[9:0]}
+N 1010 -500 1030 -500 {}
+C {lab_pin.sym} 1030 -500 0 1 {name=l54 lab=VSS}
+C {sg13g2_pr/rppd.sym} 950 -330 0 0 {name=R4pa w=0.5u l=769.42u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 950 -420 950 -360 {}
+N 950 -390 930 -390 {}
+C {lab_pin.sym} 930 -390 0 0 {name=l60 lab=a4}
+N 950 -300 950 -280 {}
+C {lab_pin.sym} 950 -280 0 1 {name=l62 lab=c}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -820 0 0 {name=MP2 w=80u l=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 -850 1320 -880 {}
 N 1320 -820 1350 -820 {}
 N 1350 -820 1350 -880 {}
 N 1280 -820 1260 -820 {}
 C {lab_pin.sym} 1260 -820 0 0 {name=l68 lab=pg}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -720 0 0 {name=MC2 w=40u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1320 -790 1320 -750 {}
+N 1320 -770 1300 -770 {}
+C {lab_pin.sym} 1300 -770 0 0 {name=l402 lab=m2}
+N 1320 -720 1350 -720 {}
+N 1350 -720 1350 -820 {}
+N 1280 -720 1260 -720 {}
+C {lab_pin.sym} 1260 -720 0 0 {name=l403 lab=vcg}
 N 1260 -620 1950 -620 {}
 C {lab_pin.sym} 1260 -620 0 0 {name=l70 lab=b}
 C {sg13g2_pr/rppd.sym} 1320 -540 0 0 {name=R1 w=0.5u l=161.54u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 1320 -790 1320 -620 {}
+N 1320 -690 1320 -620 {}
 N 1320 -620 1320 -570 {}
 C {sg13g2_pr/npn13G2.sym} 1300 -400 0 0 {name=Q2[391:0] model=npn13G2 spiceprefix=X Nx=1}
 N 1320 -510 1320 -430 {}
@@ -89,46 +92,55 @@ C {lab_pin.sym} 1320 -350 0 1 {name=l81 lab=VSS}
 N 1320 -400 1350 -400 {}
 N 1350 -400 1350 -360 {}
 N 1350 -360 1320 -360 {}
-C {sg13g2_pr/rppd.sym} 1600 -530 0 0 {name=R2hb w=0.5u l=971.25u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 1600 -620 1600 -560 {}
-C {trim_ladder_r2.sym} 1600 -370 0 0 {name=XL2b}
-N 1600 -500 1600 -450 {}
-N 1600 -480 1580 -480 {}
-C {lab_pin.sym} 1580 -480 0 0 {name=l90 lab=bh}
-N 1660 -400 1680 -400 {}
-C {lab_pin.sym} 1680 -400 0 1 {name=l92 lab=VDD}
-N 1660 -340 1680 -340 {}
-C {lab_pin.sym} 1680 -340 0 1 {name=l94 lab=VSS}
-N 1540 -370 1500 -370 {}
-C {lab_pin.sym} 1500 -370 0 0 {name=l96 lab=TRIM_R2[9:0]}
 C {sg13g2_pr/rppd.sym} 1600 -210 0 0 {name=R2b w=0.5u l=343.85u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 1600 -290 1600 -240 {}
 N 1600 -270 1580 -270 {}
 C {lab_pin.sym} 1580 -270 0 0 {name=l100 lab=b2}
 N 1600 -180 1600 -160 {}
 C {lab_pin.sym} 1600 -160 0 1 {name=l102 lab=VSS}
-C {trim_ladder_r4.sym} 1950 -460 0 0 {name=XL4b}
-N 1950 -620 1950 -540 {}
-N 2010 -490 2030 -490 {}
-C {lab_pin.sym} 2030 -490 0 1 {name=l106 lab=VDD}
-N 2010 -430 2030 -430 {}
-C {lab_pin.sym} 2030 -430 0 1 {name=l108 lab=VSS}
-N 1890 -460 1850 -460 {}
-C {lab_pin.sym} 1850 -460 0 0 {name=l110 lab=TRIM_R4[9:0]}
-C {sg13g2_pr/rppd.sym} 1950 -300 0 0 {name=R4pb w=0.5u l=769.42u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 1950 -380 1950 -330 {}
-N 1950 -360 1930 -360 {}
-C {lab_pin.sym} 1930 -360 0 0 {name=l114 lab=b4}
-N 1950 -270 1950 -250 {}
-C {lab_pin.sym} 1950 -250 0 1 {name=l116 lab=c}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -820 0 0 {name=MP3[1:0] w=5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {trim_ladder_r4.sym} 1950 -500 0 0 {name=XL4b}
+N 1950 -620 1950 -580 {}
+N 1890 -520 1870 -520 {}
+C {lab_pin.sym} 1870 -520 0 0 {name=l106 lab=d4g[9:0]}
+N 1890 -480 1870 -480 {}
+C {lab_pin.sym} 1870 -480 0 0 {name=l107 lab=d4gb[9:0]}
+N 2010 -500 2030 -500 {}
+C {lab_pin.sym} 2030 -500 0 1 {name=l108 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1950 -330 0 0 {name=R4pb w=0.5u l=769.42u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 1950 -420 1950 -360 {}
+N 1950 -390 1930 -390 {}
+C {lab_pin.sym} 1930 -390 0 0 {name=l114 lab=b4}
+N 1950 -300 1950 -280 {}
+C {lab_pin.sym} 1950 -280 0 1 {name=l116 lab=c}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -820 0 0 {name=MP3A w=80u l=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2320 -850 2320 -880 {}
 N 2320 -820 2350 -820 {}
 N 2350 -820 2350 -880 {}
 N 2280 -820 2260 -820 {}
 C {lab_pin.sym} 2260 -820 0 0 {name=l122 lab=pg}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -720 0 0 {name=MC3A w=40u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2320 -790 2320 -750 {}
+N 2320 -770 2300 -770 {}
+C {lab_pin.sym} 2300 -770 0 0 {name=l404 lab=m3a}
+N 2320 -720 2350 -720 {}
+N 2350 -720 2350 -820 {}
+N 2280 -720 2260 -720 {}
+C {lab_pin.sym} 2260 -720 0 0 {name=l405 lab=vcg}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -820 0 0 {name=MP3B w=80u l=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2520 -850 2520 -880 {}
+N 2520 -820 2550 -820 {}
+N 2550 -820 2550 -880 {}
+N 2480 -820 2460 -820 {}
+C {lab_pin.sym} 2460 -820 0 0 {name=l406 lab=pg}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -720 0 0 {name=MC3B w=40u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2520 -790 2520 -750 {}
+N 2520 -770 2500 -770 {}
+C {lab_pin.sym} 2500 -770 0 0 {name=l407 lab=m3b}
+N 2520 -720 2550 -720 {}
+N 2550 -720 2550 -820 {}
+N 2480 -720 2460 -720 {}
+C {lab_pin.sym} 2460 -720 0 0 {name=l408 lab=vcg}
 C {sg13g2_pr/npn13G2.sym} 2300 -450 0 0 {name=Q3[48:0] model=npn13G2 spiceprefix=X Nx=1}
-N 2320 -790 2320 -480 {}
+N 2320 -690 2320 -480 {}
 N 2280 -450 2280 -510 {}
 N 2280 -510 2320 -510 {}
 N 2320 -420 2320 -400 {}
@@ -136,16 +148,26 @@ C {lab_pin.sym} 2320 -400 0 1 {name=l128 lab=VSS}
 N 2320 -450 2350 -450 {}
 N 2350 -450 2350 -410 {}
 N 2350 -410 2320 -410 {}
-N 2320 -620 2340 -620 {}
-C {lab_pin.sym} 2340 -620 0 1 {name=l133 lab=c}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -820 0 0 {name=MP5 w=2.5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2520 -690 2520 -620 {}
+N 2320 -620 2520 -620 {}
+N 2520 -620 2540 -620 {}
+C {lab_pin.sym} 2540 -620 0 1 {name=l133 lab=c}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -820 0 0 {name=MP5 w=5u l=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2720 -850 2720 -880 {}
 N 2720 -820 2750 -820 {}
 N 2750 -820 2750 -880 {}
 N 2680 -820 2660 -820 {}
-C {lab_pin.sym} 2660 -820 0 0 {name=l139 lab=pg}
+C {lab_pin.sym} 2660 -820 0 0 {name=l139 lab=pgf}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -720 0 0 {name=MC5 w=20u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2720 -790 2720 -750 {}
+N 2720 -770 2700 -770 {}
+C {lab_pin.sym} 2700 -770 0 0 {name=l409 lab=m5}
+N 2720 -720 2750 -720 {}
+N 2750 -720 2750 -820 {}
+N 2680 -720 2660 -720 {}
+C {lab_pin.sym} 2660 -720 0 0 {name=l410 lab=vcg}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -250 0 0 {name=MN5 w=4u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2720 -790 2720 -280 {}
+N 2720 -690 2720 -280 {}
 N 2680 -250 2680 -310 {}
 N 2680 -310 2720 -310 {}
 N 2720 -220 2720 -200 {}
@@ -202,8 +224,8 @@ N 3100 -470 3120 -470 {}
 C {lab_pin.sym} 3120 -470 0 1 {name=l195 lab=x2}
 N 3020 -300 3040 -300 {}
 C {lab_pin.sym} 3040 -300 0 1 {name=l197 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3280 -560 0 0 {name=MP8[3:0] w=8u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3280 -230 0 0 {name=MN7[1:0] w=20u l=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3280 -560 0 0 {name=MP8[7:0] w=8u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3280 -230 0 0 {name=MN7[3:0] w=20u l=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3300 -590 3300 -610 {}
 C {lab_pin.sym} 3300 -610 0 1 {name=l201 lab=VDD}
 N 3300 -560 3330 -560 {}
@@ -221,16 +243,11 @@ C {lab_pin.sym} 3240 -230 0 0 {name=l213 lab=nbh}
 N 3300 -530 3300 -260 {}
 N 3300 -420 3320 -420 {}
 C {lab_pin.sym} 3320 -420 0 1 {name=l216 lab=pg}
-C {sg13g2_pr/cap_cmim.sym} 3460 -420 0 0 {name=Cc model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3600 -420 0 0 {name=Cd model=cap_cmim w=25.82u l=25.82u m=1 spiceprefix=X}
-N 3460 -450 3460 -470 {}
-C {lab_pin.sym} 3460 -470 0 1 {name=l220 lab=x2}
+C {sg13g2_pr/cap_cmim.sym} 3600 -420 0 0 {name=Cc model=cap_cmim w=120u l=120u m=1 spiceprefix=X}
 N 3600 -450 3600 -470 {}
-C {lab_pin.sym} 3600 -470 0 1 {name=l222 lab=VDD}
-N 3300 -360 3600 -360 {}
-N 3460 -390 3490 -390 {}
-C {lab_pin.sym} 3490 -390 0 1 {name=l224 lab=ccz}
-N 3600 -390 3600 -360 {}
+C {lab_pin.sym} 3600 -470 0 1 {name=l220 lab=x2}
+N 3600 -390 3600 -370 {}
+C {lab_pin.sym} 3600 -370 0 1 {name=l224 lab=ccz}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4020 -560 0 1 {name=MS1 w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4140 -560 0 0 {name=MS2[3:0] w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 3980 -230 0 0 {name=Qs model=npn13G2 spiceprefix=X Nx=2}
@@ -286,7 +303,7 @@ C {lab_pin.sym} 4260 -560 0 0 {name=l277 lab=VSS}
 N 4320 -530 4320 -260 {}
 N 4320 -420 4340 -420 {}
 C {lab_pin.sym} 4340 -420 0 1 {name=l280 lab=st}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -230 0 0 {name=MS6 w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -230 0 0 {name=MS6 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4520 -260 4520 -280 {}
 C {lab_pin.sym} 4520 -280 0 1 {name=l283 lab=pg}
 N 4480 -230 4460 -230 {}
@@ -296,6 +313,16 @@ C {lab_pin.sym} 4520 -180 0 1 {name=l287 lab=VSS}
 N 4520 -230 4550 -230 {}
 N 4550 -230 4550 -190 {}
 N 4550 -190 4520 -190 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -450 0 0 {name=MS10 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4520 -480 4520 -500 {}
+C {lab_pin.sym} 4520 -500 0 1 {name=l411 lab=vcg}
+N 4480 -450 4460 -450 {}
+C {lab_pin.sym} 4460 -450 0 0 {name=l412 lab=st}
+N 4520 -420 4520 -400 {}
+C {lab_pin.sym} 4520 -400 0 1 {name=l413 lab=VSS}
+N 4520 -450 4550 -450 {}
+N 4550 -450 4550 -410 {}
+N 4550 -410 4520 -410 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4640 -560 0 0 {name=MS7 w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4640 -230 0 0 {name=MS8 w=0.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4660 -590 4660 -610 {}
@@ -324,51 +351,180 @@ N 4780 -560 4760 -560 {}
 C {lab_pin.sym} 4760 -560 0 0 {name=l316 lab=stb}
 N 4820 -530 4820 -510 {}
 C {lab_pin.sym} 4820 -510 0 1 {name=l318 lab=x2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -820 0 0 {name=MP4[1:0] w=5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -820 0 0 {name=MP4A w=80u l=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 5120 -850 5120 -880 {}
 N 5120 -820 5150 -820 {}
 N 5150 -820 5150 -880 {}
 N 5080 -820 5060 -820 {}
 C {lab_pin.sym} 5060 -820 0 0 {name=l324 lab=pg}
-C {sg13g2_pr/rppd.sym} 5120 -300 0 0 {name=R3 w=0.5u l=526.925u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 5120 -790 5120 -330 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -720 0 0 {name=MC4A w=40u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5120 -790 5120 -750 {}
+N 5120 -770 5100 -770 {}
+C {lab_pin.sym} 5100 -770 0 0 {name=l414 lab=m4a}
+N 5120 -720 5150 -720 {}
+N 5150 -720 5150 -820 {}
+N 5080 -720 5060 -720 {}
+C {lab_pin.sym} 5060 -720 0 0 {name=l415 lab=vcg}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5300 -820 0 0 {name=MP4B w=80u l=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5320 -850 5320 -880 {}
+N 5320 -820 5350 -820 {}
+N 5350 -820 5350 -880 {}
+N 5280 -820 5260 -820 {}
+C {lab_pin.sym} 5260 -820 0 0 {name=l416 lab=pg}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5300 -720 0 0 {name=MC4B w=40u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5320 -790 5320 -750 {}
+N 5320 -770 5300 -770 {}
+C {lab_pin.sym} 5300 -770 0 0 {name=l417 lab=m4b}
+N 5320 -720 5350 -720 {}
+N 5350 -720 5350 -820 {}
+N 5280 -720 5260 -720 {}
+C {lab_pin.sym} 5260 -720 0 0 {name=l418 lab=vcg}
+C {sg13g2_pr/rppd.sym} 5120 -300 0 0 {name=R3 w=0.5u l=421.54u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 5120 -690 5120 -600 {}
+N 5120 -600 5120 -330 {}
 N 5120 -270 5120 -250 {}
 C {lab_pin.sym} 5120 -250 0 1 {name=l328 lab=VSS}
-N 5120 -600 5240 -600 {}
-C {opin.sym} 5240 -600 0 0 {name=p5 lab=VREF}
-N 80 -880 5150 -880 {}
+N 5320 -690 5320 -600 {}
+N 5120 -600 5320 -600 {}
+N 5320 -600 5440 -600 {}
+C {opin.sym} 5440 -600 0 0 {name=p5 lab=VREF}
+N 80 -880 5350 -880 {}
 C {lab_pin.sym} 80 -880 0 0 {name=l332 lab=VDD}
-T {bandgap: sub-1 V current-mode reference with two 10-bit trims} 60 -1100 0 0 0.8 0.8 {}
+C {sg13g2_pr/rppd.sym} 600 -560 0 0 {name=R2ha w=0.5u l=971.25u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 600 -620 600 -590 {}
+C {trim_ladder_r2.sym} 600 -450 0 0 {name=XL2a}
+N 600 -530 580 -530 {}
+C {lab_pin.sym} 580 -530 0 0 {name=l7000 lab=ah}
+N 540 -470 520 -470 {}
+C {lab_pin.sym} 520 -470 0 0 {name=l7001 lab=d2g[9:0]}
+N 540 -430 520 -430 {}
+C {lab_pin.sym} 520 -430 0 0 {name=l7002 lab=d2gb[9:0]}
+N 660 -450 680 -450 {}
+C {lab_pin.sym} 680 -450 0 1 {name=l7003 lab=VSS}
+N 600 -370 600 -240 {}
+C {sg13g2_pr/rppd.sym} 1600 -560 0 0 {name=R2hb w=0.5u l=971.25u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 1600 -620 1600 -590 {}
+C {trim_ladder_r2.sym} 1600 -450 0 0 {name=XL2b}
+N 1600 -530 1580 -530 {}
+C {lab_pin.sym} 1580 -530 0 0 {name=l7100 lab=bh}
+N 1540 -470 1520 -470 {}
+C {lab_pin.sym} 1520 -470 0 0 {name=l7101 lab=d2g[9:0]}
+N 1540 -430 1520 -430 {}
+C {lab_pin.sym} 1520 -430 0 0 {name=l7102 lab=d2gb[9:0]}
+N 1660 -450 1680 -450 {}
+C {lab_pin.sym} 1680 -450 0 1 {name=l7103 lab=VSS}
+N 1600 -370 1600 -240 {}
+T {bandgap: sub-1 V current-mode reference with two 10-bit trims} 60 -1180 0 0 0.8 0.8 {}
 T {mirror} 60 -960 0 0 0.6 0.6 {}
-T {core} 60 -700 0 0 0.6 0.6 {}
+T {core} 160 -600 0 0 0.6 0.6 {}
 T {trims} 560 -700 0 0 0.6 0.6 {}
-T {amplifier} 2760 -700 0 0 0.6 0.6 {}
+T {amplifier} 2800 -700 0 0 0.6 0.6 {}
 T {start-up} 3900 -700 0 0 0.6 0.6 {}
-T {output} 5140 -700 0 0 0.6 0.6 {}
+T {output} 5140 -960 0 0 0.6 0.6 {}
+T {Every mirror device has a cascode on vcg. MP5, MP9 and MPH take their gate from pgf,
+the mirror gate after Rf and Cf, and MPH feeds the ladder drivers' supply vh.} 60 -1080 0 0 0.4 0.4 {}
 T {QL: 50 npn13G2 Nx=10, collector on node A, base and emitter on VSS. Their collector-substrate
-leakage matches that of Q2's 392 units, so Q1 and Q2 lose the same current at 120 C.} 60 -60 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 100 0 0 {name=MP9 w=2.5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 3420 70 3420 50 {}
-C {lab_pin.sym} 3420 50 0 1 {name=l900 lab=VDD}
-N 3420 100 3450 100 {}
-N 3450 100 3450 60 {}
-N 3450 60 3420 60 {}
-N 3380 100 3360 100 {}
-C {lab_pin.sym} 3360 100 0 0 {name=l901 lab=pg}
-N 3420 130 3420 370 {}
-N 3420 250 3440 250 {}
-C {lab_pin.sym} 3440 250 0 1 {name=l902 lab=nbh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3400 400 0 0 {name=MN10 w=20u l=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 3380 400 3380 340 {}
-N 3380 340 3420 340 {}
-N 3420 430 3420 450 {}
-C {lab_pin.sym} 3420 450 0 1 {name=l903 lab=VSS}
-N 3420 400 3450 400 {}
-N 3450 400 3450 440 {}
-N 3450 440 3420 440 {}
-C {sg13g2_pr/rppd.sym} 3700 100 0 0 {name=Rz w=0.5u l=300u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 3700 70 3700 50 {}
-C {lab_pin.sym} 3700 50 0 1 {name=l904 lab=ccz}
-N 3700 130 3700 150 {}
-C {lab_pin.sym} 3700 150 0 1 {name=l905 lab=pg}
-T {second-stage bias and Miller zero} 3340 -20 0 0 0.4 0.4 {}
+leakage matches that of Q2's 392 units, so Q1 and Q2 lose the same current at 120 C.} 60 -120 0 0 0.4 0.4 {}
+T {MS6 and MS10 pull pg and vcg down until the core starts.} 3900 -100 0 0 0.4 0.4 {}
+T {cascode bias} 60 0 0 0 0.6 0.6 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 150 0 0 {name=MPB w=1.2u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 220 120 220 100 {}
+C {lab_pin.sym} 220 100 0 1 {name=l420 lab=VDD}
+N 220 150 250 150 {}
+N 250 150 250 110 {}
+N 250 110 220 110 {}
+N 180 150 180 210 {}
+N 180 210 220 210 {}
+N 220 180 220 370 {}
+N 220 280 240 280 {}
+C {lab_pin.sym} 240 280 0 1 {name=l421 lab=vcg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNB0 w=4u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 180 400 160 400 {}
+C {lab_pin.sym} 160 400 0 0 {name=l422 lab=nb}
+N 220 430 220 450 {}
+C {lab_pin.sym} 220 450 0 1 {name=l423 lab=VSS}
+N 220 400 250 400 {}
+N 250 400 250 440 {}
+N 250 440 220 440 {}
+T {filtered mirror gate and VH} 560 0 0 0 0.6 0.6 {}
+C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=Rf w=0.5u l=1923.08u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 600 170 600 150 {}
+C {lab_pin.sym} 600 150 0 1 {name=l424 lab=pg}
+N 600 230 600 300 {}
+N 600 300 800 300 {}
+N 600 300 600 320 {}
+C {lab_pin.sym} 600 320 0 1 {name=l425 lab=pgf}
+C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=Cf model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+N 800 170 800 150 {}
+C {lab_pin.sym} 800 150 0 1 {name=l426 lab=VDD}
+N 800 230 800 300 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MPH w=80u l=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1020 170 1020 150 {}
+C {lab_pin.sym} 1020 150 0 1 {name=l427 lab=VDD}
+N 1020 200 1050 200 {}
+N 1050 200 1050 160 {}
+N 1050 160 1020 160 {}
+N 980 200 960 200 {}
+C {lab_pin.sym} 960 200 0 0 {name=l428 lab=pgf}
+N 1020 230 1020 320 {}
+N 1020 280 1040 280 {}
+C {lab_pin.sym} 1040 280 0 1 {name=l429 lab=vh}
+C {sg13g2_pr/rppd.sym} 1020 350 0 0 {name=RH w=0.5u l=1187.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 1020 380 1020 400 {}
+C {lab_pin.sym} 1020 400 0 1 {name=l430 lab=VSS}
+T {ladder drivers} 1460 0 0 0 0.6 0.6 {}
+C {trim_driver.sym} 1600 250 0 0 {name=XD2}
+N 1600 170 1600 150 {}
+C {lab_pin.sym} 1600 150 0 1 {name=l431 lab=vh}
+N 1600 330 1600 350 {}
+C {lab_pin.sym} 1600 350 0 1 {name=l432 lab=VSS}
+N 1520 250 1500 250 {}
+C {lab_pin.sym} 1500 250 0 0 {name=l433 lab=TRIM_R2[9:0]}
+N 1680 230 1700 230 {}
+C {lab_pin.sym} 1700 230 0 1 {name=l434 lab=d2g[9:0]}
+N 1680 270 1700 270 {}
+C {lab_pin.sym} 1700 270 0 1 {name=l435 lab=d2gb[9:0]}
+C {trim_driver.sym} 2100 250 0 0 {name=XD4}
+N 2100 170 2100 150 {}
+C {lab_pin.sym} 2100 150 0 1 {name=l436 lab=vh}
+N 2100 330 2100 350 {}
+C {lab_pin.sym} 2100 350 0 1 {name=l437 lab=VSS}
+N 2020 250 2000 250 {}
+C {lab_pin.sym} 2000 250 0 0 {name=l438 lab=TRIM_R4[9:0]}
+N 2180 230 2200 230 {}
+C {lab_pin.sym} 2200 230 0 1 {name=l439 lab=d4g[9:0]}
+N 2180 270 2200 270 {}
+C {lab_pin.sym} 2200 270 0 1 {name=l440 lab=d4gb[9:0]}
+T {second-stage bias and Miller zero} 3340 0 0 0 0.6 0.6 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 150 0 0 {name=MP9 w=5u l=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3420 120 3420 100 {}
+C {lab_pin.sym} 3420 100 0 1 {name=l900 lab=VDD}
+N 3420 150 3450 150 {}
+N 3450 150 3450 110 {}
+N 3450 110 3420 110 {}
+N 3380 150 3360 150 {}
+C {lab_pin.sym} 3360 150 0 0 {name=l901 lab=pgf}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 250 0 0 {name=MC9 w=20u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3420 180 3420 220 {}
+N 3420 200 3400 200 {}
+C {lab_pin.sym} 3400 200 0 0 {name=l441 lab=m9}
+N 3420 250 3450 250 {}
+N 3450 250 3450 150 {}
+N 3380 250 3360 250 {}
+C {lab_pin.sym} 3360 250 0 0 {name=l442 lab=vcg}
+N 3420 280 3420 420 {}
+N 3420 340 3440 340 {}
+C {lab_pin.sym} 3440 340 0 1 {name=l902 lab=nbh}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 450 0 0 {name=MN10 w=20u l=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3380 450 3380 390 {}
+N 3380 390 3420 390 {}
+N 3420 480 3420 500 {}
+C {lab_pin.sym} 3420 500 0 1 {name=l903 lab=VSS}
+N 3420 450 3450 450 {}
+N 3450 450 3450 490 {}
+N 3450 490 3420 490 {}
+C {sg13g2_pr/rppd.sym} 3700 150 0 0 {name=Rz w=0.5u l=300u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 3700 120 3700 100 {}
+C {lab_pin.sym} 3700 100 0 1 {name=l904 lab=ccz}
+N 3700 180 3700 200 {}
+C {lab_pin.sym} 3700 200 0 1 {name=l905 lab=pg}

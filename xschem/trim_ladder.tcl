@@ -1,4 +1,4 @@
-# Writes the trim ladders' schematics and symbols: tclsh xschem/trim_ladder.tcl ?folder?
+# Writes the trim ladders and their gate drivers, schematics and symbols: tclsh xschem/trim_ladder.tcl ?folder?
 
 set folder [file dirname [file normalize [info script]]]
 if {$argc > 0} {
@@ -8,9 +8,14 @@ set header "# Written by xschem/trim_ladder.tcl; do not edit."
 
 # cell name, LSB in ohm, gate nmos and pmos as {w l fingers}
 set ladders {
-    trim_ladder_r2 182.3 {40 0.45 4} {20 0.3 2}
-    trim_ladder_r4 195.5 {40 0.45 4} {60 0.3 6}
+    trim_ladder_r2 182.3 {20 0.3 4} {20 0.3 4}
+    trim_ladder_r4 195.5 {20 0.3 4} {20 0.3 4}
 }
+
+# driver inverters: pmos {w l}, and nmos {w l} of each device of its stack
+set driver_pmos {0.5 0.5}
+set driver_nmos {0.3 0.5}
+set driver_stack 3
 
 # rppd 1 um wide: 260 ohm a square over an effective width of w + 0.012 um, and
 # 70 ohm of heads, as the kit's model gives; on the 5 nm grid
@@ -23,12 +28,10 @@ proc segment_length {bit lsb} {
 # pin offsets of the kit symbols, unrotated
 array set pins {
     nmos {D {20 -30} G {-20 0} S {20 30} B {20 0}}
-    hvnmos {D {20 -30} G {-20 0} S {20 30} B {20 0}}
     pmos {S {20 -30} G {-20 0} D {20 30} B {20 0}}
     rppd {P {0 -30} M {0 30}}
 }
 array set symbols {
-    hvnmos sg13g2_pr/sg13_hv_nmos.sym
     nmos sg13g2_pr/sg13_lv_nmos.sym
     pmos sg13g2_pr/sg13_lv_pmos.sym
     rppd sg13g2_pr/rppd.sym
@@ -75,15 +78,31 @@ proc label {point side net} {
 }
 
 proc mos {kind name x y rotation w l {fingers 1}} {
-    set model [expr {$kind eq "hvnmos" ? "sg13_hv_nmos" : "sg13_lv_$kind"}]
     place $kind $x $y $rotation \
-        "name=$name w=${w}u l=${l}u ng=$fingers m=1 model=$model spiceprefix=X"
+        "name=$name w=${w}u l=${l}u ng=$fingers m=1 model=sg13_lv_$kind spiceprefix=X"
 }
 
-# one rppd segment bridged by a transmission gate, with the inverter for its
-# pmos gate; y is the segment's node-side end, bottom names its far node
-proc segment {bit length bottom y nmos pmos} {
-    set gate tb$bit
+proc ports {spec} {
+    global records
+    set y -200
+    foreach {type net} $spec {
+        lappend records "C {$type.sym} -700 $y 0 0 {name=p[llength $records] lab=$net}"
+        incr y 40
+    }
+}
+
+proc sheet {} {
+    global records header
+    join [list $header \
+        "v {xschem version=3.4.7 file_version=1.2}" \
+        "G {}" "K {}" "V {}" "S {}" "E {}" {*}$records] \n
+}
+
+# ladders
+
+# one rppd segment bridged by a transmission gate; y is its P-side end and top
+# names the node there
+proc segment {bit length top y nmos pmos} {
     set middle [expr {$y + 150}]
     set upper [expr {$y + 50}]
     set lower [expr {$y + 250}]
@@ -94,101 +113,162 @@ proc segment {bit length bottom y nmos pmos} {
     wire 0 $y {*}[dict get $r P]
     wire {*}[dict get $r M] 0 [expr {$y + 300}]
 
-    # thick-oxide nmos on the left, gate TRIM[bit]; a thin-oxide gate at VDD would
-    # leak tens of nA into the ladder at fast_hot
-    set n [mos hvnmos MN$bit -300 $middle 0 {*}$nmos]
+    # nmos on the left
+    set n [mos nmos MN$bit -300 $middle 0 {*}$nmos]
     wire {*}[dict get $n D] -280 $upper 0 $upper
     wire {*}[dict get $n S] -280 $lower 0 $lower
     wire {*}[dict get $n B] -240 $middle -240 [expr {$y + 200}]
     label [list -240 [expr {$y + 200}]] down VSS
-    label [dict get $n G] left TRIM\[$bit\]
+    label [dict get $n G] left G\[$bit\]
 
-    # pmos on the right, turned over so that its drain faces the node side;
-    # its bulk is that node, the segment's own n-well
+    # pmos on the right, turned over so that its drain faces P; its bulk is the
+    # segment's P-side node, the segment's own n-well
     set p [mos pmos MP$bit 300 $middle 2 {*}$pmos]
     wire {*}[dict get $p D] 280 $upper 0 $upper
     wire {*}[dict get $p S] 280 $lower 0 $lower
     wire {*}[dict get $p B] 250 $middle 250 $upper
-    label [dict get $p G] right $gate
+    label [dict get $p G] right GB\[$bit\]
 
-    # inverter
-    set ip [mos pmos MI${bit}p 800 [expr {$y + 80}] 0 0.3 0.13]
-    set in [mos nmos MI${bit}n 800 [expr {$y + 220}] 0 0.15 0.13]
-    wire {*}[dict get $ip G] {*}[dict get $in G]
-    wire {*}[dict get $ip D] {*}[dict get $in D]
-    label [list 780 $middle] left TRIM\[$bit\]
-    label [list 820 $middle] right $gate
-    label [dict get $ip S] up VDD
-    wire {*}[dict get $ip B] 850 [expr {$y + 80}] 850 [expr {$y + 40}] 820 [expr {$y + 40}]
-    label [dict get $in S] down VSS
-    wire {*}[dict get $in B] 850 [expr {$y + 220}] 850 [expr {$y + 260}] 820 [expr {$y + 260}]
-
-    if {$bottom ne "N"} {
-        label [list 0 [expr {$y + 300}]] left $bottom
+    if {$top ne "P"} {
+        label [list 0 $y] left $top
     }
 }
 
-proc schematic {cell lsb nmos pmos} {
-    global records header
+proc ladder_schematic {cell lsb nmos pmos} {
+    global records
     set records {}
+    ports {iopin P iopin N iopin VSS ipin G[9:0] ipin GB[9:0]}
+    lappend records "T {$cell: ten binary rppd segments, LSB $lsb ohm, segment 0 at P.\
+A high G with a low GB closes the gate and shorts its segment.} -700 -320 0 0 0.4 0.4 {}"
 
-    # ports
-    set y -200
-    foreach {type net} {iopin P iopin N iopin VDD iopin VSS ipin TRIM[9:0]} {
-        lappend records "C {$type.sym} -700 $y 0 0 {name=p[llength $records] lab=$net}"
-        incr y 40
-    }
-    lappend records "T {$cell: ten binary rppd segments, LSB $lsb ohm.\
-A high bit closes its gate and shorts its segment.} -700 -320 0 0 0.4 0.4 {}"
-
-    # segment 9 at P, segment 0 at N
     label {0 0} up P
-    for {set bit 9} {$bit >= 0} {incr bit -1} {
-        set bottom [expr {$bit ? "s[expr {10 - $bit}]" : "N"}]
-        segment $bit [segment_length $bit $lsb] $bottom [expr {(9 - $bit) * 300}] $nmos $pmos
+    for {set bit 0} {$bit <= 9} {incr bit} {
+        set top [expr {$bit ? "s$bit" : "P"}]
+        segment $bit [segment_length $bit $lsb] $top [expr {$bit * 300}] $nmos $pmos
     }
     label {0 3000} down N
-
-    return [join [list $header \
-        "v {xschem version=3.4.7 file_version=1.2}" \
-        "G {}" "K {}" "V {}" "S {}" "E {}" {*}$records] \n]
+    sheet
 }
 
-proc symbol {cell lsb} {
+# drivers
+
+# one inverter powered from VH, its nmos a stack; x is the gate line
+proc inverter {name x y input output} {
+    global driver_pmos driver_nmos driver_stack
+    set drain_x [expr {$x + 40}]
+    set bulk_x [expr {$x + 120}]
+
+    set p [mos pmos M${name}p [expr {$x + 20}] $y 0 {*}$driver_pmos]
+    label [dict get $p S] up VH
+    wire {*}[dict get $p B] $bulk_x $y
+    label [list $bulk_x $y] right VH
+
+    set gates [list $x $y]
+    set drain [dict get $p D]
+    for {set k 1} {$k <= $driver_stack} {incr k} {
+        set n [mos nmos M${name}n$k [expr {$x + 20}] [expr {$y + 20 + 80 * $k}] 0 {*}$driver_nmos]
+        lappend gates {*}[dict get $n G]
+        wire {*}$drain {*}[dict get $n D]
+        wire {*}[dict get $n B] $bulk_x [lindex [dict get $n B] 1]
+        if {$k == 1} {
+            label [list $drain_x [expr {$y + 50}]] right $output
+        } else {
+            label [list $drain_x [expr {[lindex $drain 1] + 10}]] right n${name}_[expr {$k - 1}]
+        }
+        set drain [dict get $n S]
+    }
+    wire {*}$gates
+    label [list $x [expr {$y + 50}]] left $input
+
+    # nmos bulks down to the stack's source
+    wire $bulk_x [expr {$y + 100}] $bulk_x [lindex $drain 1] {*}$drain
+    label $drain down VSS
+}
+
+proc driver_schematic {} {
+    global records driver_pmos driver_nmos driver_stack
+    set records {}
+    ports {iopin VH iopin VSS ipin TRIM[9:0] opin G[9:0] opin GB[9:0]}
+    lappend records "T {trim_driver: two inverters a bit on the VH supply, TRIM to GB and GB to G.\
+PMOS [join $driver_pmos /] um, NMOS $driver_stack in series of [join $driver_nmos /] um.} -700 -320 0 0 0.4 0.4 {}"
+
+    for {set bit 0} {$bit <= 9} {incr bit} {
+        set x [expr {$bit * 650}]
+        inverter A$bit $x 0 TRIM\[$bit\] GB\[$bit\]
+        inverter B$bit [expr {$x + 300}] 0 GB\[$bit\] G\[$bit\]
+    }
+    sheet
+}
+
+# symbols: a box, and pins as {name direction x y}, bus pins on the left or right
+proc symbol {template width height pins notes} {
     global header
-    join [list $header \
+    set lines [list $header \
         "v {xschem version=3.4.7 file_version=1.2}" \
         "G {}" \
-        "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=XL1\"\n}" \
+        "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=$template\"\n}" \
         "V {}" "S {}" "E {}" \
-        "L 4 -40 -60 40 -60 {}" \
-        "L 4 40 -60 40 60 {}" \
-        "L 4 40 60 -40 60 {}" \
-        "L 4 -40 60 -40 -60 {}" \
-        "L 4 0 -80 0 -60 {}" \
-        "L 4 0 60 0 80 {}" \
-        "L 4 40 -30 60 -30 {}" \
-        "L 4 40 30 60 30 {}" \
-        "L 4 -60 0 -40 0 {bus=true}" \
-        "B 5 -2.5 -82.5 2.5 -77.5 {name=P dir=inout}" \
-        "B 5 -2.5 77.5 2.5 82.5 {name=N dir=inout}" \
-        "B 5 57.5 -32.5 62.5 -27.5 {name=VDD dir=inout}" \
-        "B 5 57.5 27.5 62.5 32.5 {name=VSS dir=inout}" \
-        "B 5 -62.5 -2.5 -57.5 2.5 {name=TRIM\[9:0\] dir=in}" \
-        "T {P} 5 -57.5 0 0 0.2 0.2 {}" \
-        "T {N} 5 42.5 0 0 0.2 0.2 {}" \
-        "T {VDD} 35 -35 0 1 0.2 0.2 {}" \
-        "T {VSS} 35 25 0 1 0.2 0.2 {}" \
-        "T {TRIM\[9:0\]} -35 -5 0 0 0.2 0.2 {}" \
-        "T {@symname} -35 -95 0 0 0.2 0.2 {}" \
-        "T {@name} 45 -80 0 0 0.2 0.2 {}" \
-        "T {LSB $lsb ohm} 45 45 0 0 0.2 0.2 {layer=13}"] \n
+        "L 4 -$width -$height $width -$height {}" \
+        "L 4 $width -$height $width $height {}" \
+        "L 4 $width $height -$width $height {}" \
+        "L 4 -$width $height -$width -$height {}"]
+    set boxes {}
+    set texts {}
+    foreach {name direction x y} $pins {
+        set attributes [expr {[string match {*\[*} $name] ? "bus=true" : ""}]
+        if {abs($x) > $width} {
+            set edge [expr {$x > 0 ? $width : -$width}]
+            set layer [expr {$attributes eq "" ? 4 : 7}]
+            lappend lines "L $layer $edge $y $x $y {$attributes}"
+            set tx [expr {$x > 0 ? $width - 5 : 5 - $width}]
+            lappend texts "T {$name} $tx [expr {$y - 5}] 0 [expr {$x > 0}] 0.2 0.2 {}"
+        } else {
+            set edge [expr {$y > 0 ? $height : -$height}]
+            lappend lines "L 4 $x $edge $x $y {}"
+            set ty [expr {$y > 0 ? $height - 17.5 : 2.5 - $height}]
+            lappend texts "T {$name} [expr {$x + 5}] $ty 0 0 0.2 0.2 {}"
+        }
+        lappend boxes "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}]\
+{name=$name dir=$direction}"
+    }
+    join [list {*}$lines {*}$boxes {*}$texts \
+        "T {@symname} -10 -[expr {$height + 35}] 0 1 0.2 0.2 {}" \
+        "T {@name} [expr {$width + 5}] -[expr {$height + 20}] 0 0 0.2 0.2 {}" \
+        {*}$notes] \n
+}
+
+proc ladder_symbol {lsb} {
+    symbol XL1 40 60 {
+        P inout 0 -80
+        N inout 0 80
+        VSS inout 60 0
+        G[9:0] in -60 -20
+        GB[9:0] in -60 20
+    } [list "T {LSB $lsb ohm} 45 45 0 0 0.2 0.2 {layer=13}"]
+}
+
+proc driver_symbol {} {
+    symbol XD1 60 60 {
+        VH inout 0 -80
+        VSS inout 0 80
+        TRIM[9:0] in -80 0
+        G[9:0] out 80 -20
+        GB[9:0] out 80 20
+    } {}
+}
+
+# files
+
+proc write {name text} {
+    global folder
+    set fh [open [file join $folder $name] w]
+    puts $fh $text
+    close $fh
 }
 
 foreach {cell lsb nmos pmos} $ladders {
-    foreach {suffix text} [list sch [schematic $cell $lsb $nmos $pmos] sym [symbol $cell $lsb]] {
-        set fh [open [file join $folder $cell.$suffix] w]
-        puts $fh $text
-        close $fh
-    }
+    write $cell.sch [ladder_schematic $cell $lsb $nmos $pmos]
+    write $cell.sym [ladder_symbol $lsb]
 }
+write trim_driver.sch [driver_schematic]
+write trim_driver.sym [driver_symbol]

@@ -1,10 +1,10 @@
 # Measurement routines of the benches: box TC, line regulation, trim decoder,
-# settling time and the reader for ngspice tables
+# settling time, tones and the reader for ngspice tables
 
 namespace eval nemap::measure {
     variable version 0.1
     namespace export box_tc box_ppm line_reg line_mv_per_v trim_code trim_pattern \
-        trim_ohms settle_time read_table read_text column
+        trim_ohms settle_time tone tone_ratio_db read_table read_text column
 }
 
 # numbers
@@ -226,6 +226,165 @@ proc nemap::measure::settle_time {times values args} {
         set entry [expr {$t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0)}]
     }
     dict create time [expr {max(0.0, $entry - $start)}] settled 1
+}
+
+# tones
+
+proc nemap::measure::whole {value what} {
+    if {![regexp {^[1-9][0-9]*$} $value]} {
+        error "measure: $what '$value' is not a positive integer"
+    }
+    return $value
+}
+
+# value at time x within a run of rising times
+proc nemap::measure::interpolate {points x} {
+    set low 0
+    set high [expr {[llength $points] / 2 - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $points [expr {2 * $middle}]] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    lassign [lrange $points [expr {2 * $low}] [expr {2 * $high + 1}]] t0 v0 t1 v1
+    expr {$v0 + ($v1 - $v0) * ($x - $t0) / ($t1 - $t0)}
+}
+
+# Amplitude and phase of the component at -frequency, read coherently over
+# -periods whole periods from -start with the trapezoid rule on the run's own
+# time points. The phase is in degrees against cos(2 pi f t) at the run's
+# time 0, so tones of one run can be compared. We take out the window's mean
+# first, so a DC level does not leak in through the uneven time steps.
+proc nemap::measure::tone {times values args} {
+    set opts [options {frequency {} start {} periods {} min_points 20} $args]
+    foreach key {frequency start periods} {
+        if {[dict get $opts $key] eq ""} {
+            error "measure: tone needs -$key"
+        }
+    }
+    set frequency [number [dict get $opts frequency] "tone frequency"]
+    set start [number [dict get $opts start] "tone start"]
+    set periods [whole [dict get $opts periods] "number of tone periods"]
+    set min_points [whole [dict get $opts min_points] "fewest points per period"]
+    if {$frequency <= 0} {
+        error "measure: tone frequency $frequency must be positive"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "measure: tone has [llength $times] times and [llength $values] values"
+    }
+    if {[llength $times] < 2} {
+        error "measure: tone needs two points or more"
+    }
+
+    set previous -Inf
+    set points {}
+    foreach t $times v $values {
+        set t [number $t "tone time point"]
+        set v [number $v "tone value"]
+        if {$t <= $previous} {
+            error "measure: tone times do not rise at $t"
+        }
+        set previous $t
+        lappend points $t $v
+    }
+
+    # window within the run
+    set period [expr {1.0 / $frequency}]
+    set end [expr {$start + $periods * $period}]
+    set slack [expr {1e-9 * $period}]
+    set first [lindex $points 0]
+    set last [lindex $points end-1]
+    if {$start < $first - $slack} {
+        error [format "measure: tone window starts at %g s, before the run's first point at %g s" $start $first]
+    }
+    if {$end > $last + $slack} {
+        error [format "measure: tone window of %d periods from %g s ends at %g s, past the run's last point at %g s" \
+            $periods $start $end $last]
+    }
+
+    # A window may overrun the run by 1e-9 of a period, as the stop time is
+    # rounded, and is then cut at the run's ends.
+    set start [expr {max($start, $first)}]
+    set end [expr {min($end, $last)}]
+
+    # points in each period
+    set counts [lrepeat $periods 0]
+    set samples [list $start [interpolate $points $start]]
+    foreach {t v} $points {
+        if {$t >= $end} {
+            break
+        }
+        if {$t < $start} {
+            continue
+        }
+        set index [expr {min($periods - 1, int(($t - $start) / $period))}]
+        lset counts $index [expr {[lindex $counts $index] + 1}]
+        if {$t > $start} {
+            lappend samples $t $v
+        }
+    }
+    lappend samples $end [interpolate $points $end]
+    set index 0
+    foreach count $counts {
+        incr index
+        if {$count < $min_points} {
+            error "measure: tone run is too coarse, period $index of $periods holds $count time points and needs $min_points"
+        }
+    }
+
+    # trapezoid weights
+    set weights {}
+    set count [expr {[llength $samples] / 2}]
+    for {set index 0} {$index < $count} {incr index} {
+        set before [lindex $samples [expr {2 * max(0, $index - 1)}]]
+        set after [lindex $samples [expr {2 * min($count - 1, $index + 1)}]]
+        lappend weights [expr {($after - $before) / 2.0}]
+    }
+    set span [expr {$end - $start}]
+    set mean 0.0
+    foreach weight $weights {t v} $samples {
+        set mean [expr {$mean + $weight * $v}]
+    }
+    set mean [expr {$mean / $span}]
+
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set cosine 0.0
+    set sine 0.0
+    foreach weight $weights {t v} $samples {
+        set cosine [expr {$cosine + $weight * ($v - $mean) * cos($omega * $t)}]
+        set sine [expr {$sine + $weight * ($v - $mean) * sin($omega * $t)}]
+    }
+    set cosine [expr {2 * $cosine / $span}]
+    set sine [expr {2 * $sine / $span}]
+    dict create amplitude [expr {hypot($cosine, $sine)}] \
+        phase [expr {atan2(-$sine, $cosine) * 180 / acos(-1)}] mean $mean
+}
+
+proc nemap::measure::tone_amplitude {component what} {
+    if {[catch {dict get $component amplitude} amplitude]} {
+        error "measure: $what tone '$component' has no amplitude"
+    }
+    set amplitude [number $amplitude "$what tone amplitude"]
+    if {$amplitude < 0} {
+        error "measure: $what tone amplitude $amplitude is negative"
+    }
+    return $amplitude
+}
+
+# output over input, in dB
+proc nemap::measure::tone_ratio_db {output input} {
+    set output [tone_amplitude $output output]
+    set input [tone_amplitude $input input]
+    if {$input == 0} {
+        error "measure: input tone is zero, so the ratio has no value"
+    }
+    if {$output == 0} {
+        error "measure: output tone is zero, so the ratio has no value in dB"
+    }
+    expr {20 * log10($output / $input)}
 }
 
 # tables

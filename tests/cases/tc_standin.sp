@@ -25,4 +25,45 @@ R41 TRIM_R4[1] VSS 1meg
 R40 TRIM_R4[0] VSS 1meg
 Rtop VDD VREF 1meg
 Rbottom VREF VSS 1.4meg
+* the drivers' gate nodes, which the bench sets nodesets on
+Rd2g0 d2g[0] VSS 1meg
+Rd2g1 d2g[1] VSS 1meg
+Rd2g2 d2g[2] VSS 1meg
+Rd2g3 d2g[3] VSS 1meg
+Rd2g4 d2g[4] VSS 1meg
+Rd2g5 d2g[5] VSS 1meg
+Rd2g6 d2g[6] VSS 1meg
+Rd2g7 d2g[7] VSS 1meg
+Rd2g8 d2g[8] VSS 1meg
+Rd2g9 d2g[9] VSS 1meg
+Rd2gb0 d2gb[0] VSS 1meg
+Rd2gb1 d2gb[1] VSS 1meg
+Rd2gb2 d2gb[2] VSS 1meg
+Rd2gb3 d2gb[3] VSS 1meg
+Rd2gb4 d2gb[4] VSS 1meg
+Rd2gb5 d2gb[5] VSS 1meg
+Rd2gb6 d2gb[6] VSS 1meg
+Rd2gb7 d2gb[7] VSS 1meg
+Rd2gb8 d2gb[8] VSS 1meg
+Rd2gb9 d2gb[9] VSS 1meg
+Rd4g0 d4g[0] VSS 1meg
+Rd4g1 d4g[1] VSS 1meg
+Rd4g2 d4g[2] VSS 1meg
+Rd4g3 d4g[3] VSS 1meg
+Rd4g4 d4g[4] VSS 1meg
+Rd4g5 d4g[5] VSS 1meg
+Rd4g6 d4g[6] VSS 1meg
+Rd4g7 d4g[7] VSS 1meg
+Rd4g8 d4g[8] VSS 1meg
+Rd4g9 d4g[9] VSS 1meg
+Rd4gb0 d4gb[0] VSS 1meg
+Rd4gb1 d4gb[1] VSS 1meg
+Rd4gb2 d4gb[2] VSS 1meg
+Rd4gb3 d4gb[3] VSS 1meg
+Rd4gb4 d4gb[4] VSS 1meg
+Rd4gb5 d4gb[5] VSS 1meg
+Rd4gb6 d4gb[6] VSS 1meg
+Rd4gb7 d4gb[7] VSS 1meg
+Rd4gb8 d4gb[8] VSS 1meg
+Rd4gb9 d4gb[9] VSS 1meg
 .ends bandgap

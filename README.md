@@ -2,7 +2,7 @@
 
 Nemap is a Tcl library of Magic layout generators for the 1.2 V devices of IHP SG13G2. Each generator draws a cell from one description and writes both its GDS and the SPICE netlist that LVS compares it with. The first block built with it is a sub-1 V current-mode bandgap reference with curvature compensation and two 10-bit trims. A class-AB rail-to-rail buffer follows at schematic level.
 
-The reference's schematic is in xschem/ (bandgap.sch, its symbol and the two trim ladders), and `make` netlists it with xschem to build/spice/bandgap.spice. The testbenches of signoff's line, supply, spread, psrr and startup benches are xschem schematics too (xschem/tb_*.sch, with the trim-code source that xschem/trim_code.tcl writes), and `make` netlists each to a plain deck in build/spice. The document Bandgap reference describes the design and its figures, which so far are at schematic level: every row of the specification at the three corners, the trim ladders, the amplifier's loop and offset, the spread budget, and the R1 and start-up faults. The benches that signoff does not run are not part of CI. Each runs from the project's root with `PDK=ihp-sg13g2`:
+The reference's schematic is in xschem/ (bandgap.sch, its symbol, the two trim ladders and their gate drivers), and `make` netlists it with xschem to build/spice/bandgap.spice. The testbenches of signoff's line, supply, spread, psrr and startup benches are xschem schematics too (xschem/tb_*.sch, with the trim-code source that xschem/trim_code.tcl writes and the HBTs' self-heating nodesets that xschem/thermal_nodesets.tcl writes), and `make` netlists each to a plain deck in build/spice. The document Bandgap reference describes the design and its figures, which so far are at schematic level: every row of the specification at the three corners, the trim ladders, the amplifier's loop and offset, the spread budget, and the R1 and start-up faults. The benches that signoff does not run are not part of CI. Each runs from the project's root with `PDK=ihp-sg13g2`:
 
 | command | figures | notes |
 |---|---|---|
@@ -13,10 +13,11 @@ The reference's schematic is in xschem/ (bandgap.sch, its symbol and the two tri
 | `tclsh benches/device_study.tcl` | single-device figures behind the sink, start-up and leakage-twin sizes | a few seconds |
 | `tclsh benches/spread_budget.tcl -jobs 4` | untrimmed spread at fast_hot with one mismatch group at a time | about 7 minutes on 4 cores |
 | `tclsh benches/trimmed_spread.tcl -jobs 3` | the trim search on 40 mismatch samples at tt, written to doc/trimmed_spread.md | about 40 minutes on 3 cores |
-| `tclsh benches/line_study.tcl` | line regulation of cascoded variants of the mirror, on edited copies of the netlist | a few minutes |
+| `tclsh benches/headroom.tcl` | the headroom of every mirror, cascode and amplifier device at 1.08 and 1.32 V, at the corners and crossings, R2 codes 0 and 1023 | about 3 minutes on 2 cores |
+| `tclsh benches/psrr_tone.tcl` | PSRR at 1 kHz at tt from a 10 mV sine on VDD, against the AC figure | see Bandgap reference, section Line regulation and PSRR |
 | `python3 benches/vref_plot.py` | doc/vref_trimmed.png from the tc bench's runs in build/signoff/bandgap | needs matplotlib |
 
-The library so far holds the npn13G2 array generator (1:8 common-centroid tiles of 3x3, or a plain array, each in a ring of dummy units) and the ptap guard ring generator. The document Primitive cells describes the arrays and their figures. Two further packages serve the benches and need neither Magic nor the kit: `nemap::measure` (box TC, line regulation, trim decoder, settling time and the reader for ngspice tables) and `nemap::trim` (the search for the two trim codes). The document Measurement routines and the trim search describes them.
+The library so far holds the npn13G2 array generator (1:8 common-centroid tiles of 3x3, or a plain array, each in a ring of dummy units) and the ptap guard ring generator. The document Primitive cells describes the arrays and their figures. Three further packages serve the benches and need neither Magic nor the kit: `nemap::measure` (box TC, line regulation, trim decoder, settling time, the coherent single-tone reader and the reader for ngspice tables), `nemap::trim` (the search for the two trim codes) and `nemap::bench` (netlist edits, nodesets and the ngspice job pool that the benches share). The document Measurement routines and the trim search describes them.
 
 ## Use
 

@@ -6,10 +6,10 @@ The reference's amplifier drives the PMOS mirror gate (pg) and takes the two cor
 |---|---|
 | input pair MN1, MN2 | NMOS 60/12 um, six fingers |
 | first-stage load MP6, MP7 | PMOS 24/12 um, three fingers |
-| second stage MP8 | PMOS 4 x 8/4 um |
-| second-stage sink MN7 | sg13_hv_nmos 2 x 20/8 um, two fingers, biased by MP9 2.5/20 um into MN10 20/8 um |
-| Miller branch Cc, Rz | cap_cmim 63 x 63 um (6 pF) in series with rppd 0.5/300 um (155 kohm) |
-| Cd | cap_cmim 25.82 x 25.82 um (1 pF), mirror gate to VDD |
+| second stage MP8 | PMOS 8 x 8/4 um |
+| second-stage sink MN7 | sg13_hv_nmos 4 x 20/8 um, two fingers, biased by MP9 5/5 um (cascoded, gate on PGF) into MN10 20/8 um |
+| Miller branch Cc, Rz | cap_cmim 120 x 120 um (about 22 pF) in series with rppd 0.5/300 um (155 kohm) |
+| mirror | six cascoded units of 80/20 um on PG; MP5, MP9 and MPH on PGF, 1 Mohm and 2 pF from PG |
 
 ## How the loop bench measures
 
@@ -19,43 +19,39 @@ Each point first runs a start deck, which solves the closed loop at 27 C from no
 
 - The copy sets selft=0 on every npn13G2, which turns off the HBTs' self-heating. The start sweep finds each HBT's thermal node below 1 mK at these currents. With self-heating on, the first Newton iteration at 120 C gave the model's temperature limiter NaN.
 - At 120 C each operating point is a 1 ms transient from the nodesets without Newton first (`optran 0 0 0 1u 1m 0`). Newton from the nodesets at 120 C failed in most decks, or reached, through gmin and source stepping, ngspice's own 10 us transient, which ended before the slow nodes settled and gave VREF from 0 to 0.78 V. Below 100 C Newton converges at once.
-- The operating point must agree with the start sweep's last point within 0.1 mV at VREF and 1 mV at pg, or the point fails. A VREF outside 0.63 to 0.77 V also fails it.
+- The operating point must agree with the start sweep's last point within 0.1 mV at VREF and 1 mV at pg, or the point fails. A VREF outside 0.50 to 0.64 V also fails it (0.63 to 0.77 V before VREF was lowered for the cascoded mirror).
 
 tests/test_loop.tcl checks the figures against a hand calculation: a three-pole loop of ideal elements (T0 = 500, poles at 1 kHz, 1 MHz and 10 MHz, amplifier gain 1000) run through the bench's own control block in ngspice gives DC 53.98 dB, UGF 454.6 kHz, PM 63.06 degrees and GM 26.86 dB, against 53.98 dB, 454.7 kHz, 63.07 degrees and 26.86 dB by hand, and 60.00 dB for the amplifier. The same loop with the feedback's sign turned is refused as positive feedback.
 
 ## Loop results
 
-From `tclsh benches/loop.tcl` (three corners at -40, 27 and 120 C, 10 pF on VREF):
+From `tclsh benches/loop.tcl -jobs 2` on the cascoded mirror (three corners at -40, 27 and 120 C, mid codes, 10 pF on VREF):
+
+| corner | MOS | passives | VDD (V) | temp (C) | VREF (V) | pg (V) | a - b (mV) | loop gain (dB) | UGF (kHz) | PM (deg) | GM (dB) | amplifier gain (dB) | limits |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | mos_tt | typ | 1.2 | -40 | 0.5660 | 0.762 | 0.0285 | 87.2 | 93.4 | 79.6 | 13.9 | 87.8 | met |
+| tt | mos_tt | typ | 1.2 | 27 | 0.5668 | 0.791 | 0.0367 | 84.3 | 46.4 | 86.6 | 18.9 | 87.1 | met |
+| tt | mos_tt | typ | 1.2 | 120 | 0.5678 | 0.850 | 0.0436 | 81.0 | 25.1 | 80.6 | 24.6 | 85.0 | met |
+| slow_cold | mos_ss | wcs | 1.08 | -40 | 0.5684 | 0.600 | 0.0226 | 87.7 | 87.5 | 84.3 | 13.9 | 86.9 | met |
+| slow_cold | mos_ss | wcs | 1.08 | 27 | 0.5698 | 0.628 | 0.0287 | 85.7 | 40.1 | 92.2 | 19.0 | 86.6 | met |
+| slow_cold | mos_ss | wcs | 1.08 | 120 | 0.5717 | 0.687 | 0.0366 | 83.2 | 20.1 | 82.9 | 24.8 | 85.5 | met |
+| fast_hot | mos_ff | bcs | 1.32 | -40 | 0.5645 | 0.925 | 0.0327 | 85.5 | 101.9 | 73.9 | 13.8 | 87.4 | met |
+| fast_hot | mos_ff | bcs | 1.32 | 27 | 0.5648 | 0.954 | 0.0444 | 80.9 | 54.2 | 80.3 | 18.8 | 85.3 | met |
+| fast_hot | mos_ff | bcs | 1.32 | 120 | 0.5654 | 1.013 | 0.0412 | 75.4 | 29.4 | 76.5 | 24.5 | 81.4 | met |
+
+Every point holds the amplifier gain of 70 dB (least 81.4 dB, fast_hot at 120 C) and a phase margin of 60 degrees (least 73.9 degrees, fast_hot at -40 C). The mirror units of 80/20 um put about four times the gate capacitance of the 40/10 um units on PG, and with the first Miller capacitor of the cascoded design (80 um square) the phase margin fell to 44.9 degrees at fast_hot and 27 C. We swept Cc at 27 C and at -40 C, where the margin is least: 100 um gave 64.6 degrees at fast_hot and 27 C but 58.6 degrees at fast_hot and -40 C, 110 um gave 66.7 and 120 um 73.9 degrees there. A larger Rz at 80 um (0.5/500 um and 0.5/800 um) raised the UGF and lost margin instead (52.1 and 37.1 degrees at fast_hot and 27 C). Cc is 120 um.
+
+The first schematic's figures, with 5/20 um mirror units and a 6 pF Miller capacitor, were 67.1 to 77.1 degrees and 84.3 to 88.6 dB at the same points.
+
+Of the crossings, ff_bcs_low (fast MOS, fast passives, 1.08 V) has been run on the cascoded mirror, by `tclsh benches/loop.tcl -jobs 1 -corners "ss_bcs_low ff_wcs ff_bcs_low"`, which was stopped before it finished the other two:
 
 | corner | VDD (V) | temp (C) | VREF (V) | loop gain (dB) | UGF (kHz) | PM (deg) | GM (dB) | amplifier gain (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.2 | -40 | 0.7069 | 78.3 | 170.7 | 72.5 | 10.7 | 86.9 |
-| tt | 1.2 | 27 | 0.7068 | 76.6 | 110.5 | 71.9 | 12.1 | 86.8 |
-| tt | 1.2 | 120 | 0.7068 | 73.4 | 71.1 | 69.6 | 12.4 | 86.6 |
-| slow_cold | 1.08 | -40 | 0.7089 | 77.1 | 150.1 | 77.1 | 11.1 | 84.5 |
-| slow_cold | 1.08 | 27 | 0.7085 | 75.5 | 95.2 | 75.5 | 12.6 | 84.3 |
-| slow_cold | 1.08 | 120 | 0.7061 | 74.6 | 65.8 | 73.2 | 13.2 | 84.3 |
-| fast_hot | 1.32 | -40 | 0.7051 | 78.5 | 196.7 | 67.1 | 10.4 | 88.6 |
-| fast_hot | 1.32 | 27 | 0.7045 | 75.4 | 129.8 | 67.3 | 11.6 | 88.1 |
-| fast_hot | 1.32 | 120 | 0.7036 | 71.6 | 93.2 | 67.5 | 12.0 | 86.7 |
+| ff_bcs_low | 1.08 | -40 | 0.5645 | 83.3 | 99.9 | 74.2 | 13.8 | 84.9 |
+| ff_bcs_low | 1.08 | 27 | 0.5647 | 79.1 | 53.3 | 80.2 | 18.8 | 83.4 |
+| ff_bcs_low | 1.08 | 120 | 0.5653 | 74.1 | 29.0 | 76.3 | 24.5 | 80.2 |
 
-Every point holds the amplifier gain of 70 dB (least 84.3 dB, slow_cold) and a phase margin of 45 degrees (least 67.1 degrees, fast_hot at -40 C). The gain margin is at least 10.4 dB. The corners' own temperatures are -40 C for slow_cold and 120 C for fast_hot; the other temperatures are run as well because the UGF moves by 2.5 times from -40 to 120 C.
-
-The crossings of the ladder bench were run as well (`tclsh benches/loop.tcl -jobs 4 -corners "ss_bcs_low ff_wcs ff_bcs_low"`; ss_bcs_low and ff_bcs_low at 1.08 V, ff_wcs at 1.32 V):
-
-| corner | VDD (V) | temp (C) | VREF (V) | loop gain (dB) | UGF (kHz) | PM (deg) | GM (dB) | amplifier gain (dB) |
-|---|---|---|---|---|---|---|---|---|
-| ss_bcs_low | 1.08 | -40 | 0.7037 | 75.4 | 183.8 | 69.1 | 10.6 | 83.7 |
-| ss_bcs_low | 1.08 | 27 | 0.7012 | 73.8 | 121.4 | 69.5 | 11.8 | 83.4 |
-| ss_bcs_low | 1.08 | 120 | 0.6955 | 71.9 | 79.0 | 68.4 | 12.1 | 83.1 |
-| ff_wcs | 1.32 | -40 | 0.7098 | 78.5 | 162.8 | 75.3 | 10.9 | 89.0 |
-| ff_wcs | 1.32 | 27 | 0.7105 | 75.9 | 102.6 | 73.8 | 12.5 | 88.5 |
-| ff_wcs | 1.32 | 120 | not measured | | | | | |
-| ff_bcs_low | 1.08 | -40 | 0.7040 | 75.0 | 193.0 | 67.5 | 10.2 | 84.8 |
-| ff_bcs_low | 1.08 | 27 | 0.7011 | 72.4 | 128.0 | 68.4 | 11.5 | 84.6 |
-| ff_bcs_low | 1.08 | 120 | 0.6956 | 67.8 | 82.8 | 67.4 | 11.9 | 83.8 |
-
-The eight crossing points that ran meet both limits, the least margin 67.4 degrees (ff_bcs_low at 120 C) and the least gain 83.1 dB (ss_bcs_low at 120 C). At ff_wcs and 120 C the loop deck's transient operating points ran for 48 minutes without finishing and the run was stopped, so that point has no figures; the bench reported it as a failed run. It is not one of the three corners of the specification.
+ss_bcs_low and ff_wcs are not run on the cascoded mirror yet (pending ``nemap:loop_crossings``). On the first schematic they gave 67.4 degrees and 83.1 dB at least, and ff_wcs at 120 C did not finish.
 
 ## How the design got there
 
