@@ -193,5 +193,5 @@ The review of the cascoded mirror and the trim gates found five cases, each chec
      - Two cores for 60 minutes give 120 CPU-minutes, and a bench budget of 100 leaves about 10 minutes for install, build, tests, DRC, LVS and extraction.
      - CI
      - Every stage is timed on two cores, and the benches are held to what is left with 20 % margin.
-     - Not held by this change. The spec stage of ``signoff run signoff/bandgap.toml`` took 855 s on eight cores in the work tree, with startup_mismatch now at 30 samples, and the startup deck's time steps cannot be raised while the start-up hunts (pending ``nemap:review_l5_ci_time``).
+     - Not held by this change. ``signoff run signoff/bandgap.toml`` took 119 CPU-minutes (1308 s on eight cores in the work tree), with startup_mismatch now at 30 samples, and the startup deck's time steps cannot be raised while the start-up hunts (pending ``nemap:review_l5_ci_time``).
 

@@ -241,7 +241,7 @@ What is left moves VREF up with VDD by 0.05 to 0.12 mV over the sweep. We took i
 
 The amplifier's share is the change of A - B times the offset gain 2 R3/R1 + 2 R3/R2, about 5.8 from the sizes, with VREF rising as A - B falls. The mirror gate rises by nearly the full 0.24 V of the sweep, and 0.24 V over about 85 dB of loop gain is 13 uV at the input, which is what we see. The gates' drive (VH rises 2.7 to 5.5 mV over the sweep) matters only at slow_cold and code 1023, where it is 0.015 mV. The rest, the mirror's and the cascodes' output conductance and every other current into the core, is at most 0.026 mV. The fast_hot run at code 1023 was stopped before it finished. The first schematic's decomposition (from the study that led to this change) had the output mirror at 1.2 to 16.3 mV of the same sweep.
 
-PSRR at 1 kHz is -70.80 dB at tt, -75.27 dB at slow_cold and -45.29 dB at fast_hot in the same run, against -35.38, -31.33 and -44.67 dB on the first schematic. Its AC operating point comes from Newton at tt and slow_cold and from ngspice's transient at fast_hot, and the deck prints the largest difference from the DC sweep's end point over 41 nodes, among them ST, PGF, VH and the drivers' stacks: 0.39 uV at tt (at VH), 179 uV at slow_cold (at m5, the source of the tail bias's cascode, a branch of a fraction of a microampere) and 46 uV at fast_hot (at VH). Only fast_hot used the transient (at tt and slow_cold Newton converged from the nodesets), and signoff notes that the fallback may leave a node unsettled. The comparison answers that note for these 41 nodes, not for every node of the netlist. The second method (`tclsh benches/psrr_tone.tcl`, at tt) puts a 10 mV sine at 1 kHz on VDD from 300 us after a power-up from 0 V and reads VREF's and VDD's 1 kHz components coherently over five whole periods, with the time step held to 50 ns: @TONE@
+PSRR at 1 kHz is -70.80 dB at tt, -75.27 dB at slow_cold and -45.29 dB at fast_hot in the same run, against -35.38, -31.33 and -44.67 dB on the first schematic. Its AC operating point comes from Newton at tt and slow_cold and from ngspice's transient at fast_hot, and the deck prints the largest difference from the DC sweep's end point over 41 nodes, among them ST, PGF, VH and the drivers' stacks: 0.39 uV at tt (at VH), 179 uV at slow_cold (at m5, the source of the tail bias's cascode, a branch of a fraction of a microampere) and 46 uV at fast_hot (at VH). Only fast_hot used the transient (at tt and slow_cold Newton converged from the nodesets), and signoff notes that the fallback may leave a node unsettled. The comparison answers that note for these 41 nodes, not for every node of the netlist. The second method (`tclsh benches/psrr_tone.tcl`, at tt) puts a 10 mV sine at 1 kHz on VDD from 300 us after a power-up from 0 V and reads VREF's and VDD's 1 kHz components coherently over five whole periods, with the time step held to 50 ns. Its run on this netlist had not finished when this page was written (its AC half gave -70.80 dB, as signoff does). On the netlist with 40/10 um mirror units and an 80 um Miller capacitor it gave -69.89 dB against -69.93 dB from the AC analysis of the same run, 0.03 dB apart, and a numerical floor about 140 dB below the 10 mV on VDD.
 
 ### Supply current
 
@@ -296,7 +296,7 @@ We tried the compensation and the units on copies of the startup deck (10 us ram
 
 A tail three times wider (12/10 um) with 120 um gave 48.7 us at tt but moved VREF by -11 mV, because the second stage's balance sets the systematic offset. With 56/14 um and 100 um the 1 ms ramp at tt stopped at 0.5 ms on ngspice's step control, and a run with the steps raised to 100 ns and 1 us gave 32 us at slow_cold instead of 64 us, so the start-up's path is sensitive to the time step there. None of the trials holds 50 us at slow_cold. We kept the phase margin, the spread and a clean start on both ramps, and the settling row stays open (pending ``bandgap:spec:settling/schematic``). The fix we expect to need is in the start-up: releasing PG gradually, or hysteresis on ST (finding N10), rather than more current in the amplifier.
 
-The start-up fault (tests/faults/startup_removed.patch, the pull-down MS6 removed from the schematic) ran in the same signoff run. The patch now removes both pull-downs, MS6 on the mirror gate and MS10 on the cascode gate, because with MS10 alone left the cascodes would still conduct. On copies of the startup deck with both removed, the core stayed off at tt (started = 0) and came up on the 1 ms ramp at fast_hot, so the fault fails the startup row. The R1 fault (tests/faults/r1_scaled.patch) was redrawn on the new schematic too.
+The start-up fault (tests/faults/startup_removed.patch) ran in the same signoff run, but signoff could not judge it, because the startup row already fails without it at slow_cold (pending ``bandgap:faults:startup_removed``). The patch now removes both pull-downs, MS6 on the mirror gate and MS10 on the cascode gate, because with MS10 alone left the cascodes would still conduct. On copies of the startup deck with both removed, the core stayed off at tt (started = 0) and came up on the 1 ms ramp at fast_hot, so the fault fails the startup row. The R1 fault (tests/faults/r1_scaled.patch) was redrawn on the new schematic too.
 
 ## Open points
 
