@@ -241,7 +241,7 @@ What is left moves VREF up with VDD by 0.05 to 0.12 mV over the sweep. We took i
 
 The amplifier's share is the change of A - B times the offset gain 2 R3/R1 + 2 R3/R2, about 5.8 from the sizes, with VREF rising as A - B falls. The mirror gate rises by nearly the full 0.24 V of the sweep, and 0.24 V over about 85 dB of loop gain is 13 uV at the input, which is what we see. The gates' drive (VH rises 2.7 to 5.5 mV over the sweep) matters only at slow_cold and code 1023, where it is 0.015 mV. The rest, the mirror's and the cascodes' output conductance and every other current into the core, is at most 0.026 mV. The fast_hot run at code 1023 was stopped before it finished. The first schematic's decomposition (from the study that led to this change) had the output mirror at 1.2 to 16.3 mV of the same sweep.
 
-PSRR at 1 kHz is -70.80 dB at tt, -75.27 dB at slow_cold and -45.29 dB at fast_hot in the same run, against -35.38, -31.33 and -44.67 dB on the first schematic. Its AC operating point comes from Newton at tt and slow_cold and from ngspice's transient at fast_hot, and the deck prints the largest difference from the DC sweep's end point over 41 nodes, among them ST, PGF, VH and the drivers' stacks: 0.39 uV at tt (at VH), 179 uV at slow_cold (at m5, the source of the tail bias's cascode, a branch of a fraction of a microampere) and 46 uV at fast_hot (at VH). Only fast_hot used the transient (at tt and slow_cold Newton converged from the nodesets), and signoff notes that the fallback may leave a node unsettled. The comparison answers that note for these 41 nodes, not for every node of the netlist. The second method (`tclsh benches/psrr_tone.tcl`, at tt) puts a 10 mV sine at 1 kHz on VDD from 300 us after a power-up from 0 V and reads VREF's and VDD's 1 kHz components coherently over five whole periods, with the time step held to 50 ns. Its run on this netlist had not finished when this page was written (its AC half gave -70.80 dB, as signoff does). On the netlist with 40/10 um mirror units and an 80 um Miller capacitor it gave -69.89 dB against -69.93 dB from the AC analysis of the same run, 0.03 dB apart, and a numerical floor about 140 dB below the 10 mV on VDD.
+PSRR at 1 kHz is -70.80 dB at tt, -75.27 dB at slow_cold and -45.29 dB at fast_hot in the same run, against -35.38, -31.33 and -44.67 dB on the first schematic. Its AC operating point comes from Newton at tt and slow_cold and from ngspice's transient at fast_hot, and the deck prints the largest difference from the DC sweep's end point over 41 nodes, among them ST, PGF, VH and the drivers' stacks: 0.39 uV at tt (at VH), 179 uV at slow_cold (at m5, the source of the tail bias's cascode, a branch of a fraction of a microampere) and 46 uV at fast_hot (at VH). Only fast_hot used the transient (at tt and slow_cold Newton converged from the nodesets), and signoff notes that the fallback may leave a node unsettled. The comparison answers that note for these 41 nodes, not for every node of the netlist. The second method (`tclsh benches/psrr_tone.tcl`, at tt) puts a 10 mV sine at 1 kHz on VDD from 300 us after a power-up from 0 V and reads VREF's and VDD's 1 kHz components coherently over five whole periods, with the time step held to 50 ns. It gives -70.74 dB against -70.80 dB from the AC analysis of the same run, 0.06 dB apart, with VREF's tone at 2.90 uV and its neighbours at 800 and 1200 Hz 69 dB below it.
 
 ### Supply current
 
