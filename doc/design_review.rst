@@ -127,8 +127,8 @@ The schematic changed the plan in the ways below. Each was found by simulation o
    * - N5
      - During start-up the amplifier drives the mirror gate up against the start-up device, and in the design study a strong start-up device with the amplifier fighting it held the core in a latched state.
      - start-up
-     - While ST is high a PMOS holds the second stage off, and the start-up device is 0.5/2 um.
-     - No transient has been run yet (pending ``nemap:review_s1_startup``).
+     - While ST is high a PMOS holds the second stage off, and the start-up device was 0.5/2 um. With the cascoded mirror it is 0.15/10 um, with a second one of the same size on the cascode gate.
+     - The startup bench at the three corners and 30 mismatch samples: every run that finished started, and 9 of the 33 stop on ngspice's step control on the 1 ms ramp (pending ``bandgap:spec:startup/schematic`` and ``nemap:review_s1_startup``).
    * - N6
      - The thin-oxide NMOS has an Early voltage of 3 to 12 V at these currents whatever its length (``tclsh benches/device_study.tcl``), so with a thin-oxide sink the amplifier's DC gain was 68.0 dB at slow_cold (loop bench on the first schematic), below the plan's 70 dB. With 1 pF of Miller capacitance the loop had no phase margin at any corner (-25 to -45 degrees): about 6 pF of mirror gates on the second stage's output put its pole near 10 kHz, and the core adds one near 400 kHz.
      - line_regulation, psrr, settling
@@ -138,7 +138,7 @@ The schematic changed the plan in the ways below. Each was found by simulation o
      - With the core off at fast_hot and 120 C, the start-up's eight NMOS of 1/2 um leak 171 nA out of ST with their gates at 6 mV, more than the 71 nA of the weak PMOS, so ST stays low and the core has a stable off state (VREF 0.8 mV).
      - startup
      - Four NMOS of 1/8 um (32 nA of leak there) against a PMOS of 0.15/40 um (144 nA), with the first mirror's NMOS also 1/8 um.
-     - Single devices in ``tclsh benches/device_study.tcl`` at ff and 120 C, and the loop bench no longer finds the off state. The startup bench is not built yet (pending ``nemap:review_s1_startup``).
+     - Single devices in ``tclsh benches/device_study.tcl`` at ff and 120 C, and the loop bench no longer finds the off state. The startup bench starts the core at fast_hot in all 10 mismatch samples and the nominal run.
    * - N8
      - The leakage twin with all three terminals on node A made the operating point at 120 C fail to converge in most decks; ngspice named its internal nodes in its singular-matrix warnings.
      - every bench at 120 C

@@ -23,7 +23,7 @@ The amplifier has two stages. An NMOS pair (gates A and B, 60/12 um, six fingers
 
 MP5, MP9 and the VH source MPH do not hang on PG itself but on PGF, which follows PG through a low-pass of 1 Mohm of rppd (Rf, 0.5/1923.08 um) and a 36.5 um square MIM capacitor (Cf, about 2 pF) to VDD. Without it the amplifier's own bias closes a second path through PG, because a step on PG moves the tail and the sink at once, and in the loop study on netlist copies that path cost most of the phase margin once the mirror was widened. Cf also holds the bias devices' VSG to VDD above about 80 kHz. The capacitor that held PG to VDD in the first schematic is gone, because the cascodes now do that job for the mirror outputs.
 
-The thin-oxide NMOS is a poor current source at these currents: its Early voltage is 3 to 12 V whatever its length (at 2 uA and 0.5 V at tt, 4/10 um has 0.373 uS of output conductance and 1/20 um 0.181 uS, from `tclsh benches/device_study.tcl`). With a thin-oxide sink the amplifier's gain was 68 to 76 dB, below the 70 dB that the plan asks for at slow_cold. The thick-oxide sink (20/8 um at 1.5 uA and 0.35 V: 0.045 to 0.064 uS over the three corners, same run) lifts it to 84 to 89 dB (loop bench). The first design, with 1 pF of Miller capacitance and no Rz, had no phase margin at all, because the mirror gate carries about 6 pF of mirror gates and the core nodes add a pole near 400 kHz. The loop's figures are under Amplifier below.
+The thin-oxide NMOS is a poor current source at these currents: its Early voltage is 3 to 12 V whatever its length (at 2 uA and 0.5 V at tt, 4/10 um has 0.373 uS of output conductance and 1/20 um 0.181 uS, from `tclsh benches/device_study.tcl`). With a thin-oxide sink the amplifier's gain was 68 to 76 dB, below the 70 dB that the plan asks for at slow_cold. The thick-oxide sink (20/8 um at 1.5 uA and 0.35 V: 0.045 to 0.064 uS over the three corners, same run) lifted it to 84 to 89 dB on the first schematic, and it is 81 to 88 dB on the cascoded mirror (loop bench). The first design, with 1 pF of Miller capacitance and no Rz, had no phase margin at all, because the mirror gate carries about 6 pF of mirror gates and the core nodes add a pole near 400 kHz. The loop's figures are under Amplifier below.
 
 The start-up senses the current in Q1, never a node voltage, because the CTAT resistors conduct long before the HBTs do. A single npn13G2 (Nx = 2, QS) shares Q1's base-emitter voltage. A copy of its current, scaled up 16 times by two mirrors (1:4 in PMOS of 1/2 um, then 1:4 in NMOS of 1/8 um), pulls the node ST low against a weak PMOS (0.15/40 um). While Q1 carries little, ST stays high, an NMOS (MS6, 0.15/10 um) pulls the mirror gate down, another (MS10, 0.15/10 um) pulls the cascode gate down, and a PMOS holds the amplifier's second stage off, so the two cannot fight. Once Q1 carries a fair share of its current, ST falls and all three let go.
 
