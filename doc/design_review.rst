@@ -127,8 +127,8 @@ The schematic changed the plan in the ways below. Each was found by simulation o
    * - N5
      - During start-up the amplifier drives the mirror gate up against the start-up device, and in the design study a strong start-up device with the amplifier fighting it held the core in a latched state.
      - start-up
-     - While ST is high a PMOS holds the second stage off, and the start-up device was 0.5/2 um. With the cascoded mirror it is 0.15/10 um, with a second one of the same size on the cascode gate.
-     - The startup bench at the three corners and 30 mismatch samples: every run that finished started, and 9 of the 33 stop on ngspice's step control on the 1 ms ramp (pending ``bandgap:spec:startup/schematic`` and ``nemap:review_s1_startup``).
+     - While ST is high a weak PMOS (MS9, 0.15/40 um) pulls the first stage's output up, so the second stage does not hold the mirror gate against the start-up device (MS6, 0.15/4 um); it was 0.3/2 um, which held the node at VDD and made VREF overshoot (section The start-up and the amplifier's bias, S1).
+     - The startup bench in ``signoff run signoff/bandgap.toml``: every one of the 33 runs started on the 1 ms ramp. A copy without MS9 stayed at a VREF of 43 to 63 mV.
    * - N6
      - The thin-oxide NMOS has an Early voltage of 3 to 12 V at these currents whatever its length (``tclsh benches/device_study.tcl``), so with a thin-oxide sink the amplifier's DC gain was 68.0 dB at slow_cold (loop bench on the first schematic), below the plan's 70 dB. With 1 pF of Miller capacitance the loop had no phase margin at any corner (-25 to -45 degrees): about 6 pF of mirror gates on the second stage's output put its pole near 10 kHz, and the core adds one near 400 kHz.
      - line_regulation, psrr, settling
@@ -152,8 +152,8 @@ The schematic changed the plan in the ways below. Each was found by simulation o
    * - N10
      - On the 1 ms supply ramp the start-up hunts near VDD = 0.59 V. It lets go once Q1 carries its share, the core cannot yet hold its current at that supply and falls back, and the start-up takes hold again, a cycle of a few microseconds. ngspice's step control then collapsed on the edges (time step 1e-18 s at 0.496 ms, at tt).
      - startup (simulation), and the supply current during a slow ramp
-     - None in the circuit yet. The startup bench holds the time step to 250 ns, with which every run of the first schematic went through. Hysteresis on ST would end the hunting.
-     - The startup bench. With the cascoded mirror 9 of 33 runs stop on the step control at 0.50 to 0.62 ms of the 1 ms ramp, at the sense device QS (pending ``bandgap:spec:startup/schematic``, ``bandgap:spec:startup_mismatch/schematic`` and ``nemap:startup_hunting``).
+     - The start-up was redrawn (section The start-up and the amplifier's bias): the cascode gate no longer jumps when it lets go, and the first stage's output is no longer held at VDD. It still hunts at slow_cold while the amplifier has no headroom (S5). Hysteresis on ST cut the cycles but cost settling at fast_hot, so it is not drawn. The startup bench holds the time step to 250 ns on the 1 ms ramp.
+     - The startup bench: every one of the 33 runs finished and started. On copies the start-up took hold 5 to 9 times at slow_cold (pending ``nemap:startup_hunting``).
 
 The cascoded mirror
 -------------------
@@ -173,7 +173,7 @@ The review of the cascoded mirror and the trim gates found five cases, each chec
      - With the lv sink that the device set asks for, the amplifier's gain falls to 66 to 71 dB. The mirror gate rises 0.24 V over the supply range, so the input-referred error moves by 60 to 106 uV, which is 1.7 to 3 mV/V at VREF from the loop alone.
      - line_regulation
      - Not taken up in this change. The sink is still the thick-oxide sg13_hv_nmos (four of 20/8 um), so the amplifier keeps its gain, and the swap to the device set's lv devices waits (pending ``nemap:review_l1_lv_sink``).
-     - The loop bench gives an amplifier gain of 81.4 to 87.8 dB and a phase margin of 73.9 to 92.2 degrees at the three corners from -40 to 120 C (Loop and offset results), and the change of A - B over the supply range is 7 to 17 uV on the line deck's copies (Bandgap reference, section Line regulation and PSRR), above the 10 uV of the fix at fast_hot. The line bench holds 2 mV/V with the hv sink all the same (row N9).
+     - The loop bench gives an amplifier gain of 83.7 to 88.2 dB and a phase margin of 57.1 to 84.5 degrees at the three corners from -40 to 120 C (Loop and offset results; fast_hot at 120 C from a netlist copy), and the change of A - B over the supply range was 7 to 17 uV on the line deck's copies before the start-up was redrawn (Bandgap reference, section Line regulation and PSRR), above the 10 uV of the fix at fast_hot. The line bench holds 2 mV/V with the hv sink all the same (0.77 mV/V at worst).
    * - L2
      - A closed lv NMOS switch passes 19 to 67 nA of gate current at 120 C into R2 with its gate at VDD, which is 2 to 12 mV of VREF at the mid code and 18 to 96 mV between codes 511 and 512, a term the trim model cannot follow.
      - tc_trimmed
@@ -188,10 +188,50 @@ The review of the cascoded mirror and the trim gates found five cases, each chec
      - The output stack's headroom is tightest at fast_hot and 1.08 V, where saturation voltages grow with kT/q, not at slow_cold, which the plan checked.
      - line_regulation
      - Headroom is held at both points, with a lower VREF (R3 0.5/421.54 um, about 0.57 V) as the reserve that was used.
-     - ``tclsh benches/headroom.tcl`` at 1.08 and 1.32 V, R2 codes 0 and 1023, three corners and six crossings: every device keeps at least 50 mV, the least 64.8 mV (MP3A, ff with wcs passives, -40 C, code 0, 1.08 V), 75.8 mV at fast_hot and 1.08 V (MC4A, code 1023) and 65.3 mV at slow_cold (Headroom results).
+     - ``tclsh benches/headroom.tcl`` at 1.08 and 1.32 V, R2 codes 0 and 1023, three corners and six crossings, on the schematic with the redrawn start-up and the cascode gate from RB: every device keeps at least 50 mV, the least 65.9 mV (MP3A, slow_cold, code 1023, 1.08 V) and 66.8 mV at fast_hot and 1.08 V (MC4A, code 1023) (Headroom results).
    * - L5
      - Two cores for 60 minutes give 120 CPU-minutes, and a bench budget of 100 leaves about 10 minutes for install, build, tests, DRC, LVS and extraction.
      - CI
      - Every stage is timed on two cores, and the benches are held to what is left with 20 % margin.
-     - Not held by this change. ``signoff run signoff/bandgap.toml`` took 119 CPU-minutes (1308 s on eight cores in the work tree), with startup_mismatch now at 30 samples, and the startup deck's time steps cannot be raised while the start-up hunts (pending ``nemap:review_l5_ci_time``).
+     - Not held. ``signoff run signoff/bandgap.toml`` took 103 CPU-minutes (6170 s user, 1083 s on six cores in the work tree) after the startup deck's runs were cut to 250 us and 1.2 ms; it took 119 before. The startup bench is 33 runs of about 100 s each, and its time steps cannot be raised: 100 ns on the 10 us ramp stopped one sample at slow_cold, and 500 ns on the 1 ms ramp stopped the nominal run there (pending ``nemap:review_l5_ci_time``).
 
+
+The start-up and the amplifier's bias
+-------------------------------------
+
+With the cascoded mirror the reference settled in 69 to 102 us against 50 us, and the start-up hunted on the 1 ms ramp at slow_cold until ngspice stopped (row N10). The start-up and the amplifier's bias were redrawn from a study on copies of the startup deck (Bandgap reference, section Start-up and settling). These are the cases that the study found, each run on the schematic as built; they have had no independent review (pending ``nemap:review_schematic_changes``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - While ST was high a PMOS of 0.3/2 um (MS9) held the first stage's output at VDD. When the start-up let go, the mirror ran at full current and the loop had to slew that node back through the Miller capacitor, so VREF overshot to about 1.1 V on the 10 us ramp. At slow_cold the same overshoot drove the core off again, a cycle of about 20 us that did not end at 1.08 V on a netlist copy with MPH on PG.
+     - settling, startup
+     - MS9 is 0.15/40 um, too weak to hold the node against the working amplifier. Without it the core stayed at a VREF of 43 to 63 mV at tt and slow_cold on copies, so it stays.
+     - The startup bench in ``signoff run signoff/bandgap.toml``: every run started, and the overshoot on the 10 us ramp is at most 0.64 V (Bandgap reference, section Start-up and settling).
+   * - S2
+     - The cascode gate's bias took a copy of the tail bias (MNB0 on NB) and had its own start-up pull-down (MS10). When the start-up let go, NB was still low, so VCG jumped to 0.87 to 0.90 V at fast_hot (0.80 V in the working point) and the cascodes held the core to a third of its current for about 15 us. On the 1 ms ramp at slow_cold the jump made the start-up take hold again, many times.
+     - settling, startup
+     - VCG comes from MPB into a resistor (RB, 1.3 Mohm of rppd), so it is set as soon as VDD rises, and MS10 is gone.
+     - Copies of the startup deck: VCG held 0.70 V through the start at fast_hot (RB at 1 Mohm). The headroom bench then found the output cascodes at 38.3 mV at fast_hot and code 1023, so RB is 1.3 Mohm (0.5/2500 um): 65.9 mV at least over 36 points (row L4).
+   * - S3
+     - MPH, an 80/20 um unit, hung its 1600 um2 of gate on PGF behind Rf's 1 Mohm, a pole of about 20 us. After every start the amplifier's bias and VH crept for tens of microseconds, and VREF with them (1 % at 60 us at tt).
+     - settling
+     - MPH is 10/2.5 um on PGF, with about the same current (VH 0.73 to 0.77 V at the three corners, against 0.74 to 0.80 V before).
+     - Copies of the startup deck: the creep is gone.
+   * - S4
+     - The first stage's bias comes from the core, so while the core runs at a third of its current after the start-up lets go, the loop's bandwidth is a third of its own too, and at fast_hot VREF took 20 us to climb to its target.
+     - settling
+     - MS11 (0.15/10 um) feeds NB while ST is high, the tail is twice as wide (8/10 um) with a load twice as wide (48/12 um), so the first stage's balance is unchanged, and Cc and Rz were set again for the phase margin at -40 C (Cc 130 um, Rz 0.5/250 um).
+     - The startup bench in ``signoff run signoff/bandgap.toml``: 40.8, 32.7 and 48.3 us at tt, slow_cold and fast_hot, and 46.8 to 50.5 us in fast_hot's samples. The loop bench: phase margin 57.2 degrees at least (Loop and offset results). The supply bench: 13.99 uA at fast_hot against 15.
+   * - S5
+     - On the 1 ms ramp at slow_cold the first stage has no headroom below a VDD of about 0.75 V, its output falls to its tail and the second stage pulls the mirror gate up. The start-up then takes hold and lets go. With MS11 at 0.15/4 um, 4 of 10 samples stopped on ngspice's step control at 0.73 ms.
+     - startup_mismatch (simulation)
+     - MS11 is 0.15/10 um. Hysteresis on ST (a second pull-up switched off by STB) was tried with the stronger MS11 and made three samples stop, so it was not taken.
+     - The startup bench: all 30 samples started. On copies of the startup deck the start-up still took hold 5 to 9 times on the way up at slow_cold (samples 2 to 8 and the nominal run). Hysteresis with the adopted MS11 cut that to 2 to 4 but took the settling at fast_hot to 60.1 us (pending ``nemap:startup_hunting``).

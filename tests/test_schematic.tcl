@@ -9,7 +9,7 @@ set netlist_path [file join $root build spice bandgap.spice]
 # instance counts of each device kind, by subcircuit
 set kinds {
     bandgap {
-        npn13G2 541 sg13_lv_pmos 36 sg13_lv_nmos 13 sg13_hv_nmos 5 rppd 11 cap_cmim 2
+        npn13G2 541 sg13_lv_pmos 37 sg13_lv_nmos 11 sg13_hv_nmos 5 rppd 12 cap_cmim 2
         trim_ladder_r2 2 trim_ladder_r4 2 trim_driver 2
     }
     trim_ladder_r2 {rppd 10 sg13_lv_nmos 10 sg13_lv_pmos 10}
@@ -31,7 +31,7 @@ set probed {
     sc sg st stb ah a2 bh b2 a4 b4
 }
 set probed_devices {
-    XMP1 XMP2 XMP3A XMP3B XMP4A XMP4B XMP5 XMP9 XMPH XMPB XMNB0
+    XMP1 XMP2 XMP3A XMP3B XMP4A XMP4B XMP5 XMP9 XMPH XMPB XRB
     XMC1 XMC2 XMC3A XMC3B XMC4A XMC4B XMC5 XMC9
 }
 
@@ -489,7 +489,7 @@ test ladder_ports_in_the_wrong_order {
 }
 
 test one_pmos_too_many {
-    refused pmos_over {regsub {(\nXMS9 [^\n]*)} $text "\\1\nXMS9b x2 stb VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 m=1"} "37 sg13_lv_pmos instances, not 36"
+    refused pmos_over {regsub {(\nXMS9 [^\n]*)} $text "\\1\nXMS9b x2 stb VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 m=1"} "38 sg13_lv_pmos instances, not 37"
 }
 
 test one_ladder_segment_short {

@@ -177,11 +177,11 @@ N 2750 -250 2750 -210 {}
 N 2750 -210 2720 -210 {}
 N 2720 -400 2740 -400 {}
 C {lab_pin.sym} 2740 -400 0 1 {name=l150 lab=nb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -560 0 1 {name=MP6 w=24u l=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -560 0 0 {name=MP7 w=24u l=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -560 0 1 {name=MP6 w=48u l=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -560 0 0 {name=MP7 w=48u l=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2920 -400 0 0 {name=MN1 w=60u l=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3120 -400 0 1 {name=MN2 w=60u l=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -230 0 0 {name=MN6 w=4u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -230 0 0 {name=MN6 w=8u l=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2940 -590 2940 -610 {}
 C {lab_pin.sym} 2940 -610 0 1 {name=l157 lab=VDD}
 N 2940 -560 2910 -560 {}
@@ -243,7 +243,7 @@ C {lab_pin.sym} 3240 -230 0 0 {name=l213 lab=nbh}
 N 3300 -530 3300 -260 {}
 N 3300 -420 3320 -420 {}
 C {lab_pin.sym} 3320 -420 0 1 {name=l216 lab=pg}
-C {sg13g2_pr/cap_cmim.sym} 3600 -420 0 0 {name=Cc model=cap_cmim w=120u l=120u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3600 -420 0 0 {name=Cc model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
 N 3600 -450 3600 -470 {}
 C {lab_pin.sym} 3600 -470 0 1 {name=l220 lab=x2}
 N 3600 -390 3600 -370 {}
@@ -303,7 +303,7 @@ C {lab_pin.sym} 4260 -560 0 0 {name=l277 lab=VSS}
 N 4320 -530 4320 -260 {}
 N 4320 -420 4340 -420 {}
 C {lab_pin.sym} 4340 -420 0 1 {name=l280 lab=st}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -230 0 0 {name=MS6 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -230 0 0 {name=MS6 w=0.15u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4520 -260 4520 -280 {}
 C {lab_pin.sym} 4520 -280 0 1 {name=l283 lab=pg}
 N 4480 -230 4460 -230 {}
@@ -313,16 +313,16 @@ C {lab_pin.sym} 4520 -180 0 1 {name=l287 lab=VSS}
 N 4520 -230 4550 -230 {}
 N 4550 -230 4550 -190 {}
 N 4550 -190 4520 -190 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -450 0 0 {name=MS10 w=0.15u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -450 0 0 {name=MS11 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4520 -480 4520 -500 {}
-C {lab_pin.sym} 4520 -500 0 1 {name=l411 lab=vcg}
+C {lab_pin.sym} 4520 -500 0 1 {name=l411 lab=VDD}
 N 4480 -450 4460 -450 {}
-C {lab_pin.sym} 4460 -450 0 0 {name=l412 lab=st}
+C {lab_pin.sym} 4460 -450 0 0 {name=l412 lab=stb}
 N 4520 -420 4520 -400 {}
-C {lab_pin.sym} 4520 -400 0 1 {name=l413 lab=VSS}
+C {lab_pin.sym} 4520 -400 0 1 {name=l413 lab=nb}
 N 4520 -450 4550 -450 {}
-N 4550 -450 4550 -410 {}
-N 4550 -410 4520 -410 {}
+N 4550 -450 4550 -490 {}
+N 4550 -490 4520 -490 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4640 -560 0 0 {name=MS7 w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4640 -230 0 0 {name=MS8 w=0.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4660 -590 4660 -610 {}
@@ -341,7 +341,7 @@ N 4620 -400 4600 -400 {}
 C {lab_pin.sym} 4600 -400 0 0 {name=l306 lab=st}
 N 4660 -400 4680 -400 {}
 C {lab_pin.sym} 4680 -400 0 1 {name=l308 lab=stb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -560 0 0 {name=MS9 w=0.3u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -560 0 0 {name=MS9 w=0.15u l=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4820 -590 4820 -610 {}
 C {lab_pin.sym} 4820 -610 0 1 {name=l311 lab=VDD}
 N 4820 -560 4850 -560 {}
@@ -425,7 +425,8 @@ T {Every mirror device has a cascode on vcg. MP5, MP9 and MPH take their gate fr
 the mirror gate after Rf and Cf, and MPH feeds the ladder drivers' supply vh.} 60 -1080 0 0 0.4 0.4 {}
 T {QL: 50 npn13G2 Nx=10, collector on node A, base and emitter on VSS. Their collector-substrate
 leakage matches that of Q2's 392 units, so Q1 and Q2 lose the same current at 120 C.} 60 -120 0 0 0.4 0.4 {}
-T {MS6 and MS10 pull pg and vcg down until the core starts.} 3900 -100 0 0 0.4 0.4 {}
+T {Until the core starts, MS6 pulls pg down, MS11 feeds the tail bias nb
+and MS9 holds x2 up weakly.} 3900 -100 0 0 0.4 0.4 {}
 T {cascode bias} 60 0 0 0 0.6 0.6 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 150 0 0 {name=MPB w=1.2u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 220 120 220 100 {}
@@ -438,14 +439,9 @@ N 180 210 220 210 {}
 N 220 180 220 370 {}
 N 220 280 240 280 {}
 C {lab_pin.sym} 240 280 0 1 {name=l421 lab=vcg}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNB0 w=4u l=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 180 400 160 400 {}
-C {lab_pin.sym} 160 400 0 0 {name=l422 lab=nb}
+C {sg13g2_pr/rppd.sym} 220 400 0 0 {name=RB w=0.5u l=2500u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 220 430 220 450 {}
 C {lab_pin.sym} 220 450 0 1 {name=l423 lab=VSS}
-N 220 400 250 400 {}
-N 250 400 250 440 {}
-N 250 440 220 440 {}
 T {filtered mirror gate and VH} 560 0 0 0 0.6 0.6 {}
 C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=Rf w=0.5u l=1923.08u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 600 170 600 150 {}
@@ -458,7 +454,7 @@ C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=Cf model=cap_cmim w=36.5u l=36.5u m
 N 800 170 800 150 {}
 C {lab_pin.sym} 800 150 0 1 {name=l426 lab=VDD}
 N 800 230 800 300 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MPH w=80u l=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=MPH w=10u l=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1020 170 1020 150 {}
 C {lab_pin.sym} 1020 150 0 1 {name=l427 lab=VDD}
 N 1020 200 1050 200 {}
@@ -523,7 +519,7 @@ C {lab_pin.sym} 3420 500 0 1 {name=l903 lab=VSS}
 N 3420 450 3450 450 {}
 N 3450 450 3450 490 {}
 N 3450 490 3420 490 {}
-C {sg13g2_pr/rppd.sym} 3700 150 0 0 {name=Rz w=0.5u l=300u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3700 150 0 0 {name=Rz w=0.5u l=250u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 3700 120 3700 100 {}
 C {lab_pin.sym} 3700 100 0 1 {name=l904 lab=ccz}
 N 3700 180 3700 200 {}

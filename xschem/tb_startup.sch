@@ -27,8 +27,12 @@ C {code_shown.sym} -500 200 0 0 {name=control only_toplevel=false value="
 * the corner's temperature), and it must lie in the window below. Both ramps start from 0 V
 * with every node at 0 V. ngspice takes the nodesets as initial values under
 * uic, so they are set to 0 V (start = 0) before the ramps. The time step is
-* held to 50 ns on the 10 us ramp and 250 ns on the 1 ms ramp, because
-* the step control collapses on the start-up's release otherwise.
+* held to 50 ns on the 10 us ramp and 250 ns on the 1 ms ramp: with 100 ns on
+* the 10 us ramp, or 500 ns or 1 us on the 1 ms ramp, ngspice stopped at the
+* start-up's sense device QS at slow_cold. The 10 us ramp runs to 250 us, so a
+* settling time near the limit of 50 us is followed by 200 us in band; the 1 ms
+* ramp runs to 1.2 ms, so the output must settle by the end of the ramp and
+* hold for 200 us.
 .param code_r2=512 code_r4=512 ramp=10u start=1 vset=\{vdd\}
 .nodeset v(xdut.a)=\{(0.665)*start\} v(xdut.b)=\{(0.665)*start\} v(xdut.bq)=\{(0.623)*start\} v(xdut.c)=\{(0.697)*start\}
 + v(xdut.nb)=\{(0.27)*start\} v(xdut.nbh)=\{(0.63)*start\} v(xdut.sg)=\{(0.28)*start\} v(xdut.st)=\{(0.026)*start\}
@@ -71,14 +75,14 @@ set high = "$&edge"
 alterparam start = 0
 alterparam ramp = 10u
 reset
-tran 100n 300u 0 50n uic
+tran 100n 250u 0 50n uic
 wrdata startup_fast.txt v(vref)
 meas tran startup_cross_low_s when v(vref)=$low cross=last
 meas tran startup_cross_high_s when v(vref)=$high cross=last
 
 alterparam ramp = 1m
 reset
-tran 1u 1.5m 0 250n uic
+tran 1u 1.2m 0 250n uic
 wrdata startup_slow.txt v(vref)
 .endc
 "}

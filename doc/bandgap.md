@@ -19,13 +19,13 @@ and the output is Vref = 2 R3 I, because the output mirror is two units. R3 was 
 
 We feed R4 into both core nodes rather than into one. A single R4 into node B made B rise above A at low currents, so the amplifier held the core off, and the working point shrank to a few millivolts of A - B at fast_hot. A single R4 into node A gives the curvature term the wrong sign.
 
-The amplifier has two stages. An NMOS pair (gates A and B, 60/12 um, six fingers) works into a PMOS mirror (24/12 um). The second stage is a PMOS common source (eight of 8/4 um) with a thick-oxide NMOS sink (four sg13_hv_nmos of 20/8 um), and its output is the mirror gate PG. The sink has its own bias: MP9 (5/5 um, cascoded) feeds a thick-oxide diode (MN10, 20/8 um). A 120 um square MIM capacitor (Cc, about 22 pF) in series with 155 kohm of rppd (Rz, 0.5/300 um) runs from the first stage's output to the mirror gate. It sets the dominant pole, and Rz moves the Miller zero into the left half-plane. The first stage's tail is biased from the mirror (MP5, 5/5 um and cascoded, into MN5).
+The amplifier has two stages. An NMOS pair (gates A and B, 60/12 um, six fingers) works into a PMOS mirror (48/12 um, six fingers). The second stage is a PMOS common source (eight of 8/4 um) with a thick-oxide NMOS sink (four sg13_hv_nmos of 20/8 um), and its output is the mirror gate PG. The sink has its own bias: MP9 (5/5 um, cascoded) feeds a thick-oxide diode (MN10, 20/8 um). A 130 um square MIM capacitor (Cc, about 26 pF) in series with 129 kohm of rppd (Rz, 0.5/250 um) runs from the first stage's output to the mirror gate. It sets the dominant pole, and Rz moves the Miller zero into the left half-plane. The first stage's tail is biased from the mirror (MP5, 5/5 um and cascoded, into MN5), and the tail device MN6 (8/10 um, two fingers) carries twice MN5's current. The load is twice as wide as the first schematic's 24/12 um so that its current density, and with it the first stage's balance against the second stage, is what it was with half the tail.
 
-MP5, MP9 and the VH source MPH do not hang on PG itself but on PGF, which follows PG through a low-pass of 1 Mohm of rppd (Rf, 0.5/1923.08 um) and a 36.5 um square MIM capacitor (Cf, about 2 pF) to VDD. Without it the amplifier's own bias closes a second path through PG, because a step on PG moves the tail and the sink at once, and in the loop study on netlist copies that path cost most of the phase margin once the mirror was widened. Cf also holds the bias devices' VSG to VDD above about 80 kHz. The capacitor that held PG to VDD in the first schematic is gone, because the cascodes now do that job for the mirror outputs.
+MP5, MP9 and the VH source MPH (10/2.5 um) do not hang on PG itself but on PGF, which follows PG through a low-pass of 1 Mohm of rppd (Rf, 0.5/1923.08 um) and a 36.5 um square MIM capacitor (Cf, about 2 pF) to VDD. MPH was an 80/20 um unit, whose 1600 um2 of gate behind Rf made PGF a pole of about 20 us, so the amplifier's bias and VH crept for tens of microseconds after every start. Without it the amplifier's own bias closes a second path through PG, because a step on PG moves the tail and the sink at once, and in the loop study on netlist copies that path cost most of the phase margin once the mirror was widened. Cf also holds the bias devices' VSG to VDD above about 80 kHz. The capacitor that held PG to VDD in the first schematic is gone, because the cascodes now do that job for the mirror outputs.
 
 The thin-oxide NMOS is a poor current source at these currents: its Early voltage is 3 to 12 V whatever its length (at 2 uA and 0.5 V at tt, 4/10 um has 0.373 uS of output conductance and 1/20 um 0.181 uS, from `tclsh benches/device_study.tcl`). With a thin-oxide sink the amplifier's gain was 68 to 76 dB, below the 70 dB that the plan asks for at slow_cold. The thick-oxide sink (20/8 um at 1.5 uA and 0.35 V: 0.045 to 0.064 uS over the three corners, same run) lifted it to 84 to 89 dB on the first schematic, and it is 81 to 88 dB on the cascoded mirror (loop bench). The first design, with 1 pF of Miller capacitance and no Rz, had no phase margin at all, because the mirror gate carries about 6 pF of mirror gates and the core nodes add a pole near 400 kHz. The loop's figures are under Amplifier below.
 
-The start-up senses the current in Q1, never a node voltage, because the CTAT resistors conduct long before the HBTs do. A single npn13G2 (Nx = 2, QS) shares Q1's base-emitter voltage. A copy of its current, scaled up 16 times by two mirrors (1:4 in PMOS of 1/2 um, then 1:4 in NMOS of 1/8 um), pulls the node ST low against a weak PMOS (0.15/40 um). While Q1 carries little, ST stays high, an NMOS (MS6, 0.15/10 um) pulls the mirror gate down, another (MS10, 0.15/10 um) pulls the cascode gate down, and a PMOS holds the amplifier's second stage off, so the two cannot fight. Once Q1 carries a fair share of its current, ST falls and all three let go.
+The start-up senses the current in Q1, never a node voltage, because the CTAT resistors conduct long before the HBTs do. A single npn13G2 (Nx = 2, QS) shares Q1's base-emitter voltage. A copy of its current, scaled up 16 times by two mirrors (1:4 in PMOS of 1/2 um, then 1:4 in NMOS of 1/8 um), pulls the node ST low against a weak PMOS (0.15/40 um). While Q1 carries little, ST stays high and its inverse STB low. Then an NMOS (MS6, 0.15/4 um) pulls the mirror gate down, a PMOS (MS11, 0.15/4 um) feeds the first stage's tail bias NB, so that the amplifier works before the core has a current of its own, and a weak PMOS (MS9, 0.15/40 um) pulls the first stage's output up, so that the second stage does not hold the mirror gate up against MS6. Once Q1 carries a fair share of its current, ST falls and all three let go. MS9 is weak on purpose: the first schematic's 0.3/2 um held the first stage's output at VDD, and when it let go the loop had to slew it back down while the mirror ran at full current, so VREF overshot to about 1.1 V (Start-up and settling).
 
 The first sizes (eight NMOS of 1/2 um against a PMOS of 0.15/80 um) failed at fast_hot. With the core off at 120 C, the eight NMOS leaked 171 nA out of ST with their gates at 6 mV, against 71 nA from the PMOS, so ST stayed low and the core had a second, stable state with VREF at 0.8 mV. The loop bench found it. The NMOS of 1/8 um, four of them, leak 32 nA there against 144 nA from a PMOS of 0.15/40 um. These currents come from single devices in `tclsh benches/device_study.tcl`, which also gives 21 nA against 123 nA at fs and 120 C. The PMOS then draws 0.1 to 0.2 uA more while the core runs, and, estimated from the mirror ratios and these currents, ST is released when Q1 carries about a fifth of its current rather than a twentieth. The startup bench has since powered the core up at every corner (Start-up and settling).
 
@@ -52,20 +52,20 @@ Line regulation asks that no current into the core or the output changes by more
 | MP5, MP9 | 5/5 um | m5, m9 | PGF |
 | MC5, MC9 | 20/1 um, 2 fingers | NB, NBH | VCG |
 | MPB | 1.2/8 um, diode | VCG | VCG |
-| MNB0 | 4/10 um | VCG | NB |
-| MS10 | 0.15/10 um | VCG | ST |
+| RB | rppd 0.5/2500 um, 1.3 Mohm, VCG to VSS | | |
 
-The mirror units run in weak to moderate inversion, so that a unit and its cascode fit in the 0.41 V that VDD - VREF leaves at 1.08 V. The cascode gate VCG comes from a branch of its own: MPB, a long diode-connected PMOS, carries a copy of the tail bias through MNB0, so VCG draws nothing from PG and follows the PMOS threshold over temperature and process. MS10 pulls VCG down while the start-up holds ST high, so that the cascodes conduct before the core has a current of its own. The units are 80/20 um rather than 40/10 um, which had the same headroom, because in weak inversion the mirror's current error is gm/I times the threshold mismatch, and the 40/10 um units took the untrimmed spread at fast_hot to 0.896 % sigma/mean against 0.833 % (`signoff sim signoff/bandgap.toml spread --samples 40 --corner fast_hot` on that netlist).
+The mirror units run in weak to moderate inversion, so that a unit and its cascode fit in the 0.41 V that VDD - VREF leaves at 1.08 V. The cascode gate VCG comes from a branch of its own: MPB, a long diode-connected PMOS, carries the current of RB (1.3 Mohm of rppd, 0.5/2500 um, VCG over RB, about 0.36 to 0.57 uA over the three corners), so VCG draws nothing from PG and follows the PMOS threshold over temperature and process. The branch needs no current from the core, so the cascodes are biased as soon as VDD rises. Its first form took a copy of the tail bias (MNB0, 4/10 um, on NB) and had its own start-up pull-down (MS10): when the start-up let go, NB was still low, VCG jumped to 0.87 to 0.90 V at fast_hot (0.80 V in the working point) and the cascodes choked the core for about 15 us; on the 1 ms ramp at slow_cold the same jump made the start-up take hold again and again. The units are 80/20 um rather than 40/10 um, which had the same headroom, because in weak inversion the mirror's current error is gm/I times the threshold mismatch, and the 40/10 um units took the untrimmed spread at fast_hot to 0.896 % sigma/mean against 0.833 % (`signoff sim signoff/bandgap.toml spread --samples 40 --corner fast_hot` on that netlist).
 
 The headroom bench (`tclsh benches/headroom.tcl`, Headroom results) reads VDS less its saturation voltage for every mirror, cascode and amplifier device at 1.08 and 1.32 V, at R2 codes 0 and 1023, at the three corners and at the crossings. Every point keeps at least 50 mV:
 
 | point | tightest device | headroom at 1.08 V (mV) |
 |---|---|---|
-| least of all, ff with wcs passives, -40 C, code 0 | MP3A (MP1 to MP4B within 0.5 mV) | 64.8 |
-| slow_cold, code 0 | MP3A | 65.3 |
-| fast_hot, code 1023 | MC4A | 75.8 |
-| cascodes, least (ss with bcs passives, 120 C, code 1023) | MC4A | 71.7 |
-| amplifier, least (ff with wcs passives, 120 C, code 0) | MP7 | 70.4 |
+| least of all, slow_cold, code 1023 | MP3A (MP1 to MP4B within 0.1 mV) | 65.9 |
+| fast_hot, code 1023 | MC4A | 66.8 |
+| cascodes, least apart from fast_hot (ff with wcs passives, 120 C, code 1023) | MC4A | 74.1 |
+| amplifier, least (ff with wcs passives, 120 C, code 0) | MP7 | 71.4 |
+
+From `tclsh benches/headroom.tcl -jobs 2` on the schematic as it stands (26 December 2026). RB sets VCG with a fixed current, so VCG does not follow the core's current over temperature as the first bias (a copy of the tail bias) did: with RB at 1 Mohm the output cascodes had 38.3 mV at fast_hot, and with 2 Mohm the units had 36.4 mV at slow_cold. RB is 1.3 Mohm (0.5/2500 um), which holds both.
 
 The output cascodes are the ones that VREF squeezes, because they have it on their drains. With R3 at its first length they had none left at fast_hot and code 1023, and that is what the lower VREF buys.
 
@@ -75,11 +75,11 @@ At the mid codes (10 0000 0000 on both trims), each corner at its own temperatur
 
 | corner | T (C) | VDD (V) | VREF (V) | node A (V) | node C (V) | mirror gate (V) | cascode gate (V) | VH (V) | A - B (mV) | supply (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 1.20 | 0.5668 | 0.5517 | 0.5866 | 0.7905 | 0.6259 | 0.7940 | 0.037 | 12.30 |
-| slow_cold | -40 | 1.08 | 0.5684 | 0.6686 | 0.7009 | 0.5998 | 0.4685 | 0.7997 | 0.023 | 11.23 |
-| fast_hot | 120 | 1.32 | 0.5654 | 0.3829 | 0.4196 | 1.0126 | 0.8023 | 0.7408 | 0.041 | 13.51 |
+| tt | 27 | 1.20 | 0.5668 | 0.5517 | 0.5866 | 0.7906 | 0.5988 | 0.7722 | 0.034 | 12.73 |
+| slow_cold | -40 | 1.08 | 0.5684 | 0.6686 | 0.7009 | 0.5998 | 0.4664 | 0.7658 | 0.019 | 11.52 |
+| fast_hot | 120 | 1.32 | 0.5652 | 0.3828 | 0.4196 | 1.0127 | 0.7422 | 0.7331 | 0.071 | 14.13 |
 
-The branch current is about 1.3 uA at tt. The mirror gate sits 0.41 V below VDD at tt, and the cascode gate 0.16 V below the mirror gate, so each mirror unit has about 0.2 V of VDS.
+The branch current is about 1.3 uA at tt. The mirror gate sits 0.41 V below VDD at tt, and the cascode gate 0.19 V below the mirror gate, so each mirror unit has about 0.24 V of VDS. The supply currents here come from this bench's own deck and differ from the supply bench's at 1.2 V (Supply current) because slow_cold and fast_hot run at their own VDD.
 
 ## Trim
 
@@ -92,7 +92,7 @@ Each trimmed resistor carries a ladder of ten rppd segments of 1, 2, 4 up to 512
 
 The resistor values in this table are those of the kit's model for the drawn sizes. The ladder segments use the model's own figure (260 ohm a square over w + 0.012 um, plus 70 ohm of heads at 1 um width), and each is within half a grid step of 2^i LSB.
 
-Each gate is an sg13_lv_nmos and an sg13_lv_pmos of 20/0.3 um (four fingers), the PMOS in its own n-well tied to the segment's node-side terminal. The gates no longer follow VDD. The driver subcircuit (trim_driver, one for each trim) has two inverters a bit, powered from VH, so a closed NMOS has its gate at VH and an open PMOS has its gate at VH too. VH is the current of one mirror unit (MPH, 80/20 um, on PGF) in RH (rppd 0.5/1187.5 um), 0.74 to 0.80 V at the mid code over the three corners, and it moves by a few millivolts from 1.08 to 1.32 V. The inverters' NMOS are stacks of three 0.3/0.5 um devices and their PMOS are 0.5/0.5 um, to keep the drivers' own leakage at 120 C small against MPH's 1.3 uA. The first schematic's thick-oxide NMOS took its gate from VDD, which a gate current of the thin-oxide device would have turned into line regulation, and its closed resistance at slow_cold was high.
+Each gate is an sg13_lv_nmos and an sg13_lv_pmos of 20/0.3 um (four fingers), the PMOS in its own n-well tied to the segment's node-side terminal. The gates no longer follow VDD. The driver subcircuit (trim_driver, one for each trim) has two inverters a bit, powered from VH, so a closed NMOS has its gate at VH and an open PMOS has its gate at VH too. VH is the current of MPH (10/2.5 um, on PGF, about one mirror unit's current) in RH (rppd 0.5/1187.5 um), 0.73 to 0.77 V at the mid code over the three corners (Operating point), and it moves by a few millivolts from 1.08 to 1.32 V. MPH was an 80/20 um unit until the start-up was redrawn (Start-up and settling); VH was then 0.74 to 0.80 V, and the ladder bench below ran with that bias. The inverters' NMOS are stacks of three 0.3/0.5 um devices and their PMOS are 0.5/0.5 um, to keep the drivers' own leakage at 120 C small against MPH's 1.2 to 1.3 uA. The first schematic's thick-oxide NMOS took its gate from VDD, which a gate current of the thin-oxide device would have turned into line regulation, and its closed resistance at slow_cold was high.
 
 R2's ladder sits at the tap, where the open PMOS has its gate 0.6 V above the string and the closed NMOS 0.55 V of drive. At the node end, which we tried first, the NMOS had only 0.12 V of drive at slow_cold and -40 C, the closed gates were 0.72 to 1.29 % of the trimmed resistor, and the tc bench gave 11.18 ppm/C at slow_cold against 2.82 ppm/C with the ladder at the tap (`signoff sim signoff/bandgap.toml tc` on both netlists, 40/10 um mirror units). R4's ladder stays at the node end, because R4 runs between A and C and has no low point.
 
@@ -119,15 +119,15 @@ The VDD figure now holds everywhere, at a twentieth of its limit, because the ga
 | mirror | PMOS 80/20 um (8 fingers) a unit; 1 to A, 1 to B, 2 to Q3, 2 to the output, each with a 40/1 um cascode | weak to moderate inversion for headroom, and area for the spread (Mirror and cascodes) |
 | Q3 current | 2 units, twice the branch current | I3/I1 above e, so that Vbe3 - Vbe1 rises with temperature (design review F8) |
 | input pair | NMOS 60/12 um | offset, and a common mode from 0.38 to 0.67 V |
-| first-stage load | PMOS 24/12 um | a long device has a low threshold here (0.45 V at slow_cold and -40 C for 20/8 um), which keeps the input pair in saturation at 1.08 V |
+| first-stage load | PMOS 48/12 um (6 fingers) | a long device has a low threshold here (0.45 V at slow_cold and -40 C for 20/8 um), which keeps the input pair in saturation at 1.08 V |
 | second stage | PMOS 8 x 8/4 um | the current density of the first-stage load |
 | second-stage sink | sg13_hv_nmos 4 x 20/8 um | Early voltage of 23 to 33 V against 3 to 12 V for the thin-oxide NMOS (device study bench), for the amplifier's DC gain |
-| amplifier bias | MP5 and MP9 5/5 um on PGF, each with a 20/1 um cascode, into MN5 (4/10 um) and MN10 (sg13_hv_nmos 20/8 um) | tail 4/10 um |
-| Miller branch | cap_cmim 120 x 120 um (about 22 pF) in series with rppd 0.5/300 um (155 kohm) | phase margin of 60 degrees at every corner, see Amplifier |
+| amplifier bias | MP5 and MP9 5/5 um on PGF, each with a 20/1 um cascode, into MN5 (4/10 um) and MN10 (sg13_hv_nmos 20/8 um) | tail 8/10 um (2 fingers), twice MN5's current, for the loop's bandwidth at 120 C (Start-up and settling) |
+| Miller branch | cap_cmim 130 x 130 um (about 26 pF) in series with rppd 0.5/250 um (129 kohm) | phase margin at -40 C against settling at 120 C, see Amplifier |
 | PGF low-pass | rppd 0.5/1923.08 um (1 Mohm) and cap_cmim 36.5 x 36.5 um (about 2 pF) to VDD | keeps the bias devices out of the loop (How it works) |
-| cascode bias | MPB 1.2/8 um diode, MNB0 4/10 um, MS10 0.15/10 um | Mirror and cascodes |
-| gate drivers | VH from MPH 80/20 um into RH rppd 0.5/1187.5 um; inverters of PMOS 0.5/0.5 um and three NMOS 0.3/0.5 um in series | Trim |
-| start-up | QS Nx = 2; PMOS 1/2 um 1:4; NMOS 1/8 um 1:4; pull-up 0.15/40 um; pull-down MS6 0.15/10 um | leakage at fast_hot, see How it works; MS6 was 0.5/2 um, and with the cascoded mirror that strong a pull-down made the core overshoot and ring at ff and -40 C in the design study |
+| cascode bias | MPB 1.2/8 um diode into RB, rppd 0.5/2500 um | headroom at fast_hot and slow_cold, Mirror and cascodes |
+| gate drivers | VH from MPH 10/2.5 um on PGF into RH rppd 0.5/1187.5 um; inverters of PMOS 0.5/0.5 um and three NMOS 0.3/0.5 um in series | Trim |
+| start-up | QS Nx = 2; PMOS 1/2 um 1:4; NMOS 1/8 um 1:4; pull-up 0.15/40 um; MS6 0.15/4 um on PG; MS11 0.15/4 um into NB; MS9 0.15/40 um on the first stage's output | leakage at fast_hot, see How it works; the three outputs, see Start-up and settling |
 | QL | 50 npn13G2, Nx = 10, base and emitter on VSS | leakage twin of Q2 |
 
 R2 was set by a search over R2 and R4 at tt with the codes at the mid (the design study), so the mid code is at zero TC there (design review F3). The codes that the tc bench finds for R2 lie between 472 and 512, clear of both rails.
@@ -150,29 +150,31 @@ The tc bench is a signoff command bench (benches/tc.tcl). For each corner it wri
 
 | corner | code R2 | code R4 | TC (ppm/C) | sweeps | model error (uV) |
 |---|---|---|---|---|---|
-| tt | 570 | 32 | 2.18 | 8 | 68 |
-| slow_cold | 615 | 2 | 2.91 | 8 | 215 |
-| fast_hot | 527 | 576 | 1.69 | 8 | 300 |
+| tt | 568 | 159 | 2.83 | 8 | 121 |
+| slow_cold | 618 | 17 | 3.52 | 8 | 168 |
+| fast_hot | 530 | 308 | 1.58 | 8 | 187 |
 
-Every corner holds the specification's 20 ppm/C, and the stretch row of 5 ppm/C as well. R4's code at slow_cold is 2 LSB from the bottom rail, and the search reports no rail. The model misses its sweeps by 68 to 300 uV against the 20 uV it is held to, so the search returns the best swept pair. The model errors come mainly from the gates, whose resistance changes with the code and with temperature, and from the leak of R2's open NMOS at 120 C, so that Vref is not linear in the ideal ladder's conductance. Each search ended with the mid codes repeated within 1 uV of the first sweep, so the sample kept its mismatch across alterparam and reset (second review S4).
+Every corner holds the specification's 20 ppm/C, and the stretch row of 5 ppm/C as well. R4's code at slow_cold is 17 LSB from the bottom rail, and the search reports no rail. The model misses its sweeps by 121 to 187 uV against the 20 uV it is held to, so the search returns the best swept pair. The model errors come mainly from the gates, whose resistance changes with the code and with temperature, and from the leak of R2's open NMOS at 120 C, so that Vref is not linear in the ideal ladder's conductance. Each search ended with the mid codes repeated within 1 uV of the first sweep, so the sample kept its mismatch across alterparam and reset (second review S4).
 
-The first schematic gave 0.95, 4.20 and 0.55 ppm/C. With R2's ladder at the node end instead of the tap the cascoded design gave 11.18 ppm/C at slow_cold (Trim).
+The cascoded mirror before the start-up was redrawn gave 2.18, 2.91 and 1.69 ppm/C, and the first schematic 0.95, 4.20 and 0.55 ppm/C. With R2's ladder at the node end instead of the tap the cascoded design gave 11.18 ppm/C at slow_cold (Trim).
 
 ### The R1 fault
 
-tests/faults/r1_scaled.patch draws R1 1.3 times as long. In the same signoff run the search ended at R2 code 0 at every corner, with status 0 and 7 sweeps, and reported 258.3 ppm/C at tt, 240.7 at slow_cold and 261.4 at fast_hot, so the fault fails tc_trimmed as it must.
+tests/faults/r1_scaled.patch draws R1 1.3 times as long. In the same signoff run the search ended at R2 code 0 at every corner, at a rail, with 7 sweeps, and reported 258.7 ppm/C at tt, 239.4 at slow_cold and 264.3 at fast_hot, so the fault fails tc_trimmed as it must.
 
 ### Amplifier
 
-The loop and offset figures come from the loop and offset benches, and Loop and offset results gives the method and every point. From `tclsh benches/loop.tcl -jobs 2` on the cascoded mirror, at the mid codes with 10 pF on VREF, at -40, 27 and 120 C:
+The loop and offset figures come from the loop and offset benches, and Loop and offset results gives the method and every point. From `tclsh benches/loop.tcl` on the schematic as it stands, at the mid codes with 10 pF on VREF, at -40, 27 and 120 C:
 
 | corner | amplifier gain (dB), least | phase margin (deg), least | UGF (kHz) | gain margin (dB), least |
 |---|---|---|---|---|
-| tt | 85.0 | 79.6 | 25 to 93 | 13.9 |
-| slow_cold | 85.5 | 82.9 | 20 to 88 | 13.9 |
-| fast_hot | 81.4 | 73.9 | 29 to 102 | 13.8 |
+| tt | 86.0 | 61.2 | 37.6 to 153.6 | 10.3 |
+| slow_cold | 86.0 | 64.0 | 32.3 to 146.6 | 10.4 |
+| fast_hot (-40 and 27 C) | 86.9 | 57.2 | 81.3 to 163.5 | 10.0 |
+| fast_hot, 120 C, on a netlist copy | 83.7 | 60.6 | 46.1 | 21.5 |
+| crossings ss_bcs_low, ff_wcs, ff_bcs_low | 82.2 | 57.4 | 40.7 to 161.5 | 9.5 |
 
-The Miller capacitor grew from 6 pF to about 22 pF with the cascoded mirror, whose 80/20 um units put four times the gate capacitance of 40/10 um units on PG (Loop and offset results has the sweep of Cc). The crossing ff_bcs_low gives 74.2 degrees at least, and ss_bcs_low and ff_wcs have not been run on the cascoded mirror.
+The tail was doubled and Cc and Rz set again when the start-up was redrawn, for the loop's bandwidth at 120 C that the settling row needs (Start-up and settling); the phase margin fell from 73.9 degrees at least to 57.2 degrees (fast_hot, -40 C), above the bench's 45. At fast_hot and 120 C the loop deck found no operating point on this netlist, and the figure there is from a copy that differs in the start-up devices and RB (Loop and offset results).
 
 The input offset over 40 mismatch samples at tt was 0.210 mV sigma against the plan's 0.3 mV (design review F1), with a mean of 0.044 mV (`tclsh benches/offset.tcl -jobs 6`, on the first schematic, whose input pair and load are unchanged; not run again).
 
@@ -188,9 +190,9 @@ Newton's method from nodesets fails at 120 C, and at -40 C for some codes at slo
 | supply | idd_ua | the supply current at the end of the temperature sweep, at 1.2 V |
 | spread | vref_v | VREF at the end of the temperature sweep at the corner's VDD, mid codes, 40 fixed-seed samples |
 | psrr | psrr_1k_db, psrr_op_difference_uv | AC from VDD to VREF, read at 1 kHz, and the largest difference between the transient and the DC operating point over 41 nodes |
-| startup | settle_us, started | the target from the sweep, which must lie in the window 0.50 to 0.64 V written in the deck, then a 10 us ramp from 0 V run to 300 us and a 1 ms ramp run to 1.5 ms, both from every node at 0 V |
+| startup | settle_us, started | the target from the sweep, which must lie in the window 0.50 to 0.64 V written in the deck, then a 10 us ramp from 0 V run to 250 us and a 1 ms ramp run to 1.2 ms, both from every node at 0 V, with the time step held to 50 and 250 ns |
 
-The settling time is the last entry into 1 % of the target that holds to the end of the 300 us run, timed from the start of the ramp. Started is 1 when the target lies in the window, and the 1 ms ramp's output ends within 1 % of it and inside the window, having held there for the last 200 us. A target outside the window gives started = 0 and a settling time equal to the run's length. The two crossing measures of the deck (the last crossings of the band's edges) are listed in the bench's may_fail, because a core that never starts crosses neither.
+The settling time is the last entry into 1 % of the target that holds to the end of the 250 us run, timed from the start of the ramp, so a settling time near the limit is followed by 200 us in which a creep or a ringing would show. Started is 1 when the target lies in the window, and the 1 ms ramp's output ends within 1 % of it and inside the window, having held there for the last 200 us, so it must settle by the end of the ramp. The runs were 300 us and 1.5 ms before this change; they were cut for CI's time (design review L5). A target outside the window gives started = 0 and a settling time equal to the run's length. The two crossing measures of the deck (the last crossings of the band's edges) are listed in the bench's may_fail, because a core that never starts crosses neither.
 
 ### Every row on the schematic
 
@@ -198,19 +200,19 @@ From `signoff run signoff/bandgap.toml` on the schematic on 26 December 2026, in
 
 | row | limit | tt | slow_cold | fast_hot | least margin |
 |---|---|---|---|---|---|
-| tc_trimmed (ppm/C) | at most 20 | 2.18 | 2.91 | 1.69 | 17.09 |
-| tc_trimmed_stretch (ppm/C, stretch) | at most 5 | 2.18 | 2.91 | 1.69 | 2.09 |
-| line_regulation (mV/V, worst of four R2 codes) | at most 2 | 0.383 | 0.340 | 0.493 | 1.507 |
-| supply_current (uA, at 1.2 V) | at most 15 | 12.30 | 11.30 | 13.45 | 1.55 |
-| untrimmed_spread (sigma/mean, %, 40 samples) | at most 0.833 | 0.716 | 0.659 | 0.823 | 0.010 |
-| psrr (dB at 1 kHz) | at most -40 | -70.80 | -75.27 | -45.29 | 5.29 |
-| settling (us) | at most 50 | 74.9 | no figure | 69.2 | -24.9 |
-| startup (1 = started) | at least 1 | 1 | no figure | 1 | not met at slow_cold |
-| startup_mismatch (10 samples a corner) | at least 1 | 1 in the 6 that ran | 1 in the 5 that ran | 1 in all 10 | 9 samples without a figure |
+| tc_trimmed (ppm/C) | at most 20 | 2.83 | 3.52 | 1.58 | 16.48 |
+| tc_trimmed_stretch (ppm/C, stretch) | at most 5 | 2.83 | 3.52 | 1.58 | 1.48 |
+| line_regulation (mV/V, worst of four R2 codes) | at most 2 | 0.383 | 0.760 | 0.405 | 1.240 |
+| supply_current (uA, at 1.2 V) | at most 15 | 12.73 | 11.66 | 13.99 | 1.01 |
+| untrimmed_spread (sigma/mean, %, 40 samples) | at most 0.833 | 0.654 | 0.609 | 0.751 | 0.082 |
+| psrr (dB at 1 kHz) | at most -40 | -71.50 | -74.78 | -43.65 | 3.65 |
+| settling (us) | at most 50 | 40.8 | 32.7 | 48.3 | 1.7 |
+| startup (1 = started) | at least 1 | 1 | 1 | 1 | met |
+| startup_mismatch (10 samples a corner) | at least 1 | 1 in all 10 | 1 in all 10 | 1 in all 10 | met |
 | model_tracking (mV) | at most 1 | not measured, no model yet | | | |
 | area (um2, stretch) | at most 50000 | not measured, no layout yet | | | |
 
-Line regulation and PSRR, the aim of the cascoded mirror, hold with margin. The TC, supply and spread rows still hold, the spread at fast_hot with a margin of only 0.010 %. Settling misses at every corner, and the start-up transients at slow_cold and in 9 of the 30 samples stop in simulation (Start-up and settling). Those rows held on the first schematic.
+Every row that the schematic can show now holds. The settling row, which the cascoded mirror had lost, holds with 1.7 us to spare at fast_hot. The doubled tail costs supply current, whose margin at fast_hot is now 1.01 uA, line regulation at slow_cold and R2 code 511 grew from 0.34 to 0.76 mV/V, and PSRR at fast_hot fell from -45.29 to -43.65 dB. The spread at fast_hot has more margin than before (0.082 % against 0.010 %).
 
 The TC after trim, over temperature at each corner, as the tc bench swept it at the chosen codes (`python3 benches/vref_plot.py`, from the same run's trimmed.txt):
 
@@ -218,18 +220,18 @@ The TC after trim, over temperature at each corner, as the tc bench swept it at 
 
 ### Line regulation and PSRR
 
-Line regulation now holds 2 mV/V at every corner and code, with the worst at 0.49 mV/V (fast_hot), from the line bench in the same signoff run:
+Line regulation holds 2 mV/V at every corner and code, with the worst at 0.76 mV/V (slow_cold, code 511), from the line bench in the same signoff run:
 
 | R2 code | tt (mV/V) | slow_cold (mV/V) | fast_hot (mV/V) |
 |---|---|---|---|
-| 0 | 0.361 | 0.213 | 0.493 |
-| 511 | 0.383 | 0.340 | 0.452 |
-| 512 | 0.364 | 0.224 | 0.493 |
-| 1023 | 0.375 | 0.289 | 0.440 |
+| 0 | 0.300 | 0.176 | 0.405 |
+| 511 | 0.383 | 0.760 | 0.318 |
+| 512 | 0.307 | 0.206 | 0.397 |
+| 1023 | 0.344 | 0.426 | 0.275 |
 
-The first schematic gave 5.20 to 67.03 mV/V at the same points.
+The cascoded mirror before the start-up was redrawn gave 0.21 to 0.49 mV/V at the same points, and the first schematic 5.20 to 67.03 mV/V. The rise at slow_cold and code 511 has not been taken apart.
 
-What is left moves VREF up with VDD by 0.05 to 0.12 mV over the sweep. We took it apart at R2 codes 0 and 1023 on copies of the line deck that also wrote A, B and VH, and on copies with VH from an ideal source (MPH and RH replaced), at each corner's temperature:
+On the cascoded mirror before the start-up was redrawn, what was left moved VREF up with VDD by 0.05 to 0.12 mV over the sweep. We took it apart at R2 codes 0 and 1023 on copies of the line deck that also wrote A, B and VH, and on copies with VH from an ideal source (MPH and RH replaced), at each corner's temperature:
 
 | corner, R2 code | VREF change (mV) | with VH ideal (mV) | change of A - B (uV) | amplifier's share (mV) | the rest (mV) |
 |---|---|---|---|---|---|
@@ -241,11 +243,11 @@ What is left moves VREF up with VDD by 0.05 to 0.12 mV over the sweep. We took i
 
 The amplifier's share is the change of A - B times the offset gain 2 R3/R1 + 2 R3/R2, about 5.8 from the sizes, with VREF rising as A - B falls. The mirror gate rises by nearly the full 0.24 V of the sweep, and 0.24 V over about 85 dB of loop gain is 13 uV at the input, which is what we see. The gates' drive (VH rises 2.7 to 5.5 mV over the sweep) matters only at slow_cold and code 1023, where it is 0.015 mV. The rest, the mirror's and the cascodes' output conductance and every other current into the core, is at most 0.026 mV. The fast_hot run at code 1023 was stopped before it finished. The first schematic's decomposition (from the study that led to this change) had the output mirror at 1.2 to 16.3 mV of the same sweep.
 
-PSRR at 1 kHz is -70.80 dB at tt, -75.27 dB at slow_cold and -45.29 dB at fast_hot in the same run, against -35.38, -31.33 and -44.67 dB on the first schematic. Its AC operating point comes from Newton at tt and slow_cold and from ngspice's transient at fast_hot, and the deck prints the largest difference from the DC sweep's end point over 41 nodes, among them ST, PGF, VH and the drivers' stacks: 0.39 uV at tt (at VH), 179 uV at slow_cold (at m5, the source of the tail bias's cascode, a branch of a fraction of a microampere) and 46 uV at fast_hot (at VH). Only fast_hot used the transient (at tt and slow_cold Newton converged from the nodesets), and signoff notes that the fallback may leave a node unsettled. The comparison answers that note for these 41 nodes, not for every node of the netlist. The second method (`tclsh benches/psrr_tone.tcl`, at tt) puts a 10 mV sine at 1 kHz on VDD from 300 us after a power-up from 0 V and reads VREF's and VDD's 1 kHz components coherently over five whole periods, with the time step held to 50 ns. It gives -70.74 dB against -70.80 dB from the AC analysis of the same run, 0.06 dB apart, with VREF's tone at 2.90 uV and its neighbours at 800 and 1200 Hz 69 dB below it.
+PSRR at 1 kHz is -71.50 dB at tt, -74.78 dB at slow_cold and -43.65 dB at fast_hot in the same run, against -70.80, -75.27 and -45.29 dB on the cascoded mirror before the start-up was redrawn and -35.38, -31.33 and -44.67 dB on the first schematic. Its AC operating point comes from Newton at tt and slow_cold and from ngspice's transient at fast_hot, and the deck prints the largest difference from the DC sweep's end point over 41 nodes, among them ST, PGF, VH and the drivers' stacks: 0.17 uV at tt (at VREF), 181 uV at slow_cold (at m5, the source of the tail bias's cascode, a branch of a fraction of a microampere) and 16 uV at fast_hot (at VH). Only fast_hot used the transient (at tt and slow_cold Newton converged from the nodesets), and signoff notes that the fallback may leave a node unsettled. The comparison answers that note for these 41 nodes, not for every node of the netlist. The second method (`tclsh benches/psrr_tone.tcl`, at tt) puts a 10 mV sine at 1 kHz on VDD from 300 us after a power-up from 0 V and reads VREF's and VDD's 1 kHz components coherently over five whole periods, with the time step held to 50 ns. On the cascoded mirror before the start-up was redrawn it gave -70.74 dB against -70.80 dB from the AC analysis of that netlist, 0.06 dB apart, with VREF's tone at 2.90 uV and its neighbours at 800 and 1200 Hz 69 dB below it.
 
 ### Supply current
 
-The whole block draws 12.30 uA at tt, 11.30 uA at slow_cold and 13.45 uA at fast_hot, all at 1.2 V (supply bench in the same signoff run), against 15 uA. The first schematic drew 11.68 uA at tt, so the new branches (cascode bias, VH and its drivers, the larger second stage) cost 0.62 uA net.
+The whole block draws 12.73 uA at tt, 11.66 uA at slow_cold and 13.99 uA at fast_hot, all at 1.2 V (supply bench in the same signoff run), against 15 uA. The cascoded mirror drew 12.30, 11.30 and 13.45 uA before the start-up was redrawn; the doubled tail and RB's branch (VCG over 1.3 Mohm) in place of MNB0's cost 0.4 to 0.5 uA net, and the first schematic drew 11.68 uA at tt.
 
 ### Untrimmed spread
 
@@ -253,11 +255,11 @@ The spread bench in the same signoff run gives sigma/mean of VREF over 40 fixed-
 
 | corner | mean (V) | sigma (mV) | sigma/mean (%) |
 |---|---|---|---|
-| tt | 0.56738 | 4.061 | 0.716 |
-| slow_cold | 0.56904 | 3.749 | 0.659 |
-| fast_hot | 0.56602 | 4.656 | 0.823 |
+| tt | 0.56726 | 3.711 | 0.654 |
+| slow_cold | 0.56892 | 3.462 | 0.609 |
+| fast_hot | 0.56565 | 4.250 | 0.751 |
 
-The limit is 0.833 %, and fast_hot holds it by 0.010 %. The first schematic gave 0.612, 0.569 and 0.702 % (4.32, 4.03 and 4.93 mV on 0.70 V). The sigma in millivolts hardly fell although VREF fell by a fifth, so the relative spread grew. The mirror units are the reason we know of: in weak inversion a unit's current error is gm/I times its threshold mismatch, and by our estimate from the bias (not a measurement) gm/I is about three times that of the first schematic's 5/20 um units in moderate inversion. With 40/10 um units the spread at fast_hot was 0.896 %, and the 80/20 um units brought it back below the limit. The budget study by mismatch group (`tclsh benches/spread_budget.tcl`) was run on the first schematic only:
+The limit is 0.833 %, and fast_hot holds it by 0.082 %. Before the start-up and the amplifier's bias were redrawn the cascoded mirror gave 0.716, 0.659 and 0.823 % (4.06, 3.75 and 4.66 mV); the first stage's load, now twice the area, is the change we expect to have lowered it, but the budget by group has not been run again. The first schematic gave 0.612, 0.569 and 0.702 % (4.32, 4.03 and 4.93 mV on 0.70 V). The sigma in millivolts hardly fell although VREF fell by a fifth, so the relative spread grew. The mirror units are the reason we know of: in weak inversion a unit's current error is gm/I times its threshold mismatch, and by our estimate from the bias (not a measurement) gm/I is about three times that of the first schematic's 5/20 um units in moderate inversion. With 40/10 um units the spread at fast_hot was 0.896 %, and the 80/20 um units brought it back below the limit. The budget study by mismatch group (`tclsh benches/spread_budget.tcl`) was run on the first schematic only:
 
 | group | devices | sigma (mV), first schematic | plan's budget (mV) |
 |---|---|---|---|
@@ -273,36 +275,45 @@ After trim, the spread no longer matters for the TC. On the first schematic the 
 
 ### Start-up and settling
 
-In the same signoff run the startup bench found every core started on the 1 ms ramp, at every corner and in every mismatch sample, but the settling time on the 10 us ramp misses its 50 us at every corner:
+From the startup bench in the same signoff run. Every core started on the 1 ms ramp, at every corner and in every mismatch sample, and the settling time on the 10 us ramp holds 50 us at the three corners:
 
-| corner | target (V) | settling on the 10 us ramp (us) | started on the 1 ms ramp | 10 mismatch samples |
-|---|---|---|---|---|
-| tt | 0.5668 | 74.9 | 1 | started in the 6 that ran (73.0 to 75.9 us); 4 stopped on ngspice's step control |
-| slow_cold | 0.5684 | no figure, the 1 ms ramp stopped on ngspice's step control at 0.62 ms | no figure | started in the 5 that ran (99.7 to 103.5 us); 5 stopped |
-| fast_hot | 0.5654 | 69.2 | 1 | started in all 10 (56.9 to 71.6 us) |
+| corner | target (V) | settling on the 10 us ramp (us) | highest VREF on the 10 us ramp (V) | started on the 1 ms ramp | 10 mismatch samples |
+|---|---|---|---|---|---|
+| tt | 0.5668 | 40.8 | 0.588 | 1 | all started; settling 39.6 to 41.7 us |
+| slow_cold | 0.5684 | 32.7 | 0.571 | 1 | all started; 30.3 to 33.7 us |
+| fast_hot | 0.5652 | 48.3 | 0.636 | 1 | all started; 46.8 to 50.5 us |
 
-The runs that stopped did so on the 1 ms ramp, at 0.50 to 0.62 ms (VDD of 0.54 to 0.67 V), with ngspice naming the start-up's sense device QS, where the first schematic's start-up hunted too (finding N10). They give no figure, so startup and startup_mismatch are not met at slow_cold and tt either.
+Settling is judged at the three corners, where fast_hot holds 50 us by 1.7 us. The mismatch samples are judged for the start only; at fast_hot one of the ten took 50.5 us, so the margin does not cover the amplifier's offset and the mirror's mismatch at that corner (pending ``nemap:review_s2_settling``).
 
-The start-up itself works as before. While ST is high, MS6 pulls PG down, MS10 pulls VCG down and MS9 holds the second stage off, so the sink pulls PG down as well. When Q1 carries its share and ST falls, the mirror is fully on and VREF overshoots to about 1.1 V (at 35 to 45 us on the 10 us ramp). The loop then has to raise PG, which carries the gates of six 80/20 um units, through the first stage, whose 0.33 uA of tail current slews the 22 pF Miller capacitor at about 15 mV/us. At slow_cold ST takes hold once more during the overshoot. After it VREF undershoots by about 1.5 % and creeps back with a time constant of about 25 us, whose cause we have not isolated. The first schematic, with 5/20 um units and 6 pF, settled in 14.5 to 22.1 us.
+The start-up as drawn now: while ST is high, MS6 (0.15/4 um) pulls the mirror gate down, MS11 (0.15/10 um) feeds the tail bias NB and MS9 (0.15/40 um) pulls the first stage's output up weakly; VCG is set by MPB and RB from the moment VDD rises. The cascoded design's start-up, which this replaces, settled in 74.9 us at tt and 69.2 us at fast_hot, and at slow_cold and in 9 of 30 samples the 1 ms ramp stopped on ngspice's step control. We took it apart on copies of the startup deck (the deck's own steps, 50 ns on the 10 us ramp and 250 ns on the 1 ms ramp), changing one thing at a time:
 
-We tried the compensation and the units on copies of the startup deck (10 us ramp, the deck's own steps):
+| netlist copy | tt (us) | slow_cold (us) | fast_hot (us) | 1 ms ramp | what it showed |
+|---|---|---|---|---|---|
+| cascoded design as it was | 74.9 | 101.9 | 69.3 | stopped at slow_cold | VREF overshoots to 1.13 V when MS9 lets go of the first stage's output; VCG jumps when MS10 lets go; VH and the bias creep through the PGF pole |
+| MPH on PG | 50.9 | none, cycles every 20 us at 1.08 V | 62.9 | not run | the creep is MPH's gate behind Rf (finding S3); the overshoot drives the core off again at slow_cold (S1) |
+| and MS9 removed | 64.2 | 64.7 | 88.1 | all three ran | no overshoot, but the core climbs slowly while the amplifier's bias comes from a core at a third of its current (S4) |
+| and MS6 0.3/2 or 0.5/2 um | none | none | not run | not run | at 300 us the core sits at a VREF of 0.24 to 0.37 V, held by the second stage against MS6 (one run stopped at 26 us) |
+| MS9 removed, MS11 0.15/4 um added | 51.7 | 55.8 | not run | not run | the amplifier has a tail from the start |
+| and MS9 0.15/40 um | 45.8 | 43.9 | 61.9 | all three ran | at fast_hot VCG jumps to 0.89 V when the start-up lets go (S2) |
+| and MS6 0.15/4 um | 45.3 | 31.7 | 58.4 | stopped at slow_cold, the start-up hunting with VCG | |
+| VCG from MPB into RB, MS10 removed, MPH 10/2.5 um on PGF, MS6 0.15/10 um again | 41.7 | 43.9 | 61.6 | all three ran | at fast_hot the loop is slow at a third of the current (S4) |
+| and tail 8/10 um with load 48/12 um | 41.1 | 42.4 | 48.2 | all three ran | phase margin 44.4 degrees at fast_hot and -40 C |
+| and Cc 130 um, Rz 0.5/250 um, MS6 0.15/4 um | 38.9 | 40.6 | 47.0 | all three ran | 4 of 10 samples at slow_cold stopped at 0.73 ms in the signoff run (S5) |
+| and MS11 0.15/10 um (adopted) | 40.8 | 32.7 | 48.3 | all three ran, and samples 1 to 8 at slow_cold | the start-up takes hold 5 to 8 times on the way up at slow_cold |
 
-| mirror units, Cc | tt (us) | slow_cold (us) | fast_hot (us) | least phase margin |
-|---|---|---|---|---|
-| 80/20 um, 80 um | 47.6 | 72.3 | 54.0 | 44.9 degrees (fast_hot, 27 C) |
-| 56/14 um, 80 um | 42.7 | 90.1 | 38.9 | 51.4 degrees (fast_hot, -40 C) |
-| 56/14 um, 100 um | 47.8 | 64.2 | 48.3 | 70.4 degrees (fast_hot, -40 C) |
-| 80/20 um, 120 um (adopted) | 74.9 | about 100 (samples) | 69.2 | 73.9 degrees (fast_hot, -40 C) |
+A run without MS9 and with MS11 stayed at a VREF of 43 to 63 mV at tt and slow_cold: with the tail fed and nothing on the first stage's output, the second stage holds the mirror gate up against MS6, so MS9 stays, weak enough that the working amplifier overrides it. Larger time steps do not work on the 1 ms ramp: 1 us or 500 ns stopped at 0.45 to 0.63 ms at tt or slow_cold, also with ngspice's gear integration, so the deck holds 250 ns there and 100 ns on the 10 us ramp, where 100 ns gave the same settling times as 50 ns within 0.1 us at the three corners and in three samples.
 
-A tail three times wider (12/10 um) with 120 um gave 48.7 us at tt but moved VREF by -11 mV, because the second stage's balance sets the systematic offset. With 56/14 um and 100 um the 1 ms ramp at tt stopped at 0.5 ms on ngspice's step control, and a run with the steps raised to 100 ns and 1 us gave 32 us at slow_cold instead of 64 us, so the start-up's path is sensitive to the time step there. None of the trials holds 50 us at slow_cold. We kept the phase margin, the spread and a clean start on both ramps, and the settling row stays open (pending ``bandgap:spec:settling/schematic``). The fix we expect to need is in the start-up: releasing PG gradually, or hysteresis on ST (finding N10), rather than more current in the amplifier.
+At slow_cold the start-up still hunts on the 1 ms ramp. Below a VDD of about 0.75 V the first stage has no headroom, its output falls to its tail and the second stage pulls the mirror gate up, so the core's current falls, ST rises and MS6 takes hold again. In samples 2 to 8 and the nominal run at slow_cold that happened 5 to 9 times between 0.6 and 0.75 V before the loop took over; each of those runs finished and started, but with the first size of MS11 four samples stopped there on ngspice's step control. Hysteresis on ST (MS5 split into two halves of 0.15/80 um, one switched off by STB) made samples 2, 3 and 4 stop earlier, at 0.63 to 0.64 ms, with the first size of MS11. With the adopted size it cut the cycles to 2 to 4 in the same samples, but the settling on the 10 us ramp grew to 45.7 us at tt and 60.1 us at fast_hot, so it is not in the schematic (pending ``nemap:startup_hunting``).
 
-The start-up fault (tests/faults/startup_removed.patch) ran in the same signoff run, but signoff could not judge it, because the startup row already fails without it at slow_cold (pending ``bandgap:faults:startup_removed``). The patch now removes both pull-downs, MS6 on the mirror gate and MS10 on the cascode gate, because with MS10 alone left the cascodes would still conduct. On copies of the startup deck with both removed, the core stayed off at tt (started = 0) and came up on the 1 ms ramp at fast_hot, so the fault fails the startup row. The R1 fault (tests/faults/r1_scaled.patch) was redrawn on the new schematic too.
+The start-up fault (tests/faults/startup_removed.patch) now removes MS6 alone, the start-up device. In the same signoff run the startup bench gave started = 0 at all three corners with it, and the core never came within 1 % of its target on the 10 us ramp, so the fault fails the startup row as it must. The R1 fault failed tc_trimmed as before (The R1 fault).
 
 ## Open points
 
-- Settling misses 50 us at every corner, and the 1 ms ramp stops on ngspice's step control at slow_cold and in 9 of 30 mismatch samples, where the start-up hunts (Start-up and settling). The start-up needs a gradual release of the mirror gate or hysteresis on ST.
+- Settling holds 50 us at fast_hot by only 1.7 us, and one of fast_hot's ten mismatch samples took 50.5 us (Start-up and settling).
+- On the 1 ms ramp at slow_cold the start-up takes hold and lets go 5 to 9 times between a VDD of 0.6 and 0.75 V, where the amplifier has no headroom; every run finishes and starts, but larger time steps stop ngspice there (finding S5).
+- The loop bench's operating point at fast_hot and 120 C does not converge on this netlist (the run was stopped after 20 minutes); the figure there comes from a netlist copy that differs only in the start-up devices (Amplifier).
 - The second DC state, with the mirror gate near ground and B far above A, was seen on the first schematic's netlist copies. It has not been looked for on the cascoded mirror. Every power-up that ran through ended in the working state.
 - The amplifier's input pair draws about 1 nA of gate current at fast_hot and 120 C from each core node (first schematic; the pair is unchanged).
-- The closed ladder gates still miss the ladder bench's limits at the slow MOS corners, R2's closed NMOS pass 5.3 nA of gate current into the tap at fast_hot, and R2's open NMOS leak at 120 C (Trim).
+- The closed ladder gates still miss the ladder bench's limits at the slow MOS corners, R2's closed NMOS pass 5.3 nA of gate current into the tap at fast_hot, and R2's open NMOS leak at 120 C (Trim). The ladder bench ran with VH from the 80/20 um MPH, 2 to 3 % above today's.
 - The trim model misses its tolerance on this circuit, as above.
-- The untrimmed spread at fast_hot holds by 0.010 % only, and its budget by group has not been measured on the cascoded mirror.
+- The budget of the untrimmed spread by group has not been measured on the cascoded mirror.

@@ -5,11 +5,12 @@ The reference's amplifier drives the PMOS mirror gate (pg) and takes the two cor
 | part | size |
 |---|---|
 | input pair MN1, MN2 | NMOS 60/12 um, six fingers |
-| first-stage load MP6, MP7 | PMOS 24/12 um, three fingers |
+| first-stage load MP6, MP7 | PMOS 48/12 um, six fingers |
+| tail MN6 | NMOS 8/10 um, two fingers, twice the current of MN5 (4/10 um) |
 | second stage MP8 | PMOS 8 x 8/4 um |
 | second-stage sink MN7 | sg13_hv_nmos 4 x 20/8 um, two fingers, biased by MP9 5/5 um (cascoded, gate on PGF) into MN10 20/8 um |
-| Miller branch Cc, Rz | cap_cmim 120 x 120 um (about 22 pF) in series with rppd 0.5/300 um (155 kohm) |
-| mirror | six cascoded units of 80/20 um on PG; MP5, MP9 and MPH on PGF, 1 Mohm and 2 pF from PG |
+| Miller branch Cc, Rz | cap_cmim 130 x 130 um (about 26 pF) in series with rppd 0.5/250 um (129 kohm) |
+| mirror | six cascoded units of 80/20 um on PG; MP5, MP9 and MPH (10/2.5 um) on PGF, 1 Mohm and 2 pF from PG |
 
 ## How the loop bench measures
 
@@ -25,33 +26,45 @@ tests/test_loop.tcl checks the figures against a hand calculation: a three-pole 
 
 ## Loop results
 
-From `tclsh benches/loop.tcl -jobs 2` on the cascoded mirror (three corners at -40, 27 and 120 C, mid codes, 10 pF on VREF):
+From `tclsh benches/loop.tcl -jobs 2 -corners "tt slow_cold"`, `tclsh benches/loop.tcl -jobs 2 -corners "fast_hot ss_bcs_low ff_wcs ff_bcs_low" -temps "-40 27"` and `tclsh benches/loop.tcl -jobs 2 -corners "ss_bcs_low ff_wcs ff_bcs_low" -temps 120`, on the schematic with the redrawn start-up and amplifier bias (Bandgap reference, section Start-up and settling), mid codes, 10 pF on VREF, 26 December 2026:
 
 | corner | MOS | passives | VDD (V) | temp (C) | VREF (V) | pg (V) | a - b (mV) | loop gain (dB) | UGF (kHz) | PM (deg) | GM (dB) | amplifier gain (dB) | limits |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | mos_tt | typ | 1.2 | -40 | 0.5660 | 0.762 | 0.0285 | 87.2 | 93.4 | 79.6 | 13.9 | 87.8 | met |
-| tt | mos_tt | typ | 1.2 | 27 | 0.5668 | 0.791 | 0.0367 | 84.3 | 46.4 | 86.6 | 18.9 | 87.1 | met |
-| tt | mos_tt | typ | 1.2 | 120 | 0.5678 | 0.850 | 0.0436 | 81.0 | 25.1 | 80.6 | 24.6 | 85.0 | met |
-| slow_cold | mos_ss | wcs | 1.08 | -40 | 0.5684 | 0.600 | 0.0226 | 87.7 | 87.5 | 84.3 | 13.9 | 86.9 | met |
-| slow_cold | mos_ss | wcs | 1.08 | 27 | 0.5698 | 0.628 | 0.0287 | 85.7 | 40.1 | 92.2 | 19.0 | 86.6 | met |
-| slow_cold | mos_ss | wcs | 1.08 | 120 | 0.5717 | 0.687 | 0.0366 | 83.2 | 20.1 | 82.9 | 24.8 | 85.5 | met |
-| fast_hot | mos_ff | bcs | 1.32 | -40 | 0.5645 | 0.925 | 0.0327 | 85.5 | 101.9 | 73.9 | 13.8 | 87.4 | met |
-| fast_hot | mos_ff | bcs | 1.32 | 27 | 0.5648 | 0.954 | 0.0444 | 80.9 | 54.2 | 80.3 | 18.8 | 85.3 | met |
-| fast_hot | mos_ff | bcs | 1.32 | 120 | 0.5654 | 1.013 | 0.0412 | 75.4 | 29.4 | 76.5 | 24.5 | 81.4 | met |
+| tt | mos_tt | typ | 1.2 | -40 | 0.5660 | 0.762 | 0.0269 | 87.8 | 153.6 | 61.2 | 10.3 | 88.1 | met |
+| tt | mos_tt | typ | 1.2 | 27 | 0.5668 | 0.791 | 0.0339 | 85.2 | 71.0 | 77.9 | 15.6 | 87.7 | met |
+| tt | mos_tt | typ | 1.2 | 120 | 0.5677 | 0.850 | 0.0454 | 81.5 | 37.6 | 65.3 | 21.9 | 86.0 | met |
+| slow_cold | mos_ss | wcs | 1.08 | -40 | 0.5684 | 0.600 | 0.0194 | 88.0 | 146.6 | 64.0 | 10.4 | 87.0 | met |
+| slow_cold | mos_ss | wcs | 1.08 | 27 | 0.5699 | 0.628 | 0.0230 | 86.2 | 63.1 | 84.5 | 15.7 | 86.9 | met |
+| slow_cold | mos_ss | wcs | 1.08 | 120 | 0.5718 | 0.687 | 0.0309 | 84.0 | 32.3 | 69.9 | 21.9 | 86.0 | met |
+| fast_hot | mos_ff | bcs | 1.32 | -40 | 0.5645 | 0.926 | 0.0336 | 86.3 | 163.5 | 57.2 | 10.0 | 88.2 | met |
+| fast_hot | mos_ff | bcs | 1.32 | 27 | 0.5648 | 0.954 | 0.0462 | 82.0 | 81.3 | 70.6 | 15.3 | 86.9 | met |
+| ss_bcs_low | mos_ss | bcs | 1.08 | -40 | 0.5646 | 0.590 | 0.0157 | 87.0 | 147.5 | 63.1 | 11.0 | 86.4 | met |
+| ss_bcs_low | mos_ss | bcs | 1.08 | 27 | 0.5651 | 0.617 | 0.0159 | 85.3 | 72.0 | 71.5 | 16.3 | 86.3 | met |
+| ss_bcs_low | mos_ss | bcs | 1.08 | 120 | 0.5656 | 0.673 | 0.0177 | 83.2 | 41.7 | 59.3 | 22.7 | 85.7 | met |
+| ff_wcs | mos_ff | wcs | 1.32 | -40 | 0.5683 | 0.935 | 0.0364 | 84.0 | 161.5 | 57.4 | 9.5 | 88.6 | met |
+| ff_wcs | mos_ff | wcs | 1.32 | 27 | 0.5696 | 0.965 | 0.0516 | 81.5 | 74.7 | 81.8 | 14.8 | 87.0 | met |
+| ff_wcs | mos_ff | wcs | 1.32 | 120 | 0.5714 | 1.026 | 0.0849 | 78.7 | 40.7 | 75.2 | 20.3 | 83.2 | met |
+| ff_bcs_low | mos_ff | bcs | 1.08 | -40 | 0.5645 | 0.685 | 0.0440 | 84.1 | 158.9 | 58.1 | 10.1 | 85.6 | met |
+| ff_bcs_low | mos_ff | bcs | 1.08 | 27 | 0.5647 | 0.714 | 0.0577 | 80.3 | 79.3 | 70.5 | 15.4 | 84.7 | met |
+| ff_bcs_low | mos_ff | bcs | 1.08 | 120 | 0.5651 | 0.773 | 0.0848 | 75.7 | 45.8 | 60.5 | 21.5 | 82.2 | met |
+| fast_hot | mos_ff | bcs | 1.32 | 120 | no operating point | | | | | | | | failed |
 
-Every point holds the amplifier gain of 70 dB (least 81.4 dB, fast_hot at 120 C) and a phase margin of 60 degrees (least 73.9 degrees, fast_hot at -40 C). The mirror units of 80/20 um put about four times the gate capacitance of the 40/10 um units on PG, and with the first Miller capacitor of the cascoded design (80 um square) the phase margin fell to 44.9 degrees at fast_hot and 27 C. We swept Cc at 27 C and at -40 C, where the margin is least: 100 um gave 64.6 degrees at fast_hot and 27 C but 58.6 degrees at fast_hot and -40 C, 110 um gave 66.7 and 120 um 73.9 degrees there. A larger Rz at 80 um (0.5/500 um and 0.5/800 um) raised the UGF and lost margin instead (52.1 and 37.1 degrees at fast_hot and 27 C). Cc is 120 um.
+Every point that ran holds the amplifier gain of 70 dB and the bench's 45 degrees of phase margin. The least margin, 57.2 degrees at fast_hot and -40 C, is below the 60 degrees that the first cascoded design kept (73.9 degrees with Cc 120 um, Rz 0.5/300 um and half the tail): the tail was doubled for the loop's bandwidth at 120 C, which the settling row needs, and Cc and Rz were then set for the margin at -40 C, where the UGF is highest. On netlist copies with twice the tail, the bench gave:
 
-The first schematic's figures, with 5/20 um mirror units and a 6 pF Miller capacitor, were 67.1 to 77.1 degrees and 84.3 to 88.6 dB at the same points.
+| Cc | Rz | least PM at -40 C (deg) | least PM at 120 C (deg) | settling at fast_hot (us) |
+|---|---|---|---|---|
+| 120 um | 0.5/300 um | 44.4 (fast_hot) | 65.3 (fast_hot) | 48.2 |
+| 120 um | 0.5/450 um | 16.8 (fast_hot) | not run | not run |
+| 120 um | 0.5/200 um | 52.5 (fast_hot) | 46.7 (fast_hot) | 54.3 |
+| 120 um | 0.5/150 um | 44.2 (fast_hot) | 37.0 (fast_hot) | not run |
+| 120 um | 0.5/250 um | 51.7 (fast_hot) | 56.4 (fast_hot) | 49.5 |
+| 130 um | 0.5/250 um (adopted) | 57.1 (fast_hot) | 60.6 (fast_hot) | 52.4, 47.0 with MS6 0.15/4 um |
 
-Of the crossings, ff_bcs_low (fast MOS, fast passives, 1.08 V) has been run on the cascoded mirror, by `tclsh benches/loop.tcl -jobs 1 -corners "ss_bcs_low ff_wcs ff_bcs_low"`, which was stopped before it finished the other two:
+Those copies had MS6 at 0.15/10 um and MS11 at 0.15/4 um; both are off in the working point, so the loop's figures do not depend on them. The settling figures come from copies of the startup deck at fast_hot.
 
-| corner | VDD (V) | temp (C) | VREF (V) | loop gain (dB) | UGF (kHz) | PM (deg) | GM (dB) | amplifier gain (dB) |
-|---|---|---|---|---|---|---|---|---|
-| ff_bcs_low | 1.08 | -40 | 0.5645 | 83.3 | 99.9 | 74.2 | 13.8 | 84.9 |
-| ff_bcs_low | 1.08 | 27 | 0.5647 | 79.1 | 53.3 | 80.2 | 18.8 | 83.4 |
-| ff_bcs_low | 1.08 | 120 | 0.5653 | 74.1 | 29.0 | 76.3 | 24.5 | 80.2 |
+At fast_hot and 120 C the loop deck's operating point did not converge on this netlist: Newton from the start sweep's nodesets and ngspice's transient fallback ran for more than 20 minutes and were stopped, twice. The same point on the netlist copy with Cc 130 um and Rz 0.5/250 um (the table above, MS6 0.15/10 um, MS11 0.15/4 um, RB 1 Mohm) converged and gave a phase margin of 60.6 degrees, a UGF of 46.1 kHz, a gain margin of 21.5 dB and an amplifier gain of 83.7 dB; the start-up devices are off in the working point, and RB moves the cascode gate by about 40 mV, so we take that point as the figure there, not as a run of this netlist (pending ``nemap:loop_crossings``).
 
-ss_bcs_low and ff_wcs are not run on the cascoded mirror yet (pending ``nemap:loop_crossings``). On the first schematic they gave 67.4 degrees and 83.1 dB at least, and ff_wcs at 120 C did not finish.
+The first schematic's figures, with 5/20 um mirror units and a 6 pF Miller capacitor, were 67.1 to 77.1 degrees and 84.3 to 88.6 dB at the same points. The first cascoded design gave 73.9 to 92.2 degrees at the three corners and 74.2 degrees at least at ff_bcs_low.
 
 ## How the design got there
 
