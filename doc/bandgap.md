@@ -174,7 +174,7 @@ The loop and offset figures come from the loop and offset benches, and Loop and 
 | fast_hot, 120 C, on a netlist copy | 83.7 | 60.6 | 46.1 | 21.5 |
 | crossings ss_bcs_low, ff_wcs, ff_bcs_low | 82.2 | 57.4 | 40.7 to 161.5 | 9.5 |
 
-The tail was doubled and Cc and Rz set again when the start-up was redrawn, for the loop's bandwidth at 120 C that the settling row needs (Start-up and settling); the phase margin fell from 73.9 degrees at least to 57.2 degrees (fast_hot, -40 C), above the bench's 45. At fast_hot and 120 C the loop deck found no operating point on this netlist, and the figure there is from a copy that differs in the start-up devices and RB (Loop and offset results).
+The tail was doubled and Cc and Rz set again when the start-up was redrawn, for the loop's bandwidth at 120 C that the settling row needs (Start-up and settling); the phase margin fell from 73.9 degrees at least to 57.2 degrees (fast_hot, -40 C), above the bench's 45 but below the 60 degrees we aim for at four points (pending ``nemap:loop_pm_60``). At fast_hot and 120 C the loop deck found no operating point on this netlist, and the figure there is from a copy that differs in the start-up devices and RB (Loop and offset results).
 
 The input offset over 40 mismatch samples at tt was 0.210 mV sigma against the plan's 0.3 mV (design review F1), with a mean of 0.044 mV (`tclsh benches/offset.tcl -jobs 6`, on the first schematic, whose input pair and load are unchanged; not run again).
 

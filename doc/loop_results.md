@@ -49,7 +49,7 @@ From `tclsh benches/loop.tcl -jobs 2 -corners "tt slow_cold"`, `tclsh benches/lo
 | ff_bcs_low | mos_ff | bcs | 1.08 | 120 | 0.5651 | 0.773 | 0.0848 | 75.7 | 45.8 | 60.5 | 21.5 | 82.2 | met |
 | fast_hot | mos_ff | bcs | 1.32 | 120 | no operating point | | | | | | | | failed |
 
-Every point that ran holds the amplifier gain of 70 dB and the bench's 45 degrees of phase margin. The least margin, 57.2 degrees at fast_hot and -40 C, is below the 60 degrees that the first cascoded design kept (73.9 degrees with Cc 120 um, Rz 0.5/300 um and half the tail): the tail was doubled for the loop's bandwidth at 120 C, which the settling row needs, and Cc and Rz were then set for the margin at -40 C, where the UGF is highest. On netlist copies with twice the tail, the bench gave:
+Every point that ran holds the amplifier gain of 70 dB and the bench's 45 degrees of phase margin, but four points fall below the 60 degrees we hold the loop to (57.2 to 59.3 degrees, pending ``nemap:loop_pm_60``). The least margin, 57.2 degrees at fast_hot and -40 C, is below the 60 degrees that the first cascoded design kept (73.9 degrees with Cc 120 um, Rz 0.5/300 um and half the tail): the tail was doubled for the loop's bandwidth at 120 C, which the settling row needs, and Cc and Rz were then set for the margin at -40 C, where the UGF is highest. On netlist copies with twice the tail, the bench gave:
 
 | Cc | Rz | least PM at -40 C (deg) | least PM at 120 C (deg) | settling at fast_hot (us) |
 |---|---|---|---|---|
