@@ -243,7 +243,7 @@ On the cascoded mirror before the start-up was redrawn, what was left moved VREF
 
 The amplifier's share is the change of A - B times the offset gain 2 R3/R1 + 2 R3/R2, about 5.8 from the sizes, with VREF rising as A - B falls. The mirror gate rises by nearly the full 0.24 V of the sweep, and 0.24 V over about 85 dB of loop gain is 13 uV at the input, which is what we see. The gates' drive (VH rises 2.7 to 5.5 mV over the sweep) matters only at slow_cold and code 1023, where it is 0.015 mV. The rest, the mirror's and the cascodes' output conductance and every other current into the core, is at most 0.026 mV. The fast_hot run at code 1023 was stopped before it finished. The first schematic's decomposition (from the study that led to this change) had the output mirror at 1.2 to 16.3 mV of the same sweep.
 
-PSRR at 1 kHz is -71.50 dB at tt, -74.78 dB at slow_cold and -43.65 dB at fast_hot in the same run, against -70.80, -75.27 and -45.29 dB on the cascoded mirror before the start-up was redrawn and -35.38, -31.33 and -44.67 dB on the first schematic. Its AC operating point comes from Newton at tt and slow_cold and from ngspice's transient at fast_hot, and the deck prints the largest difference from the DC sweep's end point over 41 nodes, among them ST, PGF, VH and the drivers' stacks: 0.17 uV at tt (at VREF), 181 uV at slow_cold (at m5, the source of the tail bias's cascode, a branch of a fraction of a microampere) and 16 uV at fast_hot (at VH). Only fast_hot used the transient (at tt and slow_cold Newton converged from the nodesets), and signoff notes that the fallback may leave a node unsettled. The comparison answers that note for these 41 nodes, not for every node of the netlist. The second method (`tclsh benches/psrr_tone.tcl`, at tt) puts a 10 mV sine at 1 kHz on VDD from 300 us after a power-up from 0 V and reads VREF's and VDD's 1 kHz components coherently over five whole periods, with the time step held to 50 ns. On the cascoded mirror before the start-up was redrawn it gave -70.74 dB against -70.80 dB from the AC analysis of that netlist, 0.06 dB apart, with VREF's tone at 2.90 uV and its neighbours at 800 and 1200 Hz 69 dB below it.
+PSRR at 1 kHz is -71.50 dB at tt, -74.78 dB at slow_cold and -43.65 dB at fast_hot in the same run, against -70.80, -75.27 and -45.29 dB on the cascoded mirror before the start-up was redrawn and -35.38, -31.33 and -44.67 dB on the first schematic. Its AC operating point comes from Newton at tt and slow_cold and from ngspice's transient at fast_hot, and the deck prints the largest difference from the DC sweep's end point over 41 nodes, among them ST, PGF, VH and the drivers' stacks: 0.17 uV at tt (at VREF), 181 uV at slow_cold (at m5, the source of the tail bias's cascode, a branch of a fraction of a microampere) and 16 uV at fast_hot (at VH). Only fast_hot used the transient (at tt and slow_cold Newton converged from the nodesets), and signoff notes that the fallback may leave a node unsettled. The comparison answers that note for these 41 nodes, not for every node of the netlist. The second method (`tclsh benches/psrr_tone.tcl`, at tt) puts a 10 mV sine at 1 kHz on VDD from 300 us after a power-up from 0 V and reads VREF's and VDD's 1 kHz components coherently over five whole periods, with the time step held to 50 ns. On the schematic as it stands (`tclsh benches/psrr_tone.tcl`, 26 December 2026, after the signoff run above) it gives -71.56 dB against -71.51 dB from the bench's own AC analysis, 0.05 dB apart, with VREF's tone at 2.64 uV and its neighbours at 800 and 1200 Hz 87.9 dB below it. On the cascoded mirror before the start-up was redrawn it gave -70.74 against -70.80 dB.
 
 ### Supply current
 
