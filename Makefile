@@ -7,7 +7,7 @@ CELLS := $(notdir $(basename $(CASES)))
 LIBRARY := $(wildcard lib/nemap/*.tcl)
 CONFIGS := primitives bandgap buffer
 
-.PHONY: all gds netlists test signoff benches ladders clean
+.PHONY: all gds netlists test check-layout signoff benches ladders clean
 
 all: gds netlists
 
@@ -54,6 +54,14 @@ test: all
 	for test in tests/test_*.tcl; do \
 		echo "== $$test"; \
 		tclsh $$test || status=1; \
+	done; \
+	exit $$status
+
+# closed rings and coinciding centroids, judged on each built GDS
+check-layout: gds
+	@status=0; \
+	for cell in $(CELLS); do \
+		tclsh lib/nemap/check_layout.tcl build/gds/$$cell.gds $$cell || status=1; \
 	done; \
 	exit $$status
 

@@ -88,7 +88,27 @@ The fourth case (S4) claimed that a reset after alterparam draws the mismatch ag
 After the first arrays
 ----------------------
 
-The first signed-off arrays ran no mismatch, and the resistor arrays had no row, so a strap in series with one group would have passed. Three rows were locked for this: npn_dvbe_mismatch (delta-Vbe of the reference array over 20 samples, at most 2 % sigma/mean), res_ratio_error (each extracted resistor array's group ratio against kit devices, 0.2 %) and res_ratio_mismatch (the R2a to R2b ratio over 20 samples, 0.2 % sigma/mean). Their benches are not built yet (pending ``primitives:spec:npn_dvbe_mismatch``, ``primitives:spec:res_ratio_error``, ``primitives:spec:res_ratio_mismatch``).
+A review of the first signed-off arrays found two cases, each with a locked row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - A1
+     - The npn arrays exist for matching, but their configuration ran no mismatch. A 40-sample run of the npn bench gave 0.87 % sigma of delta-Vbe for the reference array at tt, a share of the spread budget that nothing held.
+     - blocks untrimmed_spread
+     - Row npn_dvbe_mismatch: delta-Vbe of the reference array at 1 uA a side over 20 fixed-seed samples at each corner, at most 2 % sigma/mean.
+     - The npn_match bench in ``signoff run signoff/primitives.toml`` gives 0.882 % at tt, 0.882 % at slow_cold and 0.878 % at fast_hot (Primitive cells, section Mismatch of the reference array).
+   * - A2
+     - The resistor arrays had no row, so a strap in series with one group, or a mismatch larger than the kit's figure, would have passed.
+     - blocks tc_trimmed
+     - Rows res_ratio_error (each extracted array's group ratio against kit devices, 0.2 %) and res_ratio_mismatch (the R2a to R2b ratio over 20 samples, 0.2 % sigma/mean).
+     - Not built yet (pending ``primitives:spec:res_ratio_error``, ``primitives:spec:res_ratio_mismatch``).
 
 The schematic's findings
 ------------------------

@@ -147,7 +147,7 @@ proc nemap::bbox {desc} {
     list $left $bottom $right $top
 }
 
-foreach part {case netlist npn_array guard_ring draw gds} {
+foreach part {case netlist npn_array guard_ring draw gds layout_check} {
     source [file join $nemap::home $part.tcl]
 }
 unset part

@@ -17,18 +17,23 @@ The reference's schematic is in xschem/ (bandgap.sch, its symbol, the two trim l
 | `tclsh benches/psrr_tone.tcl` | PSRR at 1 kHz at tt from a 10 mV sine on VDD, against the AC figure | see Bandgap reference, section Line regulation and PSRR |
 | `python3 benches/vref_plot.py` | doc/vref_trimmed.png from the tc bench's runs in build/signoff/bandgap | needs matplotlib |
 
-The library so far holds the npn13G2 array generator (1:8 common-centroid tiles of 3x3, or a plain array, each in a ring of dummy units) and the ptap guard ring generator. The document Primitive cells describes the arrays and their figures. Three further packages serve the benches and need neither Magic nor the kit: `nemap::measure` (box TC, line regulation, trim decoder, settling time, the coherent single-tone reader and the reader for ngspice tables), `nemap::trim` (the search for the two trim codes) and `nemap::bench` (netlist edits, nodesets and the ngspice job pool that the benches share). The document Measurement routines and the trim search describes them.
+The library so far holds the npn13G2 array generator (1:8 common-centroid tiles of 3x3, or a plain array, each in a ring of dummy units), the ptap guard ring generator and the layout check, which reads a built GDS in Magic and fails a cell whose guard ring is open or whose matched groups have centroids more than one grid step apart. The document Primitive cells describes the arrays, the check and their figures. Three further packages serve the benches and need neither Magic nor the kit: `nemap::measure` (box TC, line regulation, trim decoder, settling time, the coherent single-tone reader and the reader for ngspice tables), `nemap::trim` (the search for the two trim codes) and `nemap::bench` (netlist edits, nodesets and the ngspice job pool that the benches share). The document Measurement routines and the trim search describes them.
 
 ## Use
 
 On a fresh machine, from the project's root:
 
-    make          # every layout and netlist of tests/cases, one cell to a file in build/gds and build/spice
-    make test     # the tests
+    make                # every layout and netlist of tests/cases, one cell to a file in build/gds and build/spice
+    make test           # the tests
+    make check-layout   # the layout check on every cell of tests/cases
 
 The build needs Magic, xschem, the kit in `$PDK_ROOT/ihp-sg13g2` and tclsh. The Makefile sets `PDK=ihp-sg13g2`, which the kit's `.spiceinit` also reads. A generator can be run on one case by itself:
 
     PDK=ihp-sg13g2 tclsh lib/nemap/build.tcl tests/cases/npn_1to8_7x7.case build
+
+and the layout check on one built cell:
+
+    PDK=ihp-sg13g2 tclsh lib/nemap/check_layout.tcl build/gds/npn_1to8_7x7.gds npn_1to8_7x7
 
 In Magic, started with the kit's rc file (`$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`), the package loads with `lappend auto_path lib; package require nemap`.
 
