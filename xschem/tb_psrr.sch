@@ -53,11 +53,11 @@ C {code_shown.sym} -500 200 0 0 {name=control only_toplevel=false value="
 .control
 let corner = $temp
 let span = corner - 27
-let steps = ceil(abs(span) / 5)
+let steps = ceil(abs(span) / 10)
 let step = 1
 let start = 26
 if steps > 0
-  let step = 5 * span / abs(span)
+  let step = 10 * span / abs(span)
   let start = corner - steps * step
 end
 dc temp $&start $&corner $&step

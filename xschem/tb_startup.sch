@@ -56,11 +56,11 @@ echo startup_window_low_v = 0.50
 echo startup_window_high_v = 0.64
 let corner = $temp
 let span = corner - 27
-let steps = ceil(abs(span) / 5)
+let steps = ceil(abs(span) / 10)
 let step = 1
 let start = 26
 if steps > 0
-  let step = 5 * span / abs(span)
+  let step = 10 * span / abs(span)
   let start = corner - steps * step
 end
 dc temp $&start $&corner $&step

@@ -182,7 +182,7 @@ The input offset over 40 mismatch samples at tt was 0.210 mV sigma against the p
 
 The line, supply, spread, psrr and startup benches are xschem testbenches (xschem/tb_line.sch and the others), which `make netlists` turns into plain ngspice decks in build/spice. Each places the bandgap symbol as Xdut with 10 pF on VREF, a supply source, and the trim-code source of xschem/trim_code.sch, whose bits follow VDD as a trim register on the same supply would. Signoff supplies the models, corner, seed and cell. Two scripts read what the decks write and print the judged figures: benches/line_post.tcl (our line routine on each sweep) and benches/startup_post.tcl (our settling routine on both ramps).
 
-Newton's method from nodesets fails at 120 C, and at -40 C for some codes at slow_cold, while it holds near 27 C at every corner. So each deck finds its working point near 27 C and carries it to the corner's temperature with a DC temperature sweep in steps of 5 C, as the first schematic's decks did from -41 C. The nodesets are the top-level nodes (mirror gate, cascode gate, VH and the drivers' gates relative to the supply) and the self-heating node of every HBT at 0 K. Without the latter the kit model's temperature limiter got NaN in the first Newton step at 120 C and 1.32 V, and gmin and source stepping then failed too. xschem/thermal_nodesets.tcl writes those from the netlist into a code block of each testbench, because signoff drops a deck's own include lines. The AC analysis of the psrr bench cannot start from a sweep, so it uses ngspice's transient operating point, and the deck prints how far that point lies from the sweep's end point (Line regulation and PSRR).
+Newton's method from nodesets fails at 120 C, and at -40 C for some codes at slow_cold, while it holds near 27 C at every corner. So each deck finds its working point near 27 C and carries it to the corner's temperature with a DC temperature sweep in steps of 10 C. The decks stepped by 5 C until CI came to 60 minutes on two cores. With 10 C steps the spread, supply and psrr figures at slow_cold and fast_hot were the same to the printed digits as with 5 C (`signoff sim signoff/bandgap.toml BENCH --corner CORNER`, 40 samples for the spread, 26 December 2026), and the line figures moved by at most 0.002 mV/V, which is 0.5 uV of VREF over the supply range and lies within the solver's tolerance. The fast_hot line run took 245 s instead of 516 s. The nodesets are the top-level nodes (mirror gate, cascode gate, VH and the drivers' gates relative to the supply) and the self-heating node of every HBT at 0 K. Without the latter the kit model's temperature limiter got NaN in the first Newton step at 120 C and 1.32 V, and gmin and source stepping then failed too. xschem/thermal_nodesets.tcl writes those from the netlist into a code block of each testbench, because signoff drops a deck's own include lines. The AC analysis of the psrr bench cannot start from a sweep, so it uses ngspice's transient operating point, and the deck prints how far that point lies from the sweep's end point (Line regulation and PSRR).
 
 | bench | figure | what the deck does |
 |---|---|---|
