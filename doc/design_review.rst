@@ -213,7 +213,7 @@ The review of the cascoded mirror and the trim gates found five cases, each chec
      - Two cores for 60 minutes give 120 CPU-minutes, and a bench budget of 100 leaves about 10 minutes for install, build, tests, DRC, LVS and extraction.
      - CI
      - Every stage is timed on two cores, and the benches are held to what is left with 20 % margin.
-     - Not held. ``signoff run signoff/bandgap.toml`` took 103 CPU-minutes (6170 s user, 1083 s on six cores in the work tree) after the startup deck's runs were cut to 250 us and 1.2 ms; it took 119 before. The startup bench is 33 runs of about 100 s each, and its time steps cannot be raised: 100 ns on the 10 us ramp stopped one sample at slow_cold, and 500 ns on the 1 ms ramp stopped the nominal run there (pending ``nemap:review_l5_ci_time``).
+     - Held on the schematic, not yet timed after extraction. CI on a fresh clone of 8c1683c took 47 min 32 s on two cores: install and build 11 s, tests 50 s, ``make check-layout`` 17 s, ``signoff run signoff/primitives.toml`` 88 s, ``signoff run signoff/bandgap.toml`` 44 min 45 s (spec 2294 s, faults 391 s), and the bench runs of the bandgap's spec add up to 76 minutes, each run on one core, 49 of them in the startup bench. Before the decks' temperature sweeps went from 5 to 10 C steps, CI took 60 min 17 s (fresh clone of 4fc9b1f). In the work tree ``signoff run signoff/bandgap.toml`` took 103 CPU-minutes after the startup deck's runs were cut to 250 us and 1.2 ms, and 119 before. The startup bench is 33 runs of about 100 s each, and its time steps cannot be raised: 100 ns on the 10 us ramp stopped one sample at slow_cold, and 500 ns on the 1 ms ramp stopped the nominal run there (pending ``nemap:review_l5_ci_time``).
 
 
 The start-up and the amplifier's bias

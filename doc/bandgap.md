@@ -182,7 +182,7 @@ The input offset over 40 mismatch samples at tt was 0.210 mV sigma against the p
 
 The line, supply, spread, psrr and startup benches are xschem testbenches (xschem/tb_line.sch and the others), which `make netlists` turns into plain ngspice decks in build/spice. Each places the bandgap symbol as Xdut with 10 pF on VREF, a supply source, and the trim-code source of xschem/trim_code.sch, whose bits follow VDD as a trim register on the same supply would. Signoff supplies the models, corner, seed and cell. Two scripts read what the decks write and print the judged figures: benches/line_post.tcl (our line routine on each sweep) and benches/startup_post.tcl (our settling routine on both ramps).
 
-Newton's method from nodesets fails at 120 C, and at -40 C for some codes at slow_cold, while it holds near 27 C at every corner. So each deck finds its working point near 27 C and carries it to the corner's temperature with a DC temperature sweep in steps of 10 C. The decks stepped by 5 C until CI came to 60 minutes on two cores. With 10 C steps the spread, supply and psrr figures at slow_cold and fast_hot were the same to the printed digits as with 5 C (`signoff sim signoff/bandgap.toml BENCH --corner CORNER`, 40 samples for the spread, 26 December 2026), and the line figures moved by at most 0.002 mV/V, which is 0.5 uV of VREF over the supply range and lies within the solver's tolerance. The fast_hot line run took 245 s instead of 516 s. The nodesets are the top-level nodes (mirror gate, cascode gate, VH and the drivers' gates relative to the supply) and the self-heating node of every HBT at 0 K. Without the latter the kit model's temperature limiter got NaN in the first Newton step at 120 C and 1.32 V, and gmin and source stepping then failed too. xschem/thermal_nodesets.tcl writes those from the netlist into a code block of each testbench, because signoff drops a deck's own include lines. The AC analysis of the psrr bench cannot start from a sweep, so it uses ngspice's transient operating point, and the deck prints how far that point lies from the sweep's end point (Line regulation and PSRR).
+Newton's method from nodesets fails at 120 C, and at -40 C for some codes at slow_cold, while it holds near 27 C at every corner. So each deck finds its working point near 27 C and carries it to the corner's temperature with a DC temperature sweep in steps of 10 C. The decks stepped by 5 C until CI took 60 min 17 s on two cores (fresh clone of 4fc9b1f), and with 10 C steps it took 47 min 32 s (fresh clone of 8c1683c), where the line bench's fast_hot run took 245 s instead of 516 s. The spread, supply, psrr and startup figures at slow_cold and fast_hot were the same to the printed digits with either step (`signoff sim signoff/bandgap.toml BENCH --corner CORNER`, all samples, 26 December 2026), and the line figures moved by at most 0.002 mV/V, which is 0.5 uV of VREF over the supply range, within the solver's tolerance. The nodesets are the top-level nodes (mirror gate, cascode gate, VH and the drivers' gates relative to the supply) and the self-heating node of every HBT at 0 K. Without the latter the kit model's temperature limiter got NaN in the first Newton step at 120 C and 1.32 V, and gmin and source stepping then failed too. xschem/thermal_nodesets.tcl writes those from the netlist into a code block of each testbench, because signoff drops a deck's own include lines. The AC analysis of the psrr bench cannot start from a sweep, so it uses ngspice's transient operating point, and the deck prints how far that point lies from the sweep's end point (Line regulation and PSRR).
 
 | bench | figure | what the deck does |
 |---|---|---|
@@ -196,13 +196,13 @@ The settling time is the last entry into 1 % of the target that holds to the end
 
 ### Every row on the schematic
 
-From `signoff run signoff/bandgap.toml` on the schematic on 26 December 2026, in the work tree. The margin is the distance to the specification's limit, negative where the row misses. The layout is not drawn, so no row is judged after extraction yet.
+From `signoff run signoff/bandgap.toml` on the schematic, in the CI run of 26 December 2026 on a fresh clone of 8c1683c. The figures are those of the earlier run in the work tree, except line regulation at slow_cold and fast_hot, which moved by up to 0.002 mV/V when the decks' temperature sweeps went to 10 C steps. The margin is the distance to the specification's limit, negative where the row misses. The layout is not drawn, so no row is judged after extraction yet.
 
 | row | limit | tt | slow_cold | fast_hot | least margin |
 |---|---|---|---|---|---|
 | tc_trimmed (ppm/C) | at most 20 | 2.83 | 3.52 | 1.58 | 16.48 |
 | tc_trimmed_stretch (ppm/C, stretch) | at most 5 | 2.83 | 3.52 | 1.58 | 1.48 |
-| line_regulation (mV/V, worst of four R2 codes) | at most 2 | 0.383 | 0.760 | 0.405 | 1.240 |
+| line_regulation (mV/V, worst of four R2 codes) | at most 2 | 0.383 | 0.759 | 0.407 | 1.241 |
 | supply_current (uA, at 1.2 V) | at most 15 | 12.73 | 11.66 | 13.99 | 1.01 |
 | untrimmed_spread (sigma/mean, %, 40 samples) | at most 0.833 | 0.654 | 0.609 | 0.751 | 0.082 |
 | psrr (dB at 1 kHz) | at most -40 | -71.50 | -74.78 | -43.65 | 3.65 |
@@ -224,10 +224,10 @@ Line regulation holds 2 mV/V at every corner and code, with the worst at 0.76 mV
 
 | R2 code | tt (mV/V) | slow_cold (mV/V) | fast_hot (mV/V) |
 |---|---|---|---|
-| 0 | 0.300 | 0.176 | 0.405 |
-| 511 | 0.383 | 0.760 | 0.318 |
-| 512 | 0.307 | 0.206 | 0.397 |
-| 1023 | 0.344 | 0.426 | 0.275 |
+| 0 | 0.300 | 0.178 | 0.407 |
+| 511 | 0.383 | 0.759 | 0.317 |
+| 512 | 0.307 | 0.206 | 0.396 |
+| 1023 | 0.344 | 0.426 | 0.276 |
 
 The cascoded mirror before the start-up was redrawn gave 0.21 to 0.49 mV/V at the same points, and the first schematic 5.20 to 67.03 mV/V. The rise at slow_cold and code 511 has not been taken apart.
 
