@@ -7,8 +7,8 @@ namespace eval nemap::layout_check {
     variable grid_nm 5
 
     # Tap contacts along a ring may be at most this far apart, edge to edge. The
-    # rows that Magic writes leave 0.31 um, and 0.385 um at a ring's corner; one
-    # missing cut leaves at least 0.52 um.
+    # rows that Magic writes leave at most 0.385 um (at a corner of
+    # npn_1to8_1x1's ring), and one missing cut leaves at least 0.52 um.
     variable contact_gap_nm 450
 
     # tap diffusion of each kind of ring, as Magic's "tech layers" names it
@@ -524,8 +524,9 @@ proc nemap::layout_check::holds {own ys x y columnVar} {
 # --- rings
 
 # rects: layer -> rectangles, with layers named as "tech layers" names them;
-# layers: kind -> {taps CONTACT-LAYERS... } as from tap_layers; points: device
-# positions. Returns one dict for each ring and each open tap shape around a device.
+# layers: ring kind -> dict of its taps, contacts and metal layers; points:
+# device positions. Returns one dict for each ring and each open tap shape
+# around a device.
 proc nemap::layout_check::rings {rects layers points nm_per_unit} {
     variable contact_gap_nm
     set grow [expr {int(round($contact_gap_nm / 2.0 / $nm_per_unit))}]
