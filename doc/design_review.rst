@@ -103,7 +103,7 @@ A review of the first signed-off arrays found two cases, each with a locked row.
      - The npn arrays exist for matching, but their configuration ran no mismatch. A 40-sample run of the npn bench gave 0.87 % sigma of delta-Vbe for the reference array at tt, a share of the spread budget that nothing held.
      - blocks untrimmed_spread
      - Row npn_dvbe_mismatch: delta-Vbe of the reference array at 1 uA a side over 20 fixed-seed samples at each corner, at most 2 % sigma/mean.
-     - The npn_match bench in ``signoff run signoff/primitives.toml`` gives 0.882 % at tt, 0.882 % at slow_cold and 0.878 % at fast_hot (Primitive cells, section Mismatch of the reference array).
+     - The npn_match bench in ``signoff run signoff/primitives.toml`` (work tree and CI on a fresh clone of 2b7ea74, 26 December 2026) gives 0.882 % at tt, 0.882 % at slow_cold and 0.878 % at fast_hot (Primitive cells, section Mismatch of the reference array).
    * - A2
      - The resistor arrays had no row, so a strap in series with one group, or a mismatch larger than the kit's figure, would have passed.
      - blocks tc_trimmed

@@ -256,6 +256,10 @@ test ext_unknown_line {
     set path [write_file unknown.ext "scale 1000 1 0.5\nwhatever 1 2 3\n"]
     expect_error {nemap::layout_check::read_ext $path} "cannot parse"
 }
+test ext_garbled_port {
+    set path [write_file port.ext "scale 1000 1 0.5\nport \"Q1\" 1 6230 2624\n"]
+    expect_error {nemap::layout_check::read_ext $path} "cannot parse"
+}
 test ext_no_scale {
     set path [write_file noscale.ext "tech ihp-sg13g2\n"]
     expect_error {nemap::layout_check::read_ext $path} "no scale"

@@ -159,6 +159,10 @@ proc nemap::layout_check::read_ext {path} {
             }
             port {
                 lassign $line - name - x1 y1 x2 y2
+                if {[llength $line] != 8 || ![string is integer -strict $x1]
+                        || ![string is integer -strict $y2]} {
+                    fail "$path line $number: cannot parse '$line'"
+                }
                 dict set ports $name [list $x1 $y1 $x2 $y2]
             }
             device {
@@ -681,14 +685,14 @@ proc nemap::layout_check::groups {devices} {
         if {![dict exists $groups $key]} {
             dict set groups $key [dict create kind $kind name $name count 0 sx 0 sy 0]
         }
+        set group [dict get $groups $key]
         foreach member $members {
             set device [lindex $devices $member]
-            dict with groups $key {
-                incr count
-                incr sx [dict get $device x]
-                incr sy [dict get $device y]
-            }
+            dict incr group count
+            dict incr group sx [dict get $device x]
+            dict incr group sy [dict get $device y]
         }
+        dict set groups $key $group
     }
     dict values $groups
 }

@@ -3,13 +3,13 @@
 
 proc tap_layers {} {
     set layers [dict create]
+    set metal [lsort -unique [tech layers *metal1]]
     foreach {kind patterns} $nemap::layout_check::tap_patterns {
         set taps {}
         foreach pattern $patterns {
             lappend taps {*}[tech layers $pattern]
         }
         set taps [lsort -unique $taps]
-        set metal [lsort -unique [tech layers *metal1]]
         set contacts {}
         foreach layer $taps {
             if {$layer in $metal} {

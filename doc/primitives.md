@@ -71,7 +71,7 @@ The layout check reads a built GDS, never the generator's description, so a dama
 
 Magic reads the GDS, flattens the cell and extracts it, and the check reads the flattened cell and the extraction. It prints one figure line and one verdict line, and exits 1 unless the cell passes. A missing or cut-off GDS, a GDS without the cell, a cell with no ring, no label or no matched group, a line of Magic's files that the check cannot parse, and a non-Manhattan shape on a tap or Metal1 layer all fail with a message.
 
-Rings are found from the tap diffusion alone (p+ taps, and n+ taps for n-well rings, with their contacts). The check splits it into connected pieces, where two shapes join only along an edge, never at a corner, and counts the holes of each piece. A piece with a hole is a ring, and over its whole loop the Metal1 must be closed as well, and the contacts must have no gap of more than 0.45 um edge to edge. The rows of cuts that Magic writes leave at most 0.385 um (the corner of npn_1to8_1x1's ring), and one missing cut leaves at least 0.52 um. A tap piece with no hole whose box holds a device is a ring with a gap. One closed ring must hold every device, which means that each device has that ring to its left, right, top and bottom.
+Rings are found from the tap diffusion alone (p+ taps, and n+ taps for n-well rings, with their contacts). The check splits it into connected pieces, where two shapes join only along an edge, never at a corner, and counts the holes of each piece. A piece with a hole is a ring, and over its whole loop the Metal1 must be closed as well, and the contacts must have no gap of more than 0.45 um edge to edge. The rows of cuts that Magic writes leave at most 0.385 um, at a corner of npn_1to8_1x1's ring (the check, run on the four built cells on 26 December 2026 with this limit set to 380 nm, failed that ring, and with 390 nm passed every ring), and one missing cut leaves at least 0.52 um by the kit's cut size and spacing. A tap piece with no hole whose box holds a device is a ring with a gap. One closed ring must hold every device, which means that each device has that ring to its left, right, top and bottom.
 
 Matched groups come from the extraction. Devices of one model and size whose terminals reach the same labelled nets form a group, so the Q1 units, the Q2 units and the dummies tied to VSS are three groups. A terminal on an unlabelled net of its own counts as open (Magic finds the npn13G2's emitter so), and devices that share an unlabelled net, such as the segments of a resistor string, count as one string. The centroid of a group is the mean of its device positions, where Magic places each device at the lower left corner of its first tile. For an npn13G2 that is the corner of the base region, 1.015 um left of and 2.470 um below the emitter's centre. Every unit of a group has the same offset, so the differences between groups do not depend on it. Groups of one kind are compared in pairs, in whole grid steps, and a difference of more than one step (5 nm) in x or in y fails.
 
@@ -95,4 +95,4 @@ Neither fault breaks a rule or the netlist, because the other three sides still 
 
 The tests of the check (tests/test_layout_check.tcl) draw a 1:8 tile in Magic and cut its ring by 5 nm, which fails, and move the Q1 unit or the eight Q2 units by one and by two grid steps in x and in y, where one step passes and two fail. They also run the check on made-up shapes (contacts 450 nm apart pass and 455 nm fail, a ring along an L that holds a point in its hole but not one in its notch, pairs of groups in both orders) and on a missing GDS, a cut-off GDS, a cell without labels and garbled records.
 
-Two limits of the check are known. A device's position is a corner of its first tile, so two units of one kind drawn mirrored would differ by the tile's size, which no generator does yet. The ring test reads tap diffusion, so a ring drawn only in Metal1 is not a ring.
+Two limits of the check are known. A device's position is a corner of its first tile, so two units of one kind drawn mirrored would differ by the tile's size, which no generator does yet (pending `nemap:layout_check_mirrored`). The ring test reads tap diffusion, so a ring drawn only in Metal1 is not a ring.
