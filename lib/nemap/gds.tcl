@@ -148,3 +148,63 @@ proc nemap::gds::read {path} {
 proc nemap::gds::nm_per_unit {library} {
     expr {[dict get $library meter] * 1e9}
 }
+
+# One GDSII record: type, data type and body
+proc nemap::gds::record {type datatype body} {
+    set length [expr {4 + [string length $body]}]
+    if {$length % 2} {
+        error "nemap: a GDS record of odd length"
+    }
+    return "[binary format Scc $length $type $datatype]$body"
+}
+
+# Boxes (layer datatype x1 y1 x2 y2, in nm) added to one structure of a GDS
+# file, for the layers that Magic does not write.
+proc nemap::gds::add_boxes {path structure boxes} {
+    set library [read $path]
+    set per_nm [expr {1.0 / [nm_per_unit $library]}]
+    set fh [open $path rb]
+    set data [::read $fh]
+    close $fh
+
+    set elements ""
+    foreach box $boxes {
+        lassign $box layer datatype x1 y1 x2 y2
+        set xy {}
+        foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+            set units [expr {$x * $per_nm}]
+            set whole [expr {round($units)}]
+            if {abs($units - $whole) > 1e-6} {
+                error "nemap: $x nm is not a whole number of the database units of $path"
+            }
+            lappend xy $whole [expr {round($y * $per_nm)}]
+        }
+        append elements [record 8 0 ""] [record 13 2 [binary format S $layer]] \
+            [record 14 2 [binary format S $datatype]] [record 16 3 [binary format I* $xy]] \
+            [record 17 0 ""]
+    }
+
+    # the ENDSTR of the named structure
+    set at 0
+    set size [string length $data]
+    set current ""
+    set end ""
+    while {$at < $size} {
+        binary scan $data @${at}Sucu length type
+        if {$type == 6} {
+            set current [string trimright [string range $data [expr {$at + 4}] [expr {$at + $length - 1}]] \0]
+        } elseif {$type == 7 && $current eq $structure} {
+            set end $at
+            break
+        } elseif {$type == 4} {
+            break
+        }
+        incr at $length
+    }
+    if {$end eq ""} {
+        error "nemap: $path has no structure $structure"
+    }
+    set fh [open $path wb]
+    puts -nonewline $fh "[string range $data 0 [expr {$end - 1}]]$elements[string range $data $end end]"
+    close $fh
+}

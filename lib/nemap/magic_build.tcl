@@ -10,7 +10,9 @@ if {[catch {
     drc off
     nemap::draw::read_kit_cells $paths
     nemap::draw::cell $desc
-    nemap::draw::write_gds $cell [file join $env(NEMAP_OUT) $cell.gds]
+    set gds [file join $env(NEMAP_OUT) $cell.gds]
+    nemap::draw::write_gds $cell $gds
+    nemap::draw::add_gds_boxes $desc $gds
     nemap::netlist::write $desc [file join $env(NEMAP_OUT) $cell.spice]
 } message]} {
     puts stderr "nemap: build failed: $message"

@@ -90,6 +90,18 @@ proc nemap::um {nm} {
     format %.3fum [expr {$nm / 1000.0}]
 }
 
+# nm as a plain number of um, as the kit's procedures and netlists take it
+proc nemap::um_plain {nm} {
+    if {![on_grid $nm]} {
+        error "nemap: size $nm nm is off the 5 nm grid"
+    }
+    if {$nm == 0} {
+        return 0
+    }
+    set text [format %.3f [expr {$nm / 1000.0}]]
+    string trimright [string trimright $text 0] .
+}
+
 # description: one dict that both views are written from
 proc nemap::description {cell ports} {
     dict create cell $cell ports $ports devices {} shapes {} labels {}
@@ -147,7 +159,7 @@ proc nemap::bbox {desc} {
     list $left $bottom $right $top
 }
 
-foreach part {case netlist npn_array guard_ring draw gds layout_check} {
+foreach part {case netlist npn_array resistor_array guard_ring draw gds layout_check} {
     source [file join $nemap::home $part.tcl]
 }
 unset part
