@@ -72,9 +72,10 @@ signoff: all
 	done; \
 	exit $$status
 
-# the bench deck is generated and committed
+# the bench decks are generated and committed
 benches:
 	tclsh benches/npn_bench.tcl > benches/npn.sp
+	tclsh benches/res_bench.tcl > benches/res.sp
 
 # so are the ladders' and their drivers' schematics and symbols, and the testbenches' trim code
 ladders:
