@@ -17,7 +17,7 @@ The reference's schematic is in xschem/ (bandgap.sch, its symbol, the two trim l
 | `tclsh benches/psrr_tone.tcl` | PSRR at 1 kHz at tt from a 10 mV sine on VDD, against the AC figure | see Bandgap reference, section Line regulation and PSRR |
 | `python3 benches/vref_plot.py` | doc/vref_trimmed.png from the tc bench's runs in build/signoff/bandgap | needs matplotlib |
 
-The library so far holds the npn13G2 array generator (1:8 common-centroid tiles of 3x3, or a plain array, each in a ring of dummy units), the ptap guard ring generator and the layout check, which reads a built GDS in Magic and fails a cell whose guard ring is open or whose matched groups have centroids more than one grid step apart. The document Primitive cells describes the arrays, the check and their figures. Three further packages serve the benches and need neither Magic nor the kit: `nemap::measure` (box TC, line regulation, trim decoder, settling time, the coherent single-tone reader and the reader for ngspice tables), `nemap::trim` (the search for the two trim codes) and `nemap::bench` (netlist edits, nodesets and the ngspice job pool that the benches share). The document Measurement routines and the trim search describes them.
+The library so far holds the npn13G2 array generator (1:8 common-centroid tiles of 3x3, or a plain array, each in a ring of dummy units), the resistor array generator (rppd or rsil segments in one row, each group a series string, with end dummies), the ptap guard ring generator and the layout check, which reads a built GDS in Magic and fails a cell whose guard ring is open or whose matched groups have centroids more than one grid step apart. The document Primitive cells describes the arrays, the check and their figures. The decks of the npn and res benches are written from the cases by benches/npn_bench.tcl and benches/res_bench.tcl (`make benches`). Three further packages serve the benches and need neither Magic nor the kit: `nemap::measure` (box TC, line regulation, trim decoder, settling time, the coherent single-tone reader and the reader for ngspice tables), `nemap::trim` (the search for the two trim codes) and `nemap::bench` (netlist edits, nodesets and the ngspice job pool that the benches share). The document Measurement routines and the trim search describes them.
 
 ## Use
 
