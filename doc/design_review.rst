@@ -108,7 +108,7 @@ A review of the first signed-off arrays found two cases, each with a locked row.
      - The resistor arrays had no row, so a strap in series with one group, or a mismatch larger than the kit's figure, would have passed.
      - blocks tc_trimmed
      - Rows res_ratio_error (each extracted array's group ratio against kit devices, 0.2 %) and res_ratio_mismatch (the R2a to R2b ratio over 20 samples, 0.2 % sigma/mean).
-     - The res bench (all five resistor cases, 1 uA a string, against kit strings in the same deck) gives at most 0.0085 % ratio error at the three corners, because every link between segments has the same stubs, vias and contacts. The res_match bench gives 0.102 % sigma/mean at each corner over 20 samples, against 0.113 % from the kit's mismatch model by hand (``signoff run signoff/primitives.toml``, work tree, 26 December 2026; Primitive cells, section Resistor arrays).
+     - The res bench (1 uA a string, against kit strings in the same deck) gives at most 0.0085 % ratio error at the three corners on the four resistor cases that have two strings, because every link between segments has the same stubs, vias and contacts. The res_match bench gives 0.102 % sigma/mean at each corner over 20 samples, against 0.113 % from the kit's mismatch model by hand (``signoff run signoff/primitives.toml``, work tree, 26 December 2026; Primitive cells, section Resistor arrays).
 
 The schematic's findings
 ------------------------

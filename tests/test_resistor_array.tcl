@@ -112,6 +112,13 @@ test reads_leading_zeros_as_decimal {
 test refuses_dummies_past_limit {
     refused dummies [case_text {dummies {1 9}}] "from 0 to 8"
 }
+test accepts_dummies_at_limit {
+    set desc [describe {dummies {8 0}}]
+    expect {[llength [dict get $desc devices]] == 12} "[llength [dict get $desc devices]] devices"
+}
+test refuses_segments_past_limit {
+    refused many [case_text {segments {401 401} order AB}] "group A needs 1 to 400 segments"
+}
 
 # order words with counts repeat, and a short order repeats whole
 test order_counts_and_repeats {

@@ -123,7 +123,7 @@ A link between two segments extracts as 49.06 to 49.09 ohm in res_small_pair (`s
 
 In an rppd group the straps add 0.13 to 0.39 % and cancel in the ratios. On rsil they add 4.8 % at tt (6.0 % at slow_cold and 3.6 % at fast_hot), because an rsil segment of 48 um is only 664 ohm. In the R4 pair that raises each R4 by 0.4 % and its rsil share from 5.8 to 6.0 % of the string, which the tc bench will see once the reference runs on the extracted layout.
 
-The kit strings at tt agree with the model by hand (260 ohm a square over w + 12 nm and 70 ohm a head for rppd, 7 ohm a square over w + 20 nm and 9 ohm a head for rsil) within 0.01 % for rppd, and the test holds every group to 2 %.
+The kit strings at tt agree with the model by hand (260 ohm a square over w + 12 nm and 70 ohm a head for rppd, 7 ohm a square over w + 20 nm and 9 ohm a head for rsil) within 0.01 % for every group of rppd and of rsil, and the test holds every group to 2 %.
 
 ### Mismatch of the R2 pair
 
@@ -139,7 +139,7 @@ The kit draws every rppd instance's sheet resistance with 1.5 % sigma over the s
 
 ### The spacing fault
 
-The requirements ask that an rppd spacing cut fails DRC. The patch tests/faults/rppd_spacing_cut.patch moves the R2 array's segments from the row's centre on by 0.15 um to the left, so two neighbouring bodies are 0.15 um apart, inside the merged style. In `signoff run signoff/primitives.toml` (work tree, 26 December 2026) the kit's DRC reported Gat.b (GatPoly space 0.18 um) twice, at the two heads, and no other rule, and LVS passed the same copy. The entry in signoff/primitives.toml asks for drc:res_r2_pair/Gat.b, so the fault counts only if that rule fires.
+The requirements ask that an rppd spacing cut fails DRC. The patch tests/faults/rppd_spacing_cut.patch moves the R2 array's segments from the row's centre on by 0.15 um to the left, so two neighbouring bodies are 0.15 um apart, inside the merged style. On that patched copy, with drc and lvs run on res_r2_pair alone (26 December 2026), the kit's DRC reported Gat.b (GatPoly space 0.18 um) twice, on the poly of the two heads at y = -20.63 and 20.63 um, and no other rule, and LVS passed. The entry in signoff/primitives.toml asks for drc:res_r2_pair/Gat.b, so the fault counts only if that rule fires, and `signoff run signoff/primitives.toml` (work tree, 26 December 2026) reports it caught.
 
 A cut into the legal window from 0.18 to 0.36 um would pass the deck. The separate style was built once on a copy of the generator with that variable changed, outside CI (signoff run with drc and lvs on res_r2_pair, res_r4_pair and res_rsil_single, 26 December 2026). It was clean, with the R2 pair at 4355 um2 against 2786 um2 merged. Cut to 0.60 um there, the deck reported EXTB.b only. Sal.b did not fire, because Magic's GDS output closes SalBlock gaps below 0.42 um itself, so a fault for that style has to name EXTB.b.
 
