@@ -42,20 +42,7 @@ foreach path $cases {
 
     set strings [dict get $params strings]
 
-    # group ends: first and last net of each group's devices
-    set ends [dict create]
-    foreach device [dict get $desc devices] {
-        set name [dict get $device name]
-        if {![regexp {^XR([A-Z])_} $name -> group]} {
-            continue
-        }
-        lassign [dict get $device pins] from to
-        if {![dict exists $ends $group]} {
-            dict set ends $group [list $from $to]
-        } else {
-            dict set ends $group [list [lindex [dict get $ends $group] 0] $to]
-        }
-    }
+    set ends [nemap::resistor_array::ends $strings]
 
     # string ends on ground, the other ports named after the port
     set ground {}
@@ -74,23 +61,16 @@ foreach path $cases {
 
     # kit strings, one instance a segment
     foreach device [dict get $desc devices] {
-        set name [dict get $device name]
-        if {![regexp {^XR([A-Z])_} $name -> group]} {
+        if {[dict get $device place role] eq "dummy"} {
             continue
         }
         set pins {}
         foreach net [lrange [dict get $device pins] 0 1] {
-            if {$net in $ground} {
-                lappend pins 0
-            } else {
-                lappend pins ${k}_[string tolower $net]
-            }
+            lappend pins [expr {$net in $ground ? "0" : "${k}_[string tolower $net]"}]
         }
-        set params_text {}
-        dict for {key value} [dict get $device params] {
-            lappend params_text $key=$value
-        }
-        puts "X${k}_[string range $name 1 end] [join $pins] 0 [dict get $device model] [join $params_text]"
+        dict set device name X${k}_[string range [dict get $device name] 1 end]
+        dict set device pins [concat $pins 0]
+        puts [nemap::netlist::device_line $device]
     }
     foreach chain $strings {
         set top [string tolower [lindex [dict get $ends [lindex $chain 0]] 0]]

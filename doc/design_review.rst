@@ -41,7 +41,7 @@ The plan of the reference was reviewed before design work, by reading and arithm
      - Separate rppd bodies are legal from 0.18 to 0.36 um and from 0.82 um up, so a cut from 0.82 to 0.30 um passes the deck.
      - the spacing fault
      - The resistor array picks its marker style in one place, and the fault cuts to 0.60 um (separate markers, Sal.b and EXTB.b) or 0.15 um (shared markers, Gat.b).
-     - The resistor array generator keeps its rppd bodies 0.30 um apart, where the markers merge, and that spacing is one variable. The fault (tests/faults/rppd_spacing_cut.patch) cuts two neighbouring bodies of the R2 array to 0.15 um, and its entry asks for drc:res_r2_pair/Gat.b. In ``signoff run signoff/primitives.toml`` (work tree, 26 December 2026) the kit's DRC reported Gat.b at both heads and no other rule, so the fault is caught. On a copy built with separate markers, outside CI, a cut to 0.60 um fired EXTB.b only, because Magic's output closes SalBlock gaps below 0.42 um itself (Primitive cells, section The spacing fault).
+     - The resistor array generator keeps its rppd bodies 0.30 um apart, where the markers merge, and that spacing is one variable. The fault (tests/faults/rppd_spacing_cut.patch) cuts two neighbouring bodies of the R2 array to 0.15 um, and its entry asks for drc:res_r2_pair/Gat.b. On the patched copy, with drc and lvs run on res_r2_pair alone (26 December 2026), the kit's DRC reported Gat.b at both heads and no other rule, and ``signoff run signoff/primitives.toml`` (work tree, 26 December 2026) reports the fault caught. On a copy built with separate markers, outside CI, a cut to 0.60 um fired EXTB.b only, because Magic's output closes SalBlock gaps below 0.42 um itself (Primitive cells, section The spacing fault).
    * - F7
      - The kit's Magic nmos procedure left a terminal's Metal2 below 0.144 um2 and failed M2.d.
      - every MOS cell fails drc

@@ -6,38 +6,6 @@ set root $harness::root
 set work [harness::folder npn_array]
 set build [file join $root lib nemap build.tcl]
 
-# run the build on a case in a fresh output folder; returns {status output folder}
-proc build_case {name text {environment {}}} {
-    global work build
-    set folder [file join $work $name]
-    file mkdir $folder
-    set case [file join $folder [lindex [regexp -inline {cell\s+(\S+)} $text] 1].case]
-    if {$text ne ""} {
-        set fh [open $case w]
-        puts -nonewline $fh $text
-        close $fh
-    } else {
-        set case [file join $folder absent.case]
-    }
-    set out [file join $folder out]
-    set options [lsearch -all -inline $environment -*]
-    set names [lsearch -all -inline -not $environment -*]
-    set command [list env {*}$options PDK=ihp-sg13g2 {*}$names tclsh $build $case $out]
-    set status [catch {exec {*}$command 2>@1} output options]
-    if {$status} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
-    }
-    list $status $output $out
-}
-
-proc refused {name text pattern {environment {}}} {
-    lassign [build_case $name $text $environment] status output out
-    expect {$status != 0} "the build passed: $output"
-    expect {[string match -nocase *$pattern* $output]} "message '$output' lacks '$pattern'"
-    expect {![file exists $out]} "the refused build wrote $out"
-}
-
 proc case_text {pattern size {cell bad_case}} {
     set key [expr {$pattern eq "plain" ? "units" : "tiles"}]
     return "generator npn_array\ncell $cell\npattern $pattern\n$key $size\n"

@@ -5,28 +5,6 @@ source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 set root $harness::root
 set work [harness::folder resistor_array]
-set build [file join $root lib nemap build.tcl]
-
-# run the build on a case in a fresh output folder; returns {status output folder}
-proc build_case {name text} {
-    global work build
-    set folder [file join $work $name]
-    file mkdir $folder
-    set case [file join $folder [lindex [regexp -inline {cell\s+(\S+)} $text] 1].case]
-    set fh [open $case w]
-    puts -nonewline $fh $text
-    close $fh
-    set out [file join $folder out]
-    set status [catch {exec env PDK=ihp-sg13g2 tclsh $build $case $out 2>@1} output]
-    list $status $output $out
-}
-
-proc refused {name text pattern} {
-    lassign [build_case $name $text] status output out
-    expect {$status != 0} "the build passed: $output"
-    expect {[string match -nocase *$pattern* $output]} "message '$output' lacks '$pattern'"
-    expect {![file exists $out]} "the refused build wrote $out"
-}
 
 # a case with one line changed or added
 proc case_text {changes {cell bad_case}} {
@@ -47,13 +25,12 @@ proc case_text {changes {cell bad_case}} {
 }
 
 proc describe {changes} {
-    set case [dict create]
-    foreach line [split [string trim [case_text $changes described]] \n] {
-        dict set case [lindex $line 0] [lrange $line 1 end]
-    }
-    set params [nemap::resistor_array::check $case]
-    dict set params cell described
-    nemap::resistor_array::describe $params
+    global work
+    set path [file join $work described.case]
+    set fh [open $path w]
+    puts -nonewline $fh [case_text $changes described]
+    close $fh
+    nemap::resistor_array::describe [nemap::case::read $path]
 }
 
 # refusals, each before a file is written
@@ -230,6 +207,18 @@ test gds_boxes_need_the_structure {
     set path [file join $work small built_copy.gds]
     file copy -force [file join $work small out gds small_built.gds] $path
     expect_error {nemap::gds::add_boxes $path no_such_cell {{111 0 0 0 10 10}}} "has no structure no_such_cell"
+}
+
+test gds_boxes_refuse_a_cut_file {
+    set source [file join $work small out gds small_built.gds]
+    set path [file join $work small built_cut.gds]
+    set fh [open $source rb]
+    set data [read $fh]
+    close $fh
+    set fh [open $path wb]
+    puts -nonewline $fh [string range $data 0 end-40]
+    close $fh
+    expect_error {nemap::gds::add_boxes $path small_built {{111 0 0 0 10 10}}} "cut off"
 }
 
 # An order that is not symmetric fails the layout check. By hand, AABB puts

@@ -159,51 +159,62 @@ proc nemap::gds::record {type datatype body} {
 }
 
 # Boxes (layer datatype x1 y1 x2 y2, in nm) added to one structure of a GDS
-# file, for the layers that Magic does not write.
+# file, for the layers that Magic does not write. The file is split with the
+# reader's checks, so a garbled record fails here too.
 proc nemap::gds::add_boxes {path structure boxes} {
-    set library [read $path]
-    set per_nm [expr {1.0 / [nm_per_unit $library]}]
+    if {![file isfile $path] || ![file readable $path]} {
+        error "nemap: GDS file $path is missing"
+    }
     set fh [open $path rb]
     set data [::read $fh]
     close $fh
+
+    # the units, and the offset of the named structure's ENDSTR
+    set at 0
+    set current ""
+    set end ""
+    set per_nm ""
+    foreach {name datatype body} [records $data $path] {
+        switch -- $name {
+            UNITS {
+                set per_nm [expr {1.0 / ([real8 [string range $body 8 15]] * 1e9)}]
+            }
+            STRNAME {
+                set current [string trimright $body \0]
+            }
+            ENDSTR {
+                if {$current eq $structure} {
+                    set end $at
+                    break
+                }
+            }
+        }
+        incr at [expr {4 + [string length $body]}]
+    }
+    if {$per_nm eq ""} {
+        error "nemap: $path has no UNITS record"
+    }
+    if {$end eq ""} {
+        error "nemap: $path has no structure $structure"
+    }
 
     set elements ""
     foreach box $boxes {
         lassign $box layer datatype x1 y1 x2 y2
         set xy {}
-        foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
-            set units [expr {$x * $per_nm}]
+        foreach v [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+            set units [expr {$v * $per_nm}]
             set whole [expr {round($units)}]
             if {abs($units - $whole) > 1e-6} {
-                error "nemap: $x nm is not a whole number of the database units of $path"
+                error "nemap: $v nm is not a whole number of the database units of $path"
             }
-            lappend xy $whole [expr {round($y * $per_nm)}]
+            lappend xy $whole
         }
         append elements [record 8 0 ""] [record 13 2 [binary format S $layer]] \
             [record 14 2 [binary format S $datatype]] [record 16 3 [binary format I* $xy]] \
             [record 17 0 ""]
     }
 
-    # the ENDSTR of the named structure
-    set at 0
-    set size [string length $data]
-    set current ""
-    set end ""
-    while {$at < $size} {
-        binary scan $data @${at}Sucu length type
-        if {$type == 6} {
-            set current [string trimright [string range $data [expr {$at + 4}] [expr {$at + $length - 1}]] \0]
-        } elseif {$type == 7 && $current eq $structure} {
-            set end $at
-            break
-        } elseif {$type == 4} {
-            break
-        }
-        incr at $length
-    }
-    if {$end eq ""} {
-        error "nemap: $path has no structure $structure"
-    }
     set fh [open $path wb]
     puts -nonewline $fh "[string range $data 0 [expr {$end - 1}]]$elements[string range $data $end end]"
     close $fh

@@ -224,6 +224,21 @@ proc nemap::resistor_array::head_y {segment side} {
     expr {$side eq "top" ? $y : -$y}
 }
 
+# The nets at each group's ends: a string's first group starts on G1, its last
+# ends on G2, and two joined groups meet on their joint (AC for series AC).
+proc nemap::resistor_array::ends {strings} {
+    set ends [dict create]
+    foreach chain $strings {
+        foreach group $chain before [concat {{}} [lrange $chain 0 end-1]] \
+                after [concat [lrange $chain 1 end] {{}}] {
+            set from [expr {$before eq "" ? "${group}1" : "$before$group"}]
+            set to [expr {$after eq "" ? "${group}2" : "$group$after"}]
+            dict set ends $group [list $from $to]
+        }
+    }
+    return $ends
+}
+
 proc nemap::resistor_array::describe {params} {
     variable kit
     variable markers
@@ -266,16 +281,47 @@ proc nemap::resistor_array::describe {params} {
     }
 
     # ports: each string's ends, with its joints between
+    set ends [ends [dict get $params strings]]
     set ports {}
     foreach chain [dict get $params strings] {
-        lappend ports [lindex $chain 0]1
-        foreach a [lrange $chain 0 end-1] b [lrange $chain 1 end] {
-            lappend ports $a$b
+        foreach group $chain {
+            lappend ports [lindex [dict get $ends $group] 0]
         }
-        lappend ports [lindex $chain end]2
+        lappend ports [lindex [dict get $ends [lindex $chain end]] 1]
     }
     lappend ports VSS
     set desc [nemap::description [dict get $params cell] $ports]
+
+    # Each string runs through its groups' segments in row order, head to head
+    # on alternate sides, from the bottom head of its first segment.
+    set roles [lmap segment $segments {dict get $segment role}]
+    set nets [dict create]
+    set links {}
+    set pins {}
+    foreach chain [dict get $params strings] {
+        set side bottom
+        set start [lsearch -exact $roles [lindex $chain 0]]
+        lappend pins [list [lindex [dict get $ends [lindex $chain 0]] 0] $start $side]
+        foreach group $chain next [concat [lrange $chain 1 end] {{}}] {
+            lassign [dict get $ends $group] node end
+            set members [lsearch -all -exact $roles $group]
+            set k 0
+            foreach a [lrange $members 0 end-1] b [lrange $members 1 end] {
+                set inner ${group}_[incr k]
+                dict set nets $a [list $node $inner]
+                set node $inner
+                set side [opposite $side]
+                lappend links [list $node $a $b $side]
+            }
+            dict set nets [lindex $members end] [list $node $end]
+            set side [opposite $side]
+            if {$next eq ""} {
+                lappend pins [list $end [lindex $members end] $side]
+            } else {
+                lappend links [list $end [lindex $members end] [lsearch -exact $roles $next] $side]
+            }
+        }
+    }
 
     # segments, each its own instance
     set dummy_count 0
@@ -293,45 +339,13 @@ proc nemap::resistor_array::describe {params} {
         set role [dict get $segment role]
         if {$role eq "dummy"} {
             set name XD_[incr dummy_count]
-            set pins {VSS VSS VSS}
+            set terminals {VSS VSS VSS}
         } else {
             set name XR${role}_[incr counted($role)]
-            set pins {}
+            set terminals [concat [dict get $nets $index] VSS]
         }
-        nemap::add_device desc $name $device $pins \
+        nemap::add_device desc $name $device $terminals \
             [dict create w [nemap::um_plain $w]u l [nemap::um_plain $l]u b 0] $place
-    }
-
-    # Each string runs through its groups' segments in row order, head to head
-    # on alternate sides, from the bottom head of its first segment.
-    set roles [lmap segment $segments {dict get $segment role}]
-    set links {}
-    set pins {}
-    foreach chain [dict get $params strings] {
-        set side bottom
-        set node [lindex $chain 0]1
-        lappend pins [list $node [lsearch -exact $roles [lindex $chain 0]] $side]
-        foreach group $chain next [concat [lrange $chain 1 end] {{}}] {
-            set members [lsearch -all -exact $roles $group]
-            set k 0
-            foreach a [lrange $members 0 end-1] b [lrange $members 1 end] {
-                set from $node
-                set node ${group}_[incr k]
-                device_pins desc $a $from $node
-                set side [opposite $side]
-                lappend links [list $node $a $b $side]
-            }
-            set side [opposite $side]
-            if {$next eq ""} {
-                set end ${group}2
-                lappend pins [list $end [lindex $members end] $side]
-            } else {
-                set end $group$next
-                lappend links [list $end [lindex $members end] [lsearch -exact $roles $next] $side]
-            }
-            device_pins desc [lindex $members end] $node $end
-            set node $end
-        }
     }
 
     set desc [straps $desc $segments $links $pins]
@@ -359,16 +373,6 @@ proc nemap::resistor_array::extblock {device w l} {
     set half_x [expr {$w / 2 + $extblock_margin}]
     set half_y [expr {$l / 2 + [dict get $limits poly] + $extblock_margin}]
     list [list {*}$extblock_layer -$half_x -$half_y $half_x $half_y]
-}
-
-# terminal nets of a segment: body end, other end, substrate
-proc nemap::resistor_array::device_pins {descVar index a b} {
-    upvar 1 $descVar desc
-    set devices [dict get $desc devices]
-    set device [lindex $devices $index]
-    dict set device pins [list $a $b VSS]
-    lset devices $index $device
-    dict set desc devices $devices
 }
 
 # Straps: every link runs from both heads on Metal1 stubs to a Metal2 track,
