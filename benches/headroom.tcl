@@ -21,7 +21,7 @@ namespace eval headroom_bench {
     # A name ending in [*] stands for every bit of that bus.
     variable devices {
         XMP1 XMC1 XMP2 XMC2 XMP3A XMC3A XMP3B XMC3B XMP4A XMC4A XMP4B XMC4B
-        XMP5 XMC5 XMP9 XMC9 XMPH XMPB XMP6 XMP7 XMN6 XMP8[*] XMN7[*]
+        XMP5 XMC5 XMP9 XMC9 XMPH XMPB XMP6 XMP7 XMN6 XMP8[*] XMN7[*] XMN8[*]
     }
     variable models {sg13_lv_pmos sg13_lv_nmos sg13_hv_pmos sg13_hv_nmos}
     variable limit_mv 50
@@ -117,7 +117,7 @@ proc headroom_bench::rename {lines devices} {
 # code's level.
 proc headroom_bench::nodesets {vdd code_r2 code_r4} {
     set values [list xdut.a 0.665 xdut.b 0.665 xdut.bq 0.623 xdut.c 0.697 \
-        xdut.nb 0.27 xdut.nbh 0.63 xdut.sg 0.28 xdut.st 0.026 xdut.tail 0.46 xdut.vh 0.843 vref 0.6]
+        xdut.nb 0.27 xdut.nbh 0.15 xdut.nbc 0.35 xdut.sg 0.28 xdut.st 0.026 xdut.tail 0.46 xdut.vh 0.843 vref 0.6]
     foreach {offset nodes} {0.17 {m1 m2 m3a m3b m4a m4b} 0.185 {m5 m9} 0.44 {pg pgf}
             0.36 {sc} 0.56 {vcg} 0.38 {x1 x2} 0 {stb}} {
         foreach node $nodes {

@@ -15,7 +15,9 @@ namespace eval loop_bench {
         ff_wcs     {mos mos_ff passive wcs vdd 1.32}
         ff_bcs_low {mos mos_ff passive bcs vdd 1.08}
     }
-    variable limits {amp_db 70 pm_deg 45}
+    variable limits {amp_db 70 pm_deg 45 line_uv 10}
+    variable supplies {1.08 1.32}
+    variable supply_step 0.04
     variable defaults {
         netlist build/spice/bandgap.spice folder build/loop
         corners {tt slow_cold fast_hot} temps {-40 27 120}
@@ -30,16 +32,16 @@ namespace eval loop_bench {
 
 # netlist
 
-# Breaks the loop at the amplifier's output: the drains of XMP8 and XMN7 and
-# the Miller branch move to pgo, and pg and pgo become ports. The Miller
-# branch ends on pg at XRz (series resistor from ccz) or, without one, at
+# Breaks the loop at the amplifier's output: the drains of XMP8 and of the
+# sink's cascode XMN8 and the Miller branch move to pgo, and pg and pgo
+# become ports. The Miller branch ends on pg at XRz (series resistor from ccz) or, without one, at
 # XCc. The options cc, rz and cd resize XCc, set the length of XRz (0.5 um
 # rppd, added after XCc when the netlist has none), and resize XCd (0
 # removes it); sizes are in um.
 proc loop_bench::open_loop {lines args} {
     set opts [nemap::bench::options {cc {} rz {} cd {}} $args]
     lassign [nemap::bench::block $lines] first last
-    set moved [dict create xmp8 0 xmn7 0 xcc 0 xrz 0 xcd 0 branch 0]
+    set moved [dict create xmp8 0 xmn8 0 xcc 0 xrz 0 xcd 0 branch 0]
     set result [lrange $lines 0 [expr {$first - 1}]]
     set words [regexp -all -inline {\S+} [lindex $lines $first]]
     set params [lsearch -glob $words *=*]
@@ -54,7 +56,7 @@ proc loop_bench::open_loop {lines args} {
         set line [lindex $lines $index]
         set words [regexp -all -inline {\S+} $line]
         set name [string tolower [lindex $words 0]]
-        if {[regexp {^xm(p8|n7)(\[\d+\])?$} $name]} {
+        if {[regexp {^xm(p8|n8)(\[\d+\])?$} $name]} {
             if {![string equal -nocase [lindex $words 1] pg]} {
                 error "loop: drain of [lindex $words 0] is '[lindex $words 1]', not pg"
             }
@@ -111,10 +113,10 @@ proc loop_bench::open_loop {lines args} {
     }
     lappend result {*}[lrange $lines $last end]
 
-    if {[dict get $moved xmp8] < 1 || [dict get $moved xmn7] < 1 || [dict get $moved xcc] != 1
+    if {[dict get $moved xmp8] < 1 || [dict get $moved xmn8] < 1 || [dict get $moved xcc] != 1
             || [dict get $moved branch] != 1} {
-        error "loop: expected XMP8, XMN7, one XCc and one Miller branch on pg, found\
-            [dict get $moved xmp8], [dict get $moved xmn7], [dict get $moved xcc] and [dict get $moved branch]"
+        error "loop: expected XMP8, XMN8, one XCc and one Miller branch on pg, found\
+            [dict get $moved xmp8], [dict get $moved xmn8], [dict get $moved xcc] and [dict get $moved branch]"
     }
     if {[dict get $opts cd] ne "" && [dict get $moved xcd] != 1} {
         error "loop: -cd given, but the netlist has [dict get $moved xcd] XCd"
@@ -253,19 +255,95 @@ proc loop_bench::start_values {path temp} {
     return $values
 }
 
-# writes the loop deck from the start sweep's last point
-proc loop_bench::prepare_loop {opts job} {
-    set corner [dict get $job corner]
-    set temp [dict get $job temp]
+# The supply's share of the loop's input error: the closed loop at the
+# point's temperature, swept from the corner's supply to each end of the
+# range in small steps. Both sweeps start from the start sweep's last point,
+# as the loop deck does; Newton from the bench's own nodesets at another
+# supply failed, and ngspice's transient fallback then ended in another
+# state. Above settle_above C Newton fails within the sweep as well, even in
+# 10 mV steps, so there each end is an operating point of its own, a
+# transient from the same nodesets.
+proc loop_bench::line_deck {corner temp opts values} {
+    variable corners
+    variable supplies
+    variable supply_step
+    set vdd [dict get $corners $corner vdd]
+    lassign $supplies low high
+    set control [list .control "set wr_singlescale" "set wr_vecnames" "set numdgt=12"]
+    if {$temp > $nemap::bench::settle_above} {
+        lappend control $nemap::bench::settle \
+            "alter vdd $high" op "wrdata line_up.txt v(vdd) v(xdut.a) v(xdut.b)" \
+            "alter vdd $low" op "wrdata line_down.txt v(vdd) v(xdut.a) v(xdut.b)"
+    } else {
+        lappend control \
+            "dc vdd $vdd $high $supply_step" "wrdata line_up.txt v(vdd) v(xdut.a) v(xdut.b)" \
+            "dc vdd $vdd $low -$supply_step" "wrdata line_down.txt v(vdd) v(xdut.a) v(xdut.b)"
+    }
+    lappend control .endc .end ""
+    join [list [circuit $corner $temp $opts $values] {*}$control] \n
+}
+
+# Change of a - b in uV from the lower supply to the upper one: the upper
+# end from the sweep up, the lower end from the sweep down. Both sweeps start
+# at the corner's supply, which may be one of the ends. The first column is
+# the sweep's scale, or the first vector of an operating point.
+proc loop_bench::read_line {up down} {
+    variable supplies
+    lassign $supplies low high
+    set ends {}
+    foreach path [list $down $up] supply [list $low $high] {
+        set table [nemap::measure::read_table $path -columns 4 -min_rows 1]
+        set names [dict get $table names]
+        if {[lrange $names 1 end] ne {v(vdd) v(xdut.a) v(xdut.b)}} {
+            error "loop: $path has columns '$names'"
+        }
+        lassign [lmap index {1 2 3} {nemap::measure::column $table $index}] vdds as bs
+        set found {}
+        foreach vdd $vdds a $as b $bs {
+            if {abs($vdd - $supply) < 1e-6} {
+                lappend found [expr {$a - $b}]
+            }
+        }
+        if {[llength $found] != 1} {
+            error "loop: $path holds [llength $found] points at $supply V, not one"
+        }
+        lappend ends [lindex $found 0]
+    }
+    expr {1e6 * ([lindex $ends 1] - [lindex $ends 0])}
+}
+
+# the deck of the next step
+proc loop_bench::prepare {opts job} {
+    switch -- [lindex [dict get $job steps] [dict get $job step]] {
+        loop.sp {prepare_loop $opts $job}
+        line.sp {prepare_line $opts $job}
+    }
+}
+
+# nodesets from the start sweep's last point
+proc loop_bench::chosen_values {job} {
     variable corners
     set path [file join [dict get $job folder] start.txt]
-    set found [start_values $path $temp]
-    foreach {node value} [nemap::bench::nodeset_values [dict get $corners $corner vdd] pg] {
+    set found [start_values $path [dict get $job temp]]
+    foreach {node value} [nemap::bench::nodeset_values [dict get $corners [dict get $job corner] vdd] pg] {
         if {![dict exists $found $node]} {
             error "loop: $path has no node $node"
         }
     }
-    set values [dict remove $found vdd]
+    dict remove $found vdd
+}
+
+proc loop_bench::prepare_line {opts job} {
+    set fh [open [file join [dict get $job folder] line.sp] w]
+    puts -nonewline $fh [line_deck [dict get $job corner] [dict get $job temp] $opts [chosen_values $job]]
+    close $fh
+}
+
+# writes the loop deck from the start sweep's last point
+proc loop_bench::prepare_loop {opts job} {
+    set corner [dict get $job corner]
+    set temp [dict get $job temp]
+    set values [chosen_values $job]
     set fh [open [file join [dict get $job folder] loop.sp] w]
     puts $fh [circuit $corner $temp $opts $values]
     puts $fh [control xdut.a xdut.b {
@@ -417,7 +495,7 @@ proc loop_bench::amp_gain {freqs re im} {
 }
 
 # limits missed by a row, empty when it meets them all
-proc loop_bench::misses {amp_db pm} {
+proc loop_bench::misses {amp_db pm line_uv} {
     variable limits
     set missed {}
     if {$amp_db < [dict get $limits amp_db]} {
@@ -425,6 +503,9 @@ proc loop_bench::misses {amp_db pm} {
     }
     if {$pm < [dict get $limits pm_deg]} {
         lappend missed "PM < [dict get $limits pm_deg] deg"
+    }
+    if {abs($line_uv) >= [dict get $limits line_uv]} {
+        lappend missed "supply moves a - b by [dict get $limits line_uv] uV or more"
     }
     return $missed
 }
@@ -434,7 +515,8 @@ proc loop_bench::result {job} {
     if {[dict get $job failure] ne ""} {
         error [dict get $job failure]
     }
-    set op [nemap::bench::figures [dict get $job output] {op_vref op_pg op_offset_mv}]
+    set op [nemap::bench::figures [nemap::measure::read_text [file join [dict get $job folder] loop.log]] \
+        {op_vref op_pg op_offset_mv}]
     agrees $op [file join [dict get $job folder] start.txt] [dict get $job temp]
     lassign $nemap::bench::vref_window low high
     if {[dict get $op op_vref] < $low || [dict get $op op_vref] > $high} {
@@ -446,6 +528,8 @@ proc loop_bench::result {job} {
     lassign $columns freqs loop_re loop_im amp_re amp_im
     set result [dict merge $op [margins $freqs $loop_re $loop_im]]
     dict set result amp_db [amp_gain $freqs $amp_re $amp_im]
+    dict set result line_uv [read_line [file join [dict get $job folder] line_up.txt] \
+        [file join [dict get $job folder] line_down.txt]]
     return $result
 }
 
@@ -476,14 +560,14 @@ proc loop_bench::row {job} {
     set head [format "| %s | %s | %s | %s |" $corner \
         [dict get $corners $corner mos] [dict get $corners $corner passive] $vdd]
     if {[catch {result $job} figures]} {
-        return [list 0 0 "$head [dict get $job temp] | failed: $figures | | | | | | | | |"]
+        return [list 0 0 "$head [dict get $job temp] | failed: $figures | | | | | | | | | |"]
     }
     dict with figures {}
-    set missed [misses $amp_db $pm]
+    set missed [misses $amp_db $pm $line_uv]
     set gm_text [expr {$gm eq "" ? "none" : [format %.1f $gm]}]
     set cells [list [dict get $job temp] [format %.4f $op_vref] [format %.3f $op_pg] \
         [format %.4f $op_offset_mv] [format %.1f $dc_db] [format %.1f [expr {$ugf / 1e3}]] \
-        [format %.1f $pm] $gm_text [format %.1f $amp_db] \
+        [format %.1f $pm] $gm_text [format %.1f $amp_db] [format %.2f $line_uv] \
         [expr {[llength $missed] ? [join $missed ", "] : "met"}]]
     list 1 [expr {[llength $missed] == 0}] "$head [join $cells { | }] |"
 }
@@ -530,7 +614,7 @@ proc loop_bench::main {arguments} {
             puts -nonewline $fh [start_deck $corner $temp $opts]
             close $fh
             lappend jobs [dict create corner $corner temp $temp folder $folder \
-                steps {start.sp loop.sp} prepare [list ::loop_bench::prepare_loop $opts]]
+                steps {start.sp loop.sp line.sp} prepare [list ::loop_bench::prepare $opts]]
         }
     }
     set done [nemap::bench::run_all $jobs [dict get $opts jobs]]
@@ -542,8 +626,8 @@ proc loop_bench::main {arguments} {
         R4 [nemap::measure::trim_pattern [dict get $opts code_r4]], [dict get $opts load] on VREF,\
         [compensation $opts]."
     puts ""
-    puts "| corner | MOS | passives | VDD (V) | temp (C) | VREF (V) | pg (V) | a - b (mV) | loop gain (dB) | UGF (kHz) | PM (deg) | GM (dB) | amplifier gain (dB) | limits |"
-    puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    puts "| corner | MOS | passives | VDD (V) | temp (C) | VREF (V) | pg (V) | a - b (mV) | loop gain (dB) | UGF (kHz) | PM (deg) | GM (dB) | amplifier gain (dB) | a - b, 1.08 to 1.32 V (uV) | limits |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     set measured 0
     set met 0
     foreach job $done {
@@ -554,7 +638,8 @@ proc loop_bench::main {arguments} {
     }
     puts ""
     puts "$met of [llength $done] rows meet amplifier gain >= [dict get $limits amp_db] dB\
-        and phase margin >= [dict get $limits pm_deg] deg; [expr {[llength $done] - $measured}] runs failed."
+        and phase margin >= [dict get $limits pm_deg] deg with a - b moving less than\
+        [dict get $limits line_uv] uV over the supply range; [expr {[llength $done] - $measured}] runs failed."
     expr {$measured == [llength $done] ? 0 : 1}
 }
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Input offset of the bandgap amplifier over fixed-seed mismatch samples at tt
+# Input offset of the bandgap amplifier over fixed-seed mismatch samples at each corner
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require nemap
@@ -8,8 +8,13 @@ package require nemap::bench
 
 namespace eval offset_bench {
     variable defaults {
-        netlist build/spice/bandgap.spice folder build/offset samples 40
+        netlist build/spice/bandgap.spice folder build/offset samples 40 corner tt
         code_r2 {10 0000 0000} code_r4 {10 0000 0000} load 10p jobs 2
+    }
+    variable corners {
+        tt        {mos mos_tt passive typ vdd 1.2 temp 27}
+        slow_cold {mos mos_ss passive wcs vdd 1.08 temp -40}
+        fast_hot  {mos mos_ff passive bcs vdd 1.32 temp 120}
     }
     variable sigma_limit 0.3
 }
@@ -22,23 +27,40 @@ namespace eval offset_bench {
 # that transient agreed with Newton within 0.01 uV of offset, and for seed 8
 # a 2 ms one agreed within 0.001 uV. The transient alone took 1 to 15
 # minutes a sample, Newton about a second.
+#
+# Away from 27 C the sample is solved at 27 C as above and carried to the
+# corner's temperature by a DC sweep in steps of at most 5 C, as in the loop
+# bench's start deck, because Newton from the nodesets fails at 120 C.
 proc offset_bench::deck {seed opts} {
+    variable corners
+    set corner [dict get $corners [dict get $opts corner]]
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
     set lines [nemap::bench::read_netlist [dict get $opts netlist]]
     set ports [nemap::bench::ports $lines]
+    set control [list .control [string map {"optran 0 " "optran 1 "} $nemap::bench::settle] "set numdgt=12" op]
+    if {$temp == 27} {
+        lappend control "let op_offset_mv = 1000 * (v(xdut.a) - v(xdut.b))" "let op_vref = v(vref)"
+    } else {
+        set steps [expr {int(ceil(abs($temp - 27) / 5.0))}]
+        lappend control "dc temp 27 $temp [expr {($temp - 27) / double($steps)}]" \
+            "let last = length(v(vref)) - 1" \
+            "let op_temp = temp-sweep\[last\]" "print op_temp" \
+            "let op_offset_mv = 1000 * (v(xdut.a)\[last\] - v(xdut.b)\[last\])" \
+            "let op_vref = v(vref)\[last\]"
+    }
+    lappend control "print op_offset_mv" "print op_vref" .endc .end ""
     join [list \
         "input offset of the bandgap amplifier, seed $seed" \
-        [nemap::bench::model_lines mos_tt_mismatch typ_mismatch] \
+        [nemap::bench::model_lines [dict get $corner mos]_mismatch [dict get $corner passive]_mismatch] \
         ".include dut.sp" \
         ".temp 27" \
         ".option reltol=1e-5 seed=$seed" \
-        "Vdd vdd 0 1.2" \
+        "Vdd vdd 0 $vdd" \
         [nemap::bench::instance $ports [dict get $opts code_r2] [dict get $opts code_r4]] \
         "Cload vref 0 [dict get $opts load]" \
-        [nemap::bench::nodeset_line [nemap::bench::nodeset_values 1.2 xdut.pg]] \
-        .control [string map {"optran 0 " "optran 1 "} $nemap::bench::settle] "set numdgt=12" op \
-        "let op_offset_mv = 1000 * (v(xdut.a) - v(xdut.b))" "print op_offset_mv" \
-        "let op_vref = v(vref)" "print op_vref" \
-        .endc .end ""] \n
+        [nemap::bench::nodeset_line [nemap::bench::nodeset_values $vdd xdut.pg]] \
+        {*}$control] \n
 }
 
 # mean, sample sigma (n - 1) and the sample farthest from 0, by index
@@ -74,6 +96,13 @@ proc offset_bench::result {job} {
         error "seed [dict get $job seed]: [dict get $job failure]"
     }
     set found [nemap::bench::figures [dict get $job output] {op_offset_mv op_vref}]
+    set temp [dict get $job temp]
+    if {$temp != 27} {
+        set reached [dict get [nemap::bench::figures [dict get $job output] op_temp] op_temp]
+        if {abs($reached - $temp) > 1e-6} {
+            error [format "offset: seed %d ends its sweep at %g C, not %g C" [dict get $job seed] $reached $temp]
+        }
+    }
     lassign $nemap::bench::vref_window low high
     if {[dict get $found op_vref] < $low || [dict get $found op_vref] > $high} {
         error [format "offset: seed %d gives VREF %.4f V, outside %s to %s V, so the core is off its working point" \
@@ -107,6 +136,11 @@ proc offset_bench::main {arguments} {
             error "offset: -$key must be a positive integer"
         }
     }
+    variable corners
+    if {![dict exists $corners [dict get $opts corner]]} {
+        error "offset: unknown corner '[dict get $opts corner]', expected one of [dict keys $corners]"
+    }
+    set temp [dict get $corners [dict get $opts corner] temp]
     set samples [dict get $opts samples]
     if {$samples < 2} {
         error "offset: -samples must be at least 2"
@@ -131,7 +165,7 @@ proc offset_bench::main {arguments} {
         set fh [open [file join $folder offset.sp] w]
         puts -nonewline $fh [deck $seed $opts]
         close $fh
-        lappend jobs [dict create name $name seed $seed folder $folder steps offset.sp prepare {}]
+        lappend jobs [dict create name $name seed $seed temp $temp folder $folder steps offset.sp prepare {}]
     }
     set done [nemap::bench::run_all $jobs [dict get $opts jobs]]
 
@@ -148,7 +182,9 @@ proc offset_bench::main {arguments} {
     check_samples $offsets [dict get $results again op_offset_mv]
     set stats [stats $offsets]
 
-    puts "Netlist [dict get $opts netlist], tt with the mismatch sections, 1.2 V, 27 C,\
+    set corner [dict get $corners [dict get $opts corner]]
+    puts "Netlist [dict get $opts netlist], [dict get $opts corner] with the mismatch sections\
+        ([dict get $corner mos], [dict get $corner passive]), [dict get $corner vdd] V, [dict get $corner temp] C,\
         trim codes R2 [nemap::measure::trim_pattern [dict get $opts code_r2]],\
         R4 [nemap::measure::trim_pattern [dict get $opts code_r4]], seeds 1 to $samples."
     puts ""
@@ -167,7 +203,7 @@ proc offset_bench::main {arguments} {
     return 0
 }
 
-# tclsh benches/offset.tcl ?-netlist PATH? ?-folder PATH? ?-samples N? ?-jobs N?
+# tclsh benches/offset.tcl ?-corner tt|slow_cold|fast_hot? ?-netlist PATH? ?-folder PATH? ?-samples N? ?-jobs N?
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {offset_bench::main $::argv} status]} {
         puts stderr $status

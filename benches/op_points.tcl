@@ -20,8 +20,8 @@ foreach driver {d2 d4} {
     }
 }
 
-puts "| corner | T (C) | VDD (V) | VREF (V) | node A (V) | node C (V) | mirror gate (V) | cascode gate (V) | VH (V) | A - B (mV) | supply (uA) |"
-puts "|---|---|---|---|---|---|---|---|---|---|---|"
+puts "| corner | T (C) | VDD (V) | VREF (V) | node A (V) | node C (V) | mirror gate (V) | cascode gate (V) | VH (V) | sink bias (V) | sink cascode gate (V) | A - B (mV) | supply (uA) |"
+puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
 foreach {corner mos passive vdd temp} {tt tt typ 1.2 27 slow_cold ss wcs 1.08 -40 fast_hot ff bcs 1.32 120} {
     set folder [file join $root build op_points $corner]
     file mkdir $folder
@@ -39,7 +39,7 @@ foreach {corner mos passive vdd temp} {tt tt typ 1.2 27 slow_cold ss wcs 1.08 -4
         {*}[nemap::bench::thermal_nodesets $lines] \
         .control "dc temp $from $temp [expr {($temp - $from) / double($steps)}]" \
         "let n = length(v(vref)) - 1" "let ab = 1e3 * (v(xdut.a) - v(xdut.b))" "let idd = -1e6 * i(vdd)" \
-        {print v(vref)[n] v(xdut.a)[n] v(xdut.c)[n] v(xdut.pg)[n] v(xdut.vcg)[n] v(xdut.vh)[n] ab[n] idd[n]} \
+        {print v(vref)[n] v(xdut.a)[n] v(xdut.c)[n] v(xdut.pg)[n] v(xdut.vcg)[n] v(xdut.vh)[n] v(xdut.nbh)[n] v(xdut.nbc)[n] ab[n] idd[n]} \
         .endc .end] \n]
     set channel [open $folder/op.sp w]
     puts $channel $deck
@@ -47,13 +47,13 @@ foreach {corner mos passive vdd temp} {tt tt typ 1.2 27 slow_cold ss wcs 1.08 -4
 
     set output [exec sh -c "cd $folder && ngspice -b op.sp 2>&1"]
     set values {}
-    foreach name {v(vref) v(xdut.a) v(xdut.c) v(xdut.pg) v(xdut.vcg) v(xdut.vh) ab idd} {
+    foreach name {v(vref) v(xdut.a) v(xdut.c) v(xdut.pg) v(xdut.vcg) v(xdut.vh) v(xdut.nbh) v(xdut.nbc) ab idd} {
         if {![regexp "\\m[string map {( \\( ) \\) . \\.} $name]\\\[n\\\] = (\\S+)" $output -> value]} {
             error "op points: no $name at $corner:\n$output"
         }
         lappend values $value
     }
-    lassign $values vref a c pg vcg vh ab idd
-    puts [format "| %s | %d | %.2f | %.4f | %.4f | %.4f | %.4f | %.4f | %.4f | %.3f | %.2f |" \
-        $corner $temp $vdd $vref $a $c $pg $vcg $vh $ab $idd]
+    lassign $values vref a c pg vcg vh nbh nbc ab idd
+    puts [format "| %s | %d | %.2f | %.4f | %.4f | %.4f | %.4f | %.4f | %.4f | %.4f | %.4f | %.3f | %.2f |" \
+        $corner $temp $vdd $vref $a $c $pg $vcg $vh $nbh $nbc $ab $idd]
 }

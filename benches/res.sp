@@ -10,42 +10,42 @@ Vdd vdd 0 {vdd}
 
 * res_r1_r3
 Xa1 a1_a1 0 a1_b1 0 0 res_r1_r3
-Xk1_RB_1 k1_b1 k1_b_1 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_2 k1_b_1 k1_b_2 0 rppd w=0.5u l=15.91u b=0
-Xk1_RA_1 k1_a1 k1_a_1 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_3 k1_b_2 k1_b_3 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_4 k1_b_3 k1_b_4 0 rppd w=0.5u l=15.91u b=0
-Xk1_RA_2 k1_a_1 k1_a_2 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_5 k1_b_4 k1_b_5 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_6 k1_b_5 k1_b_6 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_7 k1_b_6 k1_b_7 0 rppd w=0.5u l=15.91u b=0
-Xk1_RA_3 k1_a_2 k1_a_3 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_8 k1_b_7 k1_b_8 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_9 k1_b_8 k1_b_9 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_10 k1_b_9 k1_b_10 0 rppd w=0.5u l=15.91u b=0
-Xk1_RA_4 k1_a_3 k1_a_4 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_11 k1_b_10 k1_b_11 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_12 k1_b_11 k1_b_12 0 rppd w=0.5u l=15.91u b=0
-Xk1_RA_5 k1_a_4 k1_a_5 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_13 k1_b_12 k1_b_13 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_14 k1_b_13 k1_b_14 0 rppd w=0.5u l=15.91u b=0
-Xk1_RA_6 k1_a_5 k1_a_6 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_15 k1_b_14 k1_b_15 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_16 k1_b_15 k1_b_16 0 rppd w=0.5u l=15.91u b=0
-Xk1_RA_7 k1_a_6 k1_a_7 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_17 k1_b_16 k1_b_17 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_18 k1_b_17 k1_b_18 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_19 k1_b_18 k1_b_19 0 rppd w=0.5u l=15.91u b=0
-Xk1_RA_8 k1_a_7 k1_a_8 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_20 k1_b_19 k1_b_20 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_21 k1_b_20 k1_b_21 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_22 k1_b_21 k1_b_22 0 rppd w=0.5u l=15.91u b=0
-Xk1_RA_9 k1_a_8 k1_a_9 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_23 k1_b_22 k1_b_23 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_24 k1_b_23 k1_b_24 0 rppd w=0.5u l=15.91u b=0
-Xk1_RA_10 k1_a_9 0 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_25 k1_b_24 k1_b_25 0 rppd w=0.5u l=15.91u b=0
-Xk1_RB_26 k1_b_25 0 0 rppd w=0.5u l=15.91u b=0
+Xk1_RB_1 k1_b1 k1_b_1 0 rppd w=1u l=31.54u b=0
+Xk1_RB_2 k1_b_1 k1_b_2 0 rppd w=1u l=31.54u b=0
+Xk1_RA_1 k1_a1 k1_a_1 0 rppd w=1u l=31.54u b=0
+Xk1_RB_3 k1_b_2 k1_b_3 0 rppd w=1u l=31.54u b=0
+Xk1_RB_4 k1_b_3 k1_b_4 0 rppd w=1u l=31.54u b=0
+Xk1_RA_2 k1_a_1 k1_a_2 0 rppd w=1u l=31.54u b=0
+Xk1_RB_5 k1_b_4 k1_b_5 0 rppd w=1u l=31.54u b=0
+Xk1_RB_6 k1_b_5 k1_b_6 0 rppd w=1u l=31.54u b=0
+Xk1_RB_7 k1_b_6 k1_b_7 0 rppd w=1u l=31.54u b=0
+Xk1_RA_3 k1_a_2 k1_a_3 0 rppd w=1u l=31.54u b=0
+Xk1_RB_8 k1_b_7 k1_b_8 0 rppd w=1u l=31.54u b=0
+Xk1_RB_9 k1_b_8 k1_b_9 0 rppd w=1u l=31.54u b=0
+Xk1_RB_10 k1_b_9 k1_b_10 0 rppd w=1u l=31.54u b=0
+Xk1_RA_4 k1_a_3 k1_a_4 0 rppd w=1u l=31.54u b=0
+Xk1_RB_11 k1_b_10 k1_b_11 0 rppd w=1u l=31.54u b=0
+Xk1_RB_12 k1_b_11 k1_b_12 0 rppd w=1u l=31.54u b=0
+Xk1_RA_5 k1_a_4 k1_a_5 0 rppd w=1u l=31.54u b=0
+Xk1_RB_13 k1_b_12 k1_b_13 0 rppd w=1u l=31.54u b=0
+Xk1_RB_14 k1_b_13 k1_b_14 0 rppd w=1u l=31.54u b=0
+Xk1_RA_6 k1_a_5 k1_a_6 0 rppd w=1u l=31.54u b=0
+Xk1_RB_15 k1_b_14 k1_b_15 0 rppd w=1u l=31.54u b=0
+Xk1_RB_16 k1_b_15 k1_b_16 0 rppd w=1u l=31.54u b=0
+Xk1_RA_7 k1_a_6 k1_a_7 0 rppd w=1u l=31.54u b=0
+Xk1_RB_17 k1_b_16 k1_b_17 0 rppd w=1u l=31.54u b=0
+Xk1_RB_18 k1_b_17 k1_b_18 0 rppd w=1u l=31.54u b=0
+Xk1_RB_19 k1_b_18 k1_b_19 0 rppd w=1u l=31.54u b=0
+Xk1_RA_8 k1_a_7 k1_a_8 0 rppd w=1u l=31.54u b=0
+Xk1_RB_20 k1_b_19 k1_b_20 0 rppd w=1u l=31.54u b=0
+Xk1_RB_21 k1_b_20 k1_b_21 0 rppd w=1u l=31.54u b=0
+Xk1_RB_22 k1_b_21 k1_b_22 0 rppd w=1u l=31.54u b=0
+Xk1_RA_9 k1_a_8 k1_a_9 0 rppd w=1u l=31.54u b=0
+Xk1_RB_23 k1_b_22 k1_b_23 0 rppd w=1u l=31.54u b=0
+Xk1_RB_24 k1_b_23 k1_b_24 0 rppd w=1u l=31.54u b=0
+Xk1_RA_10 k1_a_9 0 0 rppd w=1u l=31.54u b=0
+Xk1_RB_25 k1_b_24 k1_b_25 0 rppd w=1u l=31.54u b=0
+Xk1_RB_26 k1_b_25 0 0 rppd w=1u l=31.54u b=0
 Ia1_a1 vdd a1_a1 1u
 Ik1_a1 vdd k1_a1 1u
 Ia1_b1 vdd a1_b1 1u

@@ -27,7 +27,7 @@ namespace eval spread_budget {
     # that, and its samples are then checked to be equal.
     variable groups {
         hbt        {cells npn13G2  subckts *              names *}
-        amplifier  {cells mos      subckts bandgap        names {XMN1 XMN2 XMP6 XMP7 XMN6 XMN5 XMP8 XMN7 XMN10}}
+        amplifier  {cells mos      subckts bandgap        names {XMN1 XMN2 XMP6 XMP7 XMN6 XMN5 XMP8 XMN7 XMN8 XMN10 XMN11}}
         mirrors    {cells mos      subckts bandgap        names {XMP1 XMP2 XMP3* XMP4* XMP5 XMP9 XMC* XMPB XMNB* XMPH}}
         resistors  {cells rppd     subckts *              names *}
         gates      {cells mos      subckts trim_*         names *}

@@ -44,7 +44,7 @@ proc tcbench::spiceinit {pdkRoot} {
 # top-level nodes and the drivers' gates
 proc tcbench::nodesets {vdd} {
     set pairs {}
-    foreach {node value} {a 0.665 b 0.665 bq 0.623 c 0.697 nb 0.27 nbh 0.63 sg 0.28 st 0.026 tail 0.46 vh 0.843} {
+    foreach {node value} {a 0.665 b 0.665 bq 0.623 c 0.697 nb 0.27 nbh 0.2 nbc 0.44 sg 0.28 st 0.026 tail 0.46 vh 0.843} {
         lappend pairs "v(xdut.$node)=$value"
     }
     lappend pairs "v(vref)=0.6"

@@ -100,9 +100,10 @@ proc without {lines pattern} {
 test every_device_found {
     set lines [design]
     set devices [headroom_bench::find_devices $lines]
-    expect {[llength $devices] / 2 == 33} "[expr {[llength $devices] / 2}] devices"
+    expect {[llength $devices] / 2 == 45} "[expr {[llength $devices] / 2}] devices"
     expect {[lrange $devices 0 3] eq {XMP1 sg13_lv_pmos XMC1 sg13_lv_pmos}} [lrange $devices 0 3]
-    expect {[dict get $devices XMN7\[0\]] eq "sg13_hv_nmos"} [dict get $devices XMN7\[0\]]
+    expect {[dict get $devices XMN7\[0\]] eq "sg13_lv_nmos"} [dict get $devices XMN7\[0\]]
+    expect {[dict get $devices XMN8\[3\]] eq "sg13_lv_nmos"} [dict get $devices XMN8\[3\]]
     expect {[dict get $devices XMN6] eq "sg13_lv_nmos"} [dict get $devices XMN6]
 }
 

@@ -134,16 +134,21 @@ test phase_margin_either_side_of_45 {
         lassign [poles_table 1000 [list 1e3 $pole]] freqs re im
         set pm [dict get [loop_bench::margins $freqs $re $im] pm]
         expect {[close_to $pm $expected 0.05]} "PM $pm deg, by hand $expected deg"
-        set missed [loop_bench::misses 80 $pm]
+        set missed [loop_bench::misses 80 $pm 0]
         expect {[llength $missed] == $judged} "PM $pm deg judged '$missed'"
     }
 }
 
 test limits_just_past {
-    expect {[loop_bench::misses 70 45] eq ""} "70 dB and 45 deg meet the limits"
-    expect {[loop_bench::misses 69.99 45] eq [list "gain < 70 dB"]} [loop_bench::misses 69.99 45]
-    expect {[loop_bench::misses 70 44.99] eq [list "PM < 45 deg"]} [loop_bench::misses 70 44.99]
-    expect {[llength [loop_bench::misses 69.99 44.99]] == 2} [loop_bench::misses 69.99 44.99]
+    expect {[loop_bench::misses 70 45 9.99] eq ""} "70 dB, 45 deg and 9.99 uV meet the limits"
+    expect {[loop_bench::misses 70 45 -9.99] eq ""} "-9.99 uV meets the limit"
+    expect {[loop_bench::misses 69.99 45 0] eq [list "gain < 70 dB"]} [loop_bench::misses 69.99 45 0]
+    expect {[loop_bench::misses 70 44.99 0] eq [list "PM < 45 deg"]} [loop_bench::misses 70 44.99 0]
+    foreach line {10 -10 10.01} {
+        set missed [loop_bench::misses 70 45 $line]
+        expect {[llength $missed] == 1 && [string match "supply moves*" [lindex $missed 0]]} "$line uV: $missed"
+    }
+    expect {[llength [loop_bench::misses 69.99 44.99 12]] == 3} [loop_bench::misses 69.99 44.99 12]
 }
 
 # two downward 0 dB crossings, at -100 and -150 deg, in either order
@@ -232,6 +237,71 @@ test printed_figures {
     expect_error {nemap::bench::figures "op_pg = nan\n" {op_pg}} "not a number"
 }
 
+# a - b from the corner's supply up and down, as the line deck writes it
+proc line_text {rows {header "v-sweep v(vdd) v(xdut.a) v(xdut.b)"}} {
+    set lines [list " $header"]
+    foreach row $rows {
+        lappend lines " [join [lmap value [linsert $row 0 [lindex $row 0]] {format %.9e $value}]]"
+    }
+    return "[join $lines \n]\n"
+}
+
+set line_up {{1.2 0.4 0.399994} {1.26 0.4 0.399996} {1.32 0.4 0.399998}}
+set line_down {{1.2 0.4 0.399994} {1.14 0.4 0.399992} {1.08 0.4 0.399990}}
+
+test line_figure_read {
+    set up [write_file up.txt [line_text $line_up]]
+    set down [write_file down.txt [line_text $line_down]]
+    set uv [loop_bench::read_line $up $down]
+    expect {abs($uv + 8) < 1e-3} "a - b moves $uv uV, expected -8"
+    expect_error {loop_bench::read_line $down $up} "0 points at 1.08 V"
+
+    # the corner at the upper end: its sweep up is one point, and the sweep
+    # down passes through every supply
+    set up [write_file up.txt [line_text {{1.32 0.4 0.399998}}]]
+    set down [write_file down.txt [line_text [lreverse [concat $line_down [lrange $line_up 1 end]]]]]
+    set uv [loop_bench::read_line $up $down]
+    expect {abs($uv + 8) < 1e-3} "corner at 1.32 V: $uv uV"
+}
+
+test line_figure_refused {
+    set up [write_file up.txt [line_text $line_up]]
+    set down [write_file down.txt [line_text $line_down]]
+    expect_error {loop_bench::read_line $up [file join $folder none.txt]} "missing"
+    expect_error {loop_bench::read_line $up $up} "0 points at 1.08 V"
+    expect_error {loop_bench::read_line $down $down} "0 points at 1.32 V"
+    expect_error {loop_bench::read_line [write_file twice.txt [line_text [concat $line_up [lrange $line_up end end]]]] $down} "2 points at 1.32 V"
+    expect_error {loop_bench::read_line $up [write_file other.txt [line_text $line_down "v-sweep v(vdd) v(xdut.b) v(xdut.a)"]]} "columns"
+    set garbled [string map {"3.999900000e-01" "3.9.99e-01"} [line_text $line_down]]
+    expect_error {loop_bench::read_line $up [write_file garbled.txt $garbled]} "not a number"
+}
+
+# The line deck on a stand-in bandgap whose a - b is 20 uV/V times VDD and
+# doubles from 27 to 120 C: by hand 20e-6 * 0.24 * 1.93 = 9.264 uV at 120 C,
+# and 4.8 uV if the deck ran at 27 C.
+test line_deck_against_hand {
+    set ports "VDD VSS VREF [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {format TRIM_R2\[%d\] $bit}]]\
+        [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {format TRIM_R4\[%d\] $bit}]]"
+    set body [join [list \
+        "Ra a VSS 1k" "Ba a VSS V=0.5+20e-6*V(VDD)*(1+0.01*(temper-27))" \
+        "Rb b VSS 1k" "Bb b VSS V=0.5" "Rref VREF VSS 1k"] \n]
+    set stand [file join $folder stand]
+    file delete -force $stand
+    file mkdir $stand
+    write_file stand/netlist.sp ".subckt bandgap $ports\n$body\n.ends\n"
+    write_file stand/dut.sp ".subckt bandgap $ports pg pgo\n$body\nRpg pg VSS 1k\nRpgo pgo VSS 1k\n.ends\n"
+    nemap::spiceinit $stand
+    set opts [dict merge $loop_bench::defaults [list netlist [file join $stand netlist.sp]]]
+    write_file stand/line.sp [loop_bench::line_deck tt 120 $opts {xdut.a 0.5 xdut.b 0.5}]
+    set here [pwd]
+    cd $stand
+    set failed [catch {exec ngspice -b line.sp 2>@1} output]
+    cd $here
+    expect {!$failed} "ngspice: [string range $output end-300 end]"
+    set uv [loop_bench::read_line [file join $stand line_up.txt] [file join $stand line_down.txt]]
+    expect {abs($uv - 9.264) < 0.01} "a - b moves $uv uV, by hand 9.264 uV"
+}
+
 test ngspice_complaints {
     set good "Warning: singular matrix:  check node xdut.bh\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
     expect {[nemap::bench::complaint $good loop.sp] eq ""} "warnings taken for a failure"
@@ -248,7 +318,8 @@ XMP1 a pg VDD VDD sg13_lv_pmos w=5u l=20u ng=1 m=1
 XMP8[0] pg x2 VDD VDD sg13_lv_pmos w=24u l=12u ng=1 m=1
 XMP8[1] pg x2 VDD VDD sg13_lv_pmos
 + w=24u l=12u ng=1 m=1
-XMN7 pg nb VSS VSS sg13_lv_nmos w=4u l=10u ng=1 m=1
+XMN7 s7 nb VSS VSS sg13_lv_nmos w=4u l=10u ng=1 m=1
+XMN8 pg vh s7 VSS sg13_lv_nmos w=4u l=1u ng=1 m=1
 XCc x2 pg cap_cmim w=25.820u l=25.820u m=1
 XCd VDD pg cap_cmim w=25.820u l=25.820u m=1
 XMS6 pg st VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 m=1
@@ -268,9 +339,10 @@ test loop_opened_at_the_amplifier_output {
     set path [write_file netlist.sp $netlist]
     set lines [loop_bench::open_loop [nemap::bench::read_netlist $path]]
     expect {[lrange [nemap::bench::ports $lines] end-1 end] eq {pg pgo}} [nemap::bench::ports $lines]
-    foreach name {XMP8[0] XMP8[1] XMN7} {
+    foreach name {XMP8[0] XMP8[1] XMN8} {
         expect {[lindex [device $lines $name] 1] eq "pgo"} [device $lines $name]
     }
+    expect {[lindex [device $lines XMN7] 1] eq "s7"} [device $lines XMN7]
     expect {[lrange [device $lines XMP8\[1\]] end-3 end] eq {w=24u l=12u ng=1 m=1}} "continuation line lost"
     expect {[lrange [device $lines XCc] 1 2] eq {x2 pgo}} [device $lines XCc]
     foreach name {XMP1 XCd XMS6} terminal {2 2 1} {
@@ -323,7 +395,7 @@ test miller_branch_through_the_series_resistor {
 
 test netlists_that_cannot_be_opened {
     set lines [nemap::bench::read_netlist [write_file netlist.sp $netlist]]
-    expect_error {loop_bench::open_loop [lmap line $lines {string map {"XMN7 pg" "XMN7 out"} $line}]} "not pg"
+    expect_error {loop_bench::open_loop [lmap line $lines {string map {"XMN8 pg" "XMN8 out"} $line}]} "not pg"
     expect_error {loop_bench::open_loop [lsearch -all -inline -not $lines XCc*]} "found 2, 1, 0 and 0"
     expect_error {loop_bench::open_loop [lsearch -all -inline -not $lines .ends]} "no .ends"
     expect_error {loop_bench::open_loop [lmap line $lines {string map {".subckt bandgap" ".subckt core"} $line}]} "no subcircuit bandgap"
@@ -512,6 +584,31 @@ test offset_deck_draws_mismatch {
     expect {[regexp {v\(xdut\.pg\)=0\.760\M} $deck]} "pg nodeset"
 }
 
+test offset_deck_at_fast_hot {
+    set opts [dict merge $offset_bench::defaults [list netlist [write_file netlist.sp $netlist] corner fast_hot]]
+    set deck [offset_bench::deck 3 $opts]
+    foreach {file section} {cornerMOSlv mos_ff_mismatch cornerRES res_bcs_mismatch cornerHBT hbt_bcs_mismatch} {
+        expect {[string match "*$file.lib $section\n*" $deck]} "no $file $section"
+    }
+    expect {[string match "*\nVdd vdd 0 1.32\n*" $deck]} "no 1.32 V supply"
+    expect {[string match "*\n.temp 27\n*" $deck]} "not solved at 27 C first"
+    expect {[string match "*\ndc temp 27 120 4.8947*" $deck]} "no sweep to 120 C in 19 steps"
+    expect {[regexp {v\(xdut\.pg\)=0\.880\M} $deck]} "pg nodeset at 1.32 V"
+}
+
+test offset_sweep_must_reach_the_corner {
+    set output "op_offset_mv = 1.0e-01\nop_vref = 5.7e-01\nop_temp = 1.2e+02\n"
+    set job [dict create seed 4 temp 120 failure "" output $output]
+    expect {abs([dict get [offset_bench::result $job] op_offset_mv] - 0.1) < 1e-12} "offset of a finished sweep"
+    dict set job output [string map {"op_temp = 1.2e+02" "op_temp = 1.15e+02"} $output]
+    expect_error {offset_bench::result $job} "ends its sweep at 115 C"
+    dict set job output "op_offset_mv = 1.0e-01\nop_vref = 5.7e-01\n"
+    expect_error {offset_bench::result $job} "printed no op_temp"
+    dict set job output $output
+    dict set job temp 27
+    expect {[dict get [offset_bench::result $job] op_vref] == 0.57} "27 C needs no sweep"
+}
+
 # the bench's deck on a loop of ideal elements in ngspice
 
 proc run_case {name sign} {
@@ -562,6 +659,18 @@ test three_poles_in_ngspice_by_hand {
 test positive_feedback_in_ngspice_refused {
     lassign [run_case positive -1] freqs loop_re loop_im
     expect_error {loop_bench::margins $freqs $loop_re $loop_im} "positive"
+}
+
+
+test line_deck_forms {
+    set opts [dict merge $loop_bench::defaults [list netlist [write_file netlist.sp $netlist]]]
+    set deck [loop_bench::line_deck tt 27 $opts {xdut.a 0.55}]
+    expect {[string match "*\ndc vdd 1.2 1.32 0.04\n*\ndc vdd 1.2 1.08 -0.04\n*" $deck]} "sweeps from 1.2 V"
+    expect {![string match "*optran*" $deck]} "transient operating point at 27 C"
+    expect {[string match "*\n.nodeset v(xdut.a)=0.55\n*" $deck]} "nodesets of the start sweep"
+    set deck [loop_bench::line_deck fast_hot 120 $opts {xdut.a 0.38}]
+    expect {[string match "*\noptran 0 0 0 1u 1m 0\nalter vdd 1.32\nop\n*\nalter vdd 1.08\nop\n*" $deck]} "operating points at 120 C"
+    expect {![string match "*\ndc vdd*" $deck]} "sweep at 120 C"
 }
 
 summary

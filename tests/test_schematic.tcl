@@ -9,7 +9,7 @@ set netlist_path [file join $root build spice bandgap.spice]
 # instance counts of each device kind, by subcircuit
 set kinds {
     bandgap {
-        npn13G2 541 sg13_lv_pmos 37 sg13_lv_nmos 11 sg13_hv_nmos 5 rppd 12 cap_cmim 2
+        npn13G2 541 sg13_lv_pmos 45 sg13_lv_nmos 21 rppd 12 cap_cmim 2
         trim_ladder_r2 2 trim_ladder_r4 2 trim_driver 2
     }
     trim_ladder_r2 {rppd 10 sg13_lv_nmos 10 sg13_lv_pmos 10}
@@ -457,7 +457,7 @@ test leakage_twin_on_the_wrong_node {
 }
 
 test multiplier_on_a_kit_device {
-    refused kit_m {regsub {(\nXMN10 nbh nbh VSS VSS sg13_hv_nmos w=20u l=8u ng=2) m=1} $text {\1 m=2}} "m=2 on XMN10"
+    refused kit_m {regsub {(\nXMN10 nbh nbh VSS VSS sg13_lv_nmos w=20u l=8u ng=2) m=1} $text {\1 m=2}} "m=2 on XMN10"
 }
 
 test multiplier_on_a_ladder {
@@ -489,7 +489,7 @@ test ladder_ports_in_the_wrong_order {
 }
 
 test one_pmos_too_many {
-    refused pmos_over {regsub {(\nXMS9 [^\n]*)} $text "\\1\nXMS9b x2 stb VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 m=1"} "38 sg13_lv_pmos instances, not 37"
+    refused pmos_over {regsub {(\nXMS9 [^\n]*)} $text "\\1\nXMS9b x2 stb VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 m=1"} "46 sg13_lv_pmos instances, not 45"
 }
 
 test one_ladder_segment_short {

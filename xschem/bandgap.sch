@@ -78,7 +78,7 @@ N 1280 -720 1260 -720 {}
 C {lab_pin.sym} 1260 -720 0 0 {name=l403 lab=vcg}
 N 1260 -620 1950 -620 {}
 C {lab_pin.sym} 1260 -620 0 0 {name=l70 lab=b}
-C {sg13g2_pr/rppd.sym} 1320 -540 0 0 {name=R1 w=0.5u l=161.54u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1320 -540 0 0 {name=R1 w=1u l=319.57u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1320 -690 1320 -620 {}
 N 1320 -620 1320 -570 {}
 C {sg13g2_pr/npn13G2.sym} 1300 -400 0 0 {name=Q2[391:0] model=npn13G2 spiceprefix=X Nx=1}
@@ -177,10 +177,10 @@ N 2750 -250 2750 -210 {}
 N 2750 -210 2720 -210 {}
 N 2720 -400 2740 -400 {}
 C {lab_pin.sym} 2740 -400 0 1 {name=l150 lab=nb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -560 0 1 {name=MP6 w=48u l=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -560 0 0 {name=MP7 w=48u l=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2920 -400 0 0 {name=MN1 w=60u l=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3120 -400 0 1 {name=MN2 w=60u l=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -560 0 1 {name=MP6 w=96u l=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 -560 0 0 {name=MP7 w=96u l=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 -400 0 0 {name=MN1 w=120u l=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 -400 0 1 {name=MN2 w=120u l=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -230 0 0 {name=MN6 w=8u l=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2940 -590 2940 -610 {}
 C {lab_pin.sym} 2940 -610 0 1 {name=l157 lab=VDD}
@@ -224,8 +224,8 @@ N 3100 -470 3120 -470 {}
 C {lab_pin.sym} 3120 -470 0 1 {name=l195 lab=x2}
 N 3020 -300 3040 -300 {}
 C {lab_pin.sym} 3040 -300 0 1 {name=l197 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3280 -560 0 0 {name=MP8[7:0] w=8u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3280 -230 0 0 {name=MN7[3:0] w=20u l=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3280 -560 0 0 {name=MP8[15:0] w=8u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 -230 0 0 {name=MN7[3:0] w=20u l=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3300 -590 3300 -610 {}
 C {lab_pin.sym} 3300 -610 0 1 {name=l201 lab=VDD}
 N 3300 -560 3330 -560 {}
@@ -240,10 +240,18 @@ N 3260 -560 3240 -560 {}
 C {lab_pin.sym} 3240 -560 0 0 {name=l211 lab=x2}
 N 3260 -230 3240 -230 {}
 C {lab_pin.sym} 3240 -230 0 0 {name=l213 lab=nbh}
-N 3300 -530 3300 -260 {}
+N 3300 -530 3300 -360 {}
+N 3300 -300 3300 -260 {}
+N 3300 -280 3320 -280 {}
+C {lab_pin.sym} 3320 -280 0 1 {name=l7104 lab=s7[3:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 -330 0 0 {name=MN8[3:0] w=20u l=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3260 -330 3240 -330 {}
+C {lab_pin.sym} 3240 -330 0 0 {name=l7105 lab=nbc}
+N 3300 -330 3330 -330 {}
+C {lab_pin.sym} 3330 -330 0 1 {name=l7106 lab=VSS}
 N 3300 -420 3320 -420 {}
 C {lab_pin.sym} 3320 -420 0 1 {name=l216 lab=pg}
-C {sg13g2_pr/cap_cmim.sym} 3600 -420 0 0 {name=Cc model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3600 -420 0 0 {name=Cc model=cap_cmim w=150u l=150u m=1 spiceprefix=X}
 N 3600 -450 3600 -470 {}
 C {lab_pin.sym} 3600 -470 0 1 {name=l220 lab=x2}
 N 3600 -390 3600 -370 {}
@@ -379,7 +387,7 @@ N 5320 -720 5350 -720 {}
 N 5350 -720 5350 -820 {}
 N 5280 -720 5260 -720 {}
 C {lab_pin.sym} 5260 -720 0 0 {name=l418 lab=vcg}
-C {sg13g2_pr/rppd.sym} 5120 -300 0 0 {name=R3 w=0.5u l=421.54u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5120 -300 0 0 {name=R3 w=1u l=833.47u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 5120 -690 5120 -600 {}
 N 5120 -600 5120 -330 {}
 N 5120 -270 5120 -250 {}
@@ -508,10 +516,21 @@ N 3420 250 3450 250 {}
 N 3450 250 3450 150 {}
 N 3380 250 3360 250 {}
 C {lab_pin.sym} 3360 250 0 0 {name=l442 lab=vcg}
-N 3420 280 3420 420 {}
+N 3420 280 3420 300 {}
+C {lab_pin.sym} 3420 300 0 1 {name=l7107 lab=nbc}
+N 3420 330 3420 420 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3560 350 0 0 {name=MN11 w=20u l=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3580 320 3580 300 {}
+C {lab_pin.sym} 3580 300 0 1 {name=l7108 lab=nbc}
+N 3540 350 3520 350 {}
+C {lab_pin.sym} 3520 350 0 0 {name=l7109 lab=nbc}
+N 3580 380 3580 400 {}
+C {lab_pin.sym} 3580 400 0 1 {name=l7110 lab=nbh}
+N 3580 350 3610 350 {}
+C {lab_pin.sym} 3610 350 0 1 {name=l7111 lab=VSS}
 N 3420 340 3440 340 {}
 C {lab_pin.sym} 3440 340 0 1 {name=l902 lab=nbh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3400 450 0 0 {name=MN10 w=20u l=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 450 0 0 {name=MN10 w=20u l=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3380 450 3380 390 {}
 N 3380 390 3420 390 {}
 N 3420 480 3420 500 {}
@@ -519,7 +538,7 @@ C {lab_pin.sym} 3420 500 0 1 {name=l903 lab=VSS}
 N 3420 450 3450 450 {}
 N 3450 450 3450 490 {}
 N 3450 490 3420 490 {}
-C {sg13g2_pr/rppd.sym} 3700 150 0 0 {name=Rz w=0.5u l=250u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3700 150 0 0 {name=Rz w=0.5u l=200u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 3700 120 3700 100 {}
 C {lab_pin.sym} 3700 100 0 1 {name=l904 lab=ccz}
 N 3700 180 3700 200 {}

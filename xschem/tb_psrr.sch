@@ -34,7 +34,7 @@ C {code_shown.sym} -500 200 0 0 {name=control only_toplevel=false value="
 * the ladders' and drivers' inner nodes, whose stacks are held by leakage.
 .param code_r2=512 code_r4=512 vset=\{vdd\}
 .nodeset v(xdut.a)=0.665 v(xdut.b)=0.665 v(xdut.bq)=0.623 v(xdut.c)=0.697
-+ v(xdut.nb)=0.27 v(xdut.nbh)=0.63 v(xdut.sg)=0.28 v(xdut.st)=0.026
++ v(xdut.nb)=0.27 v(xdut.nbh)=0.15 v(xdut.nbc)=0.35 v(xdut.sg)=0.28 v(xdut.st)=0.026
 + v(xdut.tail)=0.46 v(xdut.vh)=0.843 v(vref)=0.6 v(xdut.m1)=\{vset-0.17\}
 + v(xdut.m2)=\{vset-0.17\} v(xdut.m3a)=\{vset-0.17\} v(xdut.m3b)=\{vset-0.17\} v(xdut.m4a)=\{vset-0.17\}
 + v(xdut.m4b)=\{vset-0.17\} v(xdut.m5)=\{vset-0.185\} v(xdut.m9)=\{vset-0.185\} v(xdut.pg)=\{vset-0.44\}
@@ -63,9 +63,9 @@ end
 dc temp $&start $&corner $&step
 let last = length(v(vref)) - 1
 set dc_plot = $curplot
-let dcv = vector(41)
+let dcv = vector(42)
 let k = 0
-foreach node xdut.a xdut.b xdut.bq xdut.c vref xdut.nb xdut.nbh xdut.sg xdut.st xdut.stb xdut.sc xdut.tail xdut.vh xdut.vcg xdut.pg xdut.pgf xdut.ccz xdut.x1 xdut.x2 xdut.m1 xdut.m2 xdut.m3a xdut.m3b xdut.m4a xdut.m4b xdut.m5 xdut.m9 xdut.ah xdut.a2 xdut.bh xdut.b2 xdut.a4 xdut.b4 xdut.xd2.na0_1 xdut.xd2.na0_2 xdut.xd2.nb0_1 xdut.xd2.nb0_2 xdut.xd4.na9_1 xdut.xd4.nb9_2 xdut.xl2a.s5 xdut.xl4b.s5
+foreach node xdut.a xdut.b xdut.bq xdut.c vref xdut.nb xdut.nbh xdut.nbc xdut.sg xdut.st xdut.stb xdut.sc xdut.tail xdut.vh xdut.vcg xdut.pg xdut.pgf xdut.ccz xdut.x1 xdut.x2 xdut.m1 xdut.m2 xdut.m3a xdut.m3b xdut.m4a xdut.m4b xdut.m5 xdut.m9 xdut.ah xdut.a2 xdut.bh xdut.b2 xdut.a4 xdut.b4 xdut.xd2.na0_1 xdut.xd2.na0_2 xdut.xd2.nb0_1 xdut.xd2.nb0_2 xdut.xd4.na9_1 xdut.xd4.nb9_2 xdut.xl2a.s5 xdut.xl4b.s5
   let dcv[k] = v($node)[last]
   let k = k + 1
 end
@@ -74,7 +74,7 @@ op
 let worst = 0
 set worst_node = none
 let k = 0
-foreach node xdut.a xdut.b xdut.bq xdut.c vref xdut.nb xdut.nbh xdut.sg xdut.st xdut.stb xdut.sc xdut.tail xdut.vh xdut.vcg xdut.pg xdut.pgf xdut.ccz xdut.x1 xdut.x2 xdut.m1 xdut.m2 xdut.m3a xdut.m3b xdut.m4a xdut.m4b xdut.m5 xdut.m9 xdut.ah xdut.a2 xdut.bh xdut.b2 xdut.a4 xdut.b4 xdut.xd2.na0_1 xdut.xd2.na0_2 xdut.xd2.nb0_1 xdut.xd2.nb0_2 xdut.xd4.na9_1 xdut.xd4.nb9_2 xdut.xl2a.s5 xdut.xl4b.s5
+foreach node xdut.a xdut.b xdut.bq xdut.c vref xdut.nb xdut.nbh xdut.nbc xdut.sg xdut.st xdut.stb xdut.sc xdut.tail xdut.vh xdut.vcg xdut.pg xdut.pgf xdut.ccz xdut.x1 xdut.x2 xdut.m1 xdut.m2 xdut.m3a xdut.m3b xdut.m4a xdut.m4b xdut.m5 xdut.m9 xdut.ah xdut.a2 xdut.bh xdut.b2 xdut.a4 xdut.b4 xdut.xd2.na0_1 xdut.xd2.na0_2 xdut.xd2.nb0_1 xdut.xd2.nb0_2 xdut.xd4.na9_1 xdut.xd4.nb9_2 xdut.xl2a.s5 xdut.xl4b.s5
   let difference = abs(v($node) - \{$dc_plot\}.dcv[k])
   if difference > worst
     let worst = difference

@@ -29,7 +29,7 @@ C {code_shown.sym} -500 200 0 0 {name=control only_toplevel=false value="
 * 27 C, so that its vectors hold two points and can be indexed.
 .param code_r2=512 code_r4=512 vset=\{vdd\}
 .nodeset v(xdut.a)=0.665 v(xdut.b)=0.665 v(xdut.bq)=0.623 v(xdut.c)=0.697
-+ v(xdut.nb)=0.27 v(xdut.nbh)=0.63 v(xdut.sg)=0.28 v(xdut.st)=0.026
++ v(xdut.nb)=0.27 v(xdut.nbh)=0.15 v(xdut.nbc)=0.35 v(xdut.sg)=0.28 v(xdut.st)=0.026
 + v(xdut.tail)=0.46 v(xdut.vh)=0.843 v(vref)=0.6 v(xdut.m1)=\{vset-0.17\}
 + v(xdut.m2)=\{vset-0.17\} v(xdut.m3a)=\{vset-0.17\} v(xdut.m3b)=\{vset-0.17\} v(xdut.m4a)=\{vset-0.17\}
 + v(xdut.m4b)=\{vset-0.17\} v(xdut.m5)=\{vset-0.185\} v(xdut.m9)=\{vset-0.185\} v(xdut.pg)=\{vset-0.44\}

@@ -35,7 +35,7 @@ C {code_shown.sym} -500 200 0 0 {name=control only_toplevel=false value="
 * hold for 200 us.
 .param code_r2=512 code_r4=512 ramp=10u start=1 vset=\{vdd\}
 .nodeset v(xdut.a)=\{(0.665)*start\} v(xdut.b)=\{(0.665)*start\} v(xdut.bq)=\{(0.623)*start\} v(xdut.c)=\{(0.697)*start\}
-+ v(xdut.nb)=\{(0.27)*start\} v(xdut.nbh)=\{(0.63)*start\} v(xdut.sg)=\{(0.28)*start\} v(xdut.st)=\{(0.026)*start\}
++ v(xdut.nb)=\{(0.27)*start\} v(xdut.nbh)=\{(0.15)*start\} v(xdut.nbc)=\{(0.35)*start\} v(xdut.sg)=\{(0.28)*start\} v(xdut.st)=\{(0.026)*start\}
 + v(xdut.tail)=\{(0.46)*start\} v(xdut.vh)=\{(0.843)*start\} v(vref)=\{(0.6)*start\} v(xdut.m1)=\{(vset-0.17)*start\}
 + v(xdut.m2)=\{(vset-0.17)*start\} v(xdut.m3a)=\{(vset-0.17)*start\} v(xdut.m3b)=\{(vset-0.17)*start\} v(xdut.m4a)=\{(vset-0.17)*start\}
 + v(xdut.m4b)=\{(vset-0.17)*start\} v(xdut.m5)=\{(vset-0.185)*start\} v(xdut.m9)=\{(vset-0.185)*start\} v(xdut.pg)=\{(vset-0.44)*start\}

@@ -163,7 +163,7 @@ proc nemap::bench::instance {ports code_r2 code_r4} {
 # left at 0 V it sent the operating point into minutes of gmin stepping.
 proc nemap::bench::nodeset_values {vdd pg} {
     set values [list xdut.a 0.665 xdut.b 0.665 xdut.bq 0.623 xdut.c 0.697 vref 0.6 \
-        xdut.nb 0.27 xdut.nbh 0.63 xdut.sg 0.28 xdut.st 0.026 xdut.tail 0.46 xdut.vh 0.843]
+        xdut.nb 0.27 xdut.nbh 0.15 xdut.nbc 0.35 xdut.sg 0.28 xdut.st 0.026 xdut.tail 0.46 xdut.vh 0.843]
     foreach {node drop} [list $pg 0.44 xdut.pgf 0.44 xdut.ccz 0.44 xdut.vcg 0.56 xdut.sc 0.36 \
             xdut.x1 0.38 xdut.x2 0.38 xdut.stb 0 xdut.m1 0.17 xdut.m2 0.17 xdut.m3a 0.17 \
             xdut.m3b 0.17 xdut.m4a 0.17 xdut.m4b 0.17 xdut.m5 0.185 xdut.m9 0.185] {
