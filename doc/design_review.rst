@@ -16,7 +16,7 @@ The plan of the reference was reviewed before design work, by reading and arithm
      - The spread was worked at 27 C with 16 Q1 units. At 120 C every HBT term is 31 % larger, and Q1 also reaches Vref through Vbe1 into R2 and R4, so sigma/mean is 1.0 to 1.1 % at fast_hot against 0.833 %.
      - blocks untrimmed_spread
      - Q1 and Q3 are 49 units each and Q2 is 392 (7 x 7 tiles of 3x3), and the amplifier's offset is held to 0.3 mV sigma. The budget is worked at 120 C to 0.70 %.
-     - The arrays exist: npn_1to8_7x7 (49 Q1, 392 Q2) and npn_plain_7x7 (49 Q3) pass drc, lvs and the npn bench in ``signoff run signoff/primitives.toml``. The spread bench in ``signoff run signoff/bandgap.toml`` (40 fixed-seed samples at each corner, schematic with the cascoded mirror) gives sigma/mean 0.716 % at tt, 0.659 % at slow_cold and 0.823 % at fast_hot against 0.833 %, above the 0.70 % target at fast_hot. The first schematic gave 0.612, 0.569 and 0.702 %. The mirror units in weak inversion raised the relative spread (Bandgap reference, section Untrimmed spread), and the budget by group has not been run on the cascoded mirror (pending ``nemap:spread_budget``).
+     - The arrays exist: npn_1to8_7x7 (49 Q1, 392 Q2) and npn_plain_7x7 (49 Q3) pass drc, lvs and the npn bench in ``signoff run signoff/primitives.toml``. The spread bench in ``signoff run signoff/bandgap.toml`` (40 fixed-seed samples at each corner, work tree, 27 December 2026) gives sigma/mean 0.573 % at tt, 0.516 % at slow_cold and 0.679 % at fast_hot against 0.833 %, within the 0.70 % target at fast_hot since the amplifier and R1 and R3 were made larger (row D4). The first schematic gave 0.612, 0.569 and 0.702 %, and the cascoded mirror before row D4 0.751 % at fast_hot. The budget by group is in Bandgap reference, section Untrimmed spread; the HBTs alone take 0.613 % at fast_hot (pending ``nemap:spread_budget``).
    * - F2
      - Ladders at the grounded end with NMOS switches leak about 150 kohm across the 512 LSB segment at ff and 120 C, so the TC is about 200 ppm/C. An NMOS at the R4 node cannot close at ss and -40 C.
      - blocks tc_trimmed
@@ -108,7 +108,7 @@ A review of the first signed-off arrays found two cases, each with a locked row.
      - The resistor arrays had no row, so a strap in series with one group, or a mismatch larger than the kit's figure, would have passed.
      - blocks tc_trimmed
      - Rows res_ratio_error (each extracted array's group ratio against kit devices, 0.2 %) and res_ratio_mismatch (the R2a to R2b ratio over 20 samples, 0.2 % sigma/mean).
-     - The res bench (1 uA a string, against kit strings in the same deck) gives at most 0.0085 % ratio error at the three corners on the four resistor cases that have two strings, because every link between segments has the same stubs, vias and contacts. The res_match bench gives 0.102 % sigma/mean at each corner over 20 samples, against 0.113 % from the kit's mismatch model by hand (``signoff run signoff/primitives.toml``, work tree, 26 December 2026; Primitive cells, section Resistor arrays).
+     - The res bench (1 uA a string, against kit strings in the same deck) gives at most 0.0149 % ratio error at the three corners on the four resistor cases that have two strings (res_r1_r3 since its segments are 1 um wide, 0.0085 % before), because every link between segments has the same stubs, vias and contacts. The res_match bench gives 0.102 % sigma/mean at each corner over 20 samples, against 0.113 % from the kit's mismatch model by hand (``signoff run signoff/primitives.toml``, work tree, 26 December 2026; Primitive cells, section Resistor arrays).
 
 The schematic's findings
 ------------------------
@@ -152,7 +152,7 @@ The schematic changed the plan in the ways below. Each was found by simulation o
    * - N6
      - The thin-oxide NMOS has an Early voltage of 3 to 12 V at these currents whatever its length (``tclsh benches/device_study.tcl``), so with a thin-oxide sink the amplifier's DC gain was 68.0 dB at slow_cold (loop bench on the first schematic), below the plan's 70 dB. With 1 pF of Miller capacitance the loop had no phase margin at any corner (-25 to -45 degrees): about 6 pF of mirror gates on the second stage's output put its pole near 10 kHz, and the core adds one near 400 kHz.
      - line_regulation, psrr, settling
-     - The second stage's sink is two sg13_hv_nmos of 20/8 um with their own bias (MP9 into MN10), the second stage four PMOS of 8/4 um, and the Miller branch 6 pF in series with 155 kohm of rppd.
+     - The second stage's sink is two sg13_hv_nmos of 20/8 um with their own bias (MP9 into MN10), the second stage four PMOS of 8/4 um, and the Miller branch 6 pF in series with 155 kohm of rppd. The thick-oxide sink was later replaced by a cascoded thin-oxide one (row D1).
      - The loop bench (Loop and offset results): amplifier gain 84.3 to 88.6 dB and phase margin 67.1 to 77.1 degrees at the three corners from -40 to 120 C.
    * - N7
      - With the core off at fast_hot and 120 C, the start-up's eight NMOS of 1/2 um leak 171 nA out of ST with their gates at 6 mV, more than the 71 nA of the weak PMOS, so ST stays low and the core has a stable off state (VREF 0.8 mV).
@@ -192,7 +192,7 @@ The review of the cascoded mirror and the trim gates found five cases, each chec
    * - L1
      - With the lv sink that the device set asks for, the amplifier's gain falls to 66 to 71 dB. The mirror gate rises 0.24 V over the supply range, so the input-referred error moves by 60 to 106 uV, which is 1.7 to 3 mV/V at VREF from the loop alone.
      - line_regulation
-     - Not taken up in this change. The sink is still the thick-oxide sg13_hv_nmos (four of 20/8 um), so the amplifier keeps its gain, and the swap to the device set's lv devices waits (pending ``nemap:review_l1_lv_sink``).
+     - The sink stayed thick-oxide in that change. It is now a cascoded thin-oxide sink (row D1), and the loop bench prints the change of A - B over the supply range at every point.
      - The loop bench gives an amplifier gain of 83.7 to 88.2 dB and a phase margin of 57.1 to 84.5 degrees at the three corners from -40 to 120 C (Loop and offset results; fast_hot at 120 C from a netlist copy), and the change of A - B over the supply range was 7 to 17 uV on the line deck's copies before the start-up was redrawn (Bandgap reference, section Line regulation and PSRR), above the 10 uV of the fix at fast_hot. The line bench holds 2 mV/V with the hv sink all the same (0.77 mV/V at worst).
    * - L2
      - A closed lv NMOS switch passes 19 to 67 nA of gate current at 120 C into R2 with its gate at VDD, which is 2 to 12 mV of VREF at the mid code and 18 to 96 mV between codes 511 and 512, a term the trim model cannot follow.
@@ -255,3 +255,38 @@ With the cascoded mirror the reference settled in 69 to 102 us against 50 us, an
      - startup_mismatch (simulation)
      - MS11 is 0.15/10 um. Hysteresis on ST (a second pull-up switched off by STB) was tried with the stronger MS11 and made three samples stop, so it was not taken.
      - The startup bench: all 30 samples started. On copies of the startup deck the start-up still took hold 5 to 9 times on the way up at slow_cold (samples 2 to 8 and the nominal run). Hysteresis with the adopted MS11 cut that to 2 to 4 but took the settling at fast_hot to 60.1 us (pending ``nemap:startup_hunting``).
+
+The device set and the amplifier's share of the spread
+------------------------------------------------------
+
+The specification names thin-oxide MOS devices only, and the amplifier's sink and its bias diode were sg13_hv_nmos. At the same time the spread at fast_hot was 0.751 % sigma/mean against the plan's 0.70 %. These are the cases of that change, each run on the schematic as built or on netlist copies where the row says so. They have had no independent review (pending ``nemap:review_schematic_changes``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The second-stage sink MN7 (four of 20/8 um) and its bias diode MN10 were sg13_hv_nmos. With sg13_lv_nmos of the same sizes the sink's output conductance rises from 45 to 720 nS and the amplifier's gain falls to 66 to 71 dB, which costs 1.7 to 3 mV/V of line regulation through the loop (row L1).
+     - device set, line_regulation
+     - MN7 is four sg13_lv_nmos of 20/8 um under four cascodes of 20/8 um (MN8). The cascode gate comes from MP9 through two diodes in series, MN11 on MN10, both 20/8 um, so MN8 and MN11 run at the same current density and MN7's drain sits near MN10's. No sg13_hv device is left in build/spice/bandgap.spice.
+     - The loop bench on the schematic (Loop and offset results, 27 December 2026): amplifier gain 77.4 to 93.2 dB over the three corners and the crossings from -40 to 120 C, and A - B moves by 1.9 to 10.1 uV from 1.08 to 1.32 V, against 7 to 17 uV with the thick-oxide sink on copies of the line deck. ff_wcs at 27 C misses the 10 uV by 0.11 uV, and two points at -40 C have no supply figure (pending ``nemap:loop_crossings``). The line bench in ``signoff run signoff/bandgap.toml`` gives 0.64 mV/V at worst (slow_cold, code 511).
+   * - D2
+     - At ff and 120 C the thin-oxide NMOS threshold is close to zero. MN10 carries its current at a VGS of 49 mV, under 1.5 times kT/q, and with cascodes of 20/1 um MN7's drain sat at 92 mV, so MN7 copied MN10 at a higher VDS with neither saturated. The supply at 1.32 V and fast_hot rose from 14.13 to 14.63 uA, the systematic A - B offset there went from +0.071 to -0.144 mV, and the TC after trim at fast_hot from 1.58 to 8.24 ppm/C (tc bench on that netlist).
+     - supply_current, tc_trimmed_stretch, line_regulation
+     - Cascodes and MN11 of 20/8 um instead of 20/1 um: MN7's drain sits at 68 mV, 19 mV above MN10's, the offset at fast_hot is -0.055 mV, the supply 14.41 uA at 1.32 V, and the tc bench gave 4.27 ppm/C at fast_hot on that netlist. With both at 20/4 um the figures were 76 mV, -0.089 mV and 14.49 uA. Three other trials were not adopted: MN11 alone at 20/4 and 20/8 um (MN7's drain at 105 and 117 mV, supply 14.70 and 14.75 uA); MN7 and MN10 at 2/8 um (a state with VREF at 0.155 V at slow_cold in the operating-point sweep, not looked into); and a low-voltage cascode mirror, with MN10's gate above a cascode of its own and the cascode gate from a separate 1/20 um diode (MN7's drain at 196 mV, but the offset at -0.260 mV and the supply at 15.02 uA). MN7 and MN10 are still not saturated at fast_hot (pending ``nemap:sink_saturation``).
+     - ``tclsh benches/op_points.tcl`` on the schematic and on netlist copies (Bandgap reference, section Operating point); the tc bench (``signoff sim`` on each netlist, fast_hot).
+   * - D3
+     - The closed NMOS of R2's ladder pass 5.28 nA of gate current into the tap at fast_hot and 120 C, and R4's 1.22 nA, against about 1 nA (row L2). The gate current goes with the gate's area, and the closed gate's resistance with its length over its width.
+     - tc_trimmed
+     - Not fixed. Every ladder NMOS at 10/0.3, 20/0.13 and 8/0.13 um (`tclsh benches/ladder.tcl -nmos W/L`): R2's gate current fell to 2.70, 1.01 and 0.46 nA, but R2's closed gates rose to 0.69, 0.93 and 2.37 % of the trimmed resistor and their change with temperature to -0.23, -0.72 and -1.83 %, against 0.34 and -0.10 % with 20/0.3 um. The short devices conduct worse than the 0.3 um ones, because their threshold is higher. No trial was adopted, so the line and tc benches were not run on them.
+     - The ladder bench (pending ``nemap:ladder_bench``).
+   * - D4
+     - The spread at fast_hot was 0.751 % against the plan's 0.70 %. The budget by group at fast_hot (``tclsh benches/spread_budget.tcl`` on the schematic before this change) gave the HBTs 3.481 mV, the amplifier 1.884 mV, the resistors 1.321 mV, the mirrors 0.751 mV and the gates 0.019 mV of 4.250 mV, so the HBTs alone take 0.615 % and leave 0.334 % for the rest. The cascoded lv sink took the spread to 0.773 %.
+     - untrimmed_spread (plan's target)
+     - The input pair is 120/12 um and the load 96/12 um, twice the area, with sixteen second-stage devices to keep the current densities, and R1 and R3 are 1 um wide (1/319.57 and 1/833.47 um). The larger amplifier lowered the phase margin at fast_hot and -40 C from 57.1 to 38.3 degrees, so Cc is 150 um and Rz 0.5/200 um (Loop and offset results).
+     - The spread bench in ``signoff run signoff/bandgap.toml`` (work tree, 27 December 2026): 0.679 % at fast_hot, 0.573 % at tt and 0.516 % at slow_cold, and the budget by group at fast_hot gives the amplifier 1.353 mV and the resistors 0.616 mV (Bandgap reference, section Untrimmed spread). Trials on netlist copies at fast_hot (spread, then the least phase margin at -40 C): pair three times the area 0.729 % and 43.8 degrees; load three times 0.736 % and 40.5 degrees; both twice 0.705 % and 38.4 degrees; both three and four times 0.692 and 0.676 % with 27.1 and 19.0 degrees; R1 and R3 1 um wide alone 0.736 %. With Cc 150 um and Rz 0.5/200 um the margin is 58.4 degrees and settling at fast_hot 43.8 us; with Cc 170 um 67.8 degrees and 51.9 us.

@@ -6,8 +6,8 @@ The reference's schematic is in xschem/ (bandgap.sch, its symbol, the two trim l
 
 | command | figures | notes |
 |---|---|---|
-| `tclsh benches/loop.tcl -jobs 4` | loop gain, phase and gain margin, amplifier gain at three corners and three temperatures | about 15 minutes; the 120 C points take longest |
-| `tclsh benches/offset.tcl -jobs 6` | input offset over 40 mismatch samples at tt | about 2 minutes |
+| `tclsh benches/loop.tcl -jobs 4` | loop gain, phase and gain margin, amplifier gain and the supply's change of A - B at three corners and three temperatures (`-corners` adds the crossings) | the 120 C points take longest, and the supply sweep at -40 C and 1.08 V did not finish within 30 minutes at two crossings |
+| `tclsh benches/offset.tcl -corner tt -jobs 6` | input offset over 40 mismatch samples at tt, slow_cold or fast_hot | samples where Newton fails take a 1 ms transient; on the present schematic the operating points fail (pending `nemap:offset_corners`) |
 | `tclsh benches/ladder.tcl -run schematic` | the trim ladders' closed and open resistance | six corners, four codes each |
 | `tclsh benches/op_points.tcl` | the operating point at each corner | about a minute |
 | `tclsh benches/device_study.tcl` | single-device figures behind the sink, start-up and leakage-twin sizes | a few seconds |

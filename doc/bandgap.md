@@ -19,11 +19,11 @@ and the output is Vref = 2 R3 I, because the output mirror is two units. R3 was 
 
 We feed R4 into both core nodes rather than into one. A single R4 into node B made B rise above A at low currents, so the amplifier held the core off, and the working point shrank to a few millivolts of A - B at fast_hot. A single R4 into node A gives the curvature term the wrong sign.
 
-The amplifier has two stages. An NMOS pair (gates A and B, 60/12 um, six fingers) works into a PMOS mirror (48/12 um, six fingers). The second stage is a PMOS common source (eight of 8/4 um) with a thick-oxide NMOS sink (four sg13_hv_nmos of 20/8 um), and its output is the mirror gate PG. The sink has its own bias: MP9 (5/5 um, cascoded) feeds a thick-oxide diode (MN10, 20/8 um). A 130 um square MIM capacitor (Cc, about 26 pF) in series with 129 kohm of rppd (Rz, 0.5/250 um) runs from the first stage's output to the mirror gate. It sets the dominant pole, and Rz moves the Miller zero into the left half-plane. The first stage's tail is biased from the mirror (MP5, 5/5 um and cascoded, into MN5), and the tail device MN6 (8/10 um, two fingers) carries twice MN5's current. The load is twice as wide as the first schematic's 24/12 um so that its current density, and with it the first stage's balance against the second stage, is what it was with half the tail.
+The amplifier has two stages. An NMOS pair (gates A and B, 120/12 um, twelve fingers) works into a PMOS mirror (96/12 um, twelve fingers). The second stage is a PMOS common source (sixteen of 8/4 um) with a cascoded NMOS sink: four sg13_lv_nmos of 20/8 um (MN7) under four more of 20/8 um (MN8), and its output is the mirror gate PG. The sink has its own bias: MP9 (5/5 um, cascoded) feeds two diodes in series, MN11 on top of MN10, both 20/8 um. MN10 gives the gate of MN7, and the pair gives the cascode gate NBC, so MN8 and MN11 run at the same current density and MN7's drain sits near MN10's. The cascodes are as long as the sink. With 1 um cascodes MN7's drain sat 43 mV above MN10's at fast_hot, and MN7 then drew more than four times MN10's current (design review D2). A 150 um square MIM capacitor (Cc, about 35 pF) in series with about 103 kohm of rppd (Rz, 0.5/200 um) runs from the first stage's output to the mirror gate. It sets the dominant pole, and Rz moves the Miller zero into the left half-plane. The first stage's tail is biased from the mirror (MP5, 5/5 um and cascoded, into MN5), and the tail device MN6 (8/10 um, two fingers) carries twice MN5's current. The pair and the load are twice the size they had before this change, for the spread (Untrimmed spread), and the second stage has twice the devices, so that the load's and the second stage's current densities still match.
 
 MP5, MP9 and the VH source MPH (10/2.5 um) do not hang on PG itself but on PGF, which follows PG through a low-pass of 1 Mohm of rppd (Rf, 0.5/1923.08 um) and a 36.5 um square MIM capacitor (Cf, about 2 pF) to VDD. MPH was an 80/20 um unit, whose 1600 um2 of gate behind Rf made PGF a pole of about 20 us, so the amplifier's bias and VH crept for tens of microseconds after every start. Without it the amplifier's own bias closes a second path through PG, because a step on PG moves the tail and the sink at once, and in the loop study on netlist copies that path cost most of the phase margin once the mirror was widened. Cf also holds the bias devices' VSG to VDD above about 80 kHz. The capacitor that held PG to VDD in the first schematic is gone, because the cascodes now do that job for the mirror outputs.
 
-The thin-oxide NMOS is a poor current source at these currents: its Early voltage is 3 to 12 V whatever its length (at 2 uA and 0.5 V at tt, 4/10 um has 0.373 uS of output conductance and 1/20 um 0.181 uS, from `tclsh benches/device_study.tcl`). With a thin-oxide sink the amplifier's gain was 68 to 76 dB, below the 70 dB that the plan asks for at slow_cold. The thick-oxide sink (20/8 um at 1.5 uA and 0.35 V: 0.045 to 0.064 uS over the three corners, same run) lifted it to 84 to 89 dB on the first schematic, and it is 81 to 88 dB on the cascoded mirror (loop bench). The first design, with 1 pF of Miller capacitance and no Rz, had no phase margin at all, because the mirror gate carries about 6 pF of mirror gates and the core nodes add a pole near 400 kHz. The loop's figures are under Amplifier below.
+The thin-oxide NMOS is a poor current source at these currents: its Early voltage is 3 to 12 V whatever its length (at 2 uA and 0.5 V at tt, 4/10 um has 0.373 uS of output conductance and 1/20 um 0.181 uS, from `tclsh benches/device_study.tcl`). A plain thin-oxide sink gave the amplifier 68 to 76 dB on the first schematic, and on the cascoded mirror 66 to 71 dB with 720 nS of output conductance against 45 nS for the thick-oxide sg13_hv_nmos that stood in for it until this change. The specification names only thin-oxide MOS devices, so the sink is now cascoded instead, and the amplifier's gain is 87.5 to 93.2 dB at -40 and 27 C and 77.4 to 83.9 dB at 120 C over the corners and crossings (loop bench, Amplifier below). The supply moves the mirror gate by about 0.24 V from 1.08 to 1.32 V, and what the amplifier's gain leaves of that appears between A and B: 1.9 to 10.1 uV over those points, against 7 to 17 uV with the thick-oxide sink on copies of the line deck. At ff and 120 C the thin-oxide NMOS threshold is close to zero, so MN10 carries its current at a VGS of only 49 mV and MN7's drain sits at 68 mV, twice kT/q. Neither is saturated there. MN7 copies MN10 at a VDS 19 mV higher, so the second stage draws about 0.3 uA more at fast_hot than with the thick-oxide sink, and the loop's gain at 120 C is lower than it was (pending ``nemap:sink_saturation``). The first design, with 1 pF of Miller capacitance and no Rz, had no phase margin at all, because the mirror gate carries about 6 pF of mirror gates and the core nodes add a pole near 400 kHz. The loop's figures are under Amplifier below.
 
 The start-up senses the current in Q1, never a node voltage, because the CTAT resistors conduct long before the HBTs do. A single npn13G2 (Nx = 2, QS) shares Q1's base-emitter voltage. A copy of its current, scaled up 16 times by two mirrors (1:4 in PMOS of 1/2 um, then 1:4 in NMOS of 1/8 um), pulls the node ST low against a weak PMOS (0.15/40 um). While Q1 carries little, ST stays high and its inverse STB low. Then an NMOS (MS6, 0.15/4 um) pulls the mirror gate down, a PMOS (MS11, 0.15/4 um) feeds the first stage's tail bias NB, so that the amplifier works before the core has a current of its own, and a weak PMOS (MS9, 0.15/40 um) pulls the first stage's output up, so that the second stage does not hold the mirror gate up against MS6. Once Q1 carries a fair share of its current, ST falls and all three let go. MS9 is weak on purpose: the first schematic's 0.3/2 um held the first stage's output at VDD, and when it let go the loop had to slew it back down while the mirror ran at full current, so VREF overshot to about 1.1 V (Start-up and settling).
 
@@ -71,15 +71,15 @@ The output cascodes are the ones that VREF squeezes, because they have it on the
 
 ## Operating point
 
-At the mid codes (10 0000 0000 on both trims), each corner at its own temperature. Made by `tclsh benches/op_points.tcl` on build/spice/bandgap.spice.
+At the mid codes (10 0000 0000 on both trims), each corner at its own temperature. Made by `tclsh benches/op_points.tcl` on build/spice/bandgap.spice (26 December 2026, after the change of design review D1 and D4).
 
-| corner | T (C) | VDD (V) | VREF (V) | node A (V) | node C (V) | mirror gate (V) | cascode gate (V) | VH (V) | A - B (mV) | supply (uA) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 1.20 | 0.5668 | 0.5517 | 0.5866 | 0.7906 | 0.5988 | 0.7722 | 0.034 | 12.73 |
-| slow_cold | -40 | 1.08 | 0.5684 | 0.6686 | 0.7009 | 0.5998 | 0.4664 | 0.7658 | 0.019 | 11.52 |
-| fast_hot | 120 | 1.32 | 0.5652 | 0.3828 | 0.4196 | 1.0127 | 0.7422 | 0.7331 | 0.071 | 14.13 |
+| corner | T (C) | VDD (V) | VREF (V) | node A (V) | node C (V) | mirror gate (V) | cascode gate (V) | VH (V) | sink bias (V) | sink cascode gate (V) | A - B (mV) | supply (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 1.20 | 0.5668 | 0.5517 | 0.5866 | 0.7906 | 0.5988 | 0.7723 | 0.1416 | 0.3008 | 0.031 | 12.74 |
+| slow_cold | -40 | 1.08 | 0.5685 | 0.6686 | 0.7009 | 0.5998 | 0.4664 | 0.7658 | 0.2220 | 0.4692 | 0.013 | 11.53 |
+| fast_hot | 120 | 1.32 | 0.5661 | 0.3829 | 0.4197 | 1.0126 | 0.7422 | 0.7343 | 0.0488 | 0.1022 | -0.055 | 14.41 |
 
-The branch current is about 1.3 uA at tt. The mirror gate sits 0.41 V below VDD at tt, and the cascode gate 0.19 V below the mirror gate, so each mirror unit has about 0.24 V of VDS. The supply currents here come from this bench's own deck and differ from the supply bench's at 1.2 V (Supply current) because slow_cold and fast_hot run at their own VDD.
+The branch current is about 1.3 uA at tt. The mirror gate sits 0.41 V below VDD at tt, and the cascode gate 0.19 V below the mirror gate, so each mirror unit has about 0.24 V of VDS. The sink's bias is the gate of MN7 and MN10, and its cascode gate the gate of MN8 and MN11. At fast_hot both sit near 0.1 V or below, because the thin-oxide NMOS threshold is close to zero at ff and 120 C (design review D2). The supply currents here come from this bench's own deck and differ from the supply bench's at 1.2 V (Supply current) because slow_cold and fast_hot run at their own VDD.
 
 ## Trim
 
@@ -112,18 +112,18 @@ The VDD figure now holds everywhere, at a twentieth of its limit, because the ga
 |---|---|---|
 | Q1, Q3 | 49 npn13G2, Nx = 1 each | spread: each instance draws its own area error |
 | Q2 | 392 npn13G2, Nx = 1 each | 1:8 with Q1 |
-| R1 | rppd 0.5/161.54 um, 83.7 kohm | sets the PTAT current, about 0.64 uA at tt |
+| R1 | rppd 1/319.57 um, about 82 kohm | sets the PTAT current, about 0.64 uA at tt; 1 um wide for the spread |
 | R2a, R2b | rppd 0.5/971.25 um above the ladder, 0.5/343.85 um below it | zero TC at the mid code at tt |
 | R4a, R4b | ladder plus rppd 0.5/769.42 um | between the curvature optima at tt (456 kohm) and fast_hot (553 kohm) |
-| R3 | rppd 0.5/421.54 um | Vref about 0.57 V, which leaves room for the cascoded output at 1.08 V |
+| R3 | rppd 1/833.47 um | Vref about 0.57 V, which leaves room for the cascoded output at 1.08 V; 1 um wide for the spread |
 | mirror | PMOS 80/20 um (8 fingers) a unit; 1 to A, 1 to B, 2 to Q3, 2 to the output, each with a 40/1 um cascode | weak to moderate inversion for headroom, and area for the spread (Mirror and cascodes) |
 | Q3 current | 2 units, twice the branch current | I3/I1 above e, so that Vbe3 - Vbe1 rises with temperature (design review F8) |
-| input pair | NMOS 60/12 um | offset, and a common mode from 0.38 to 0.67 V |
-| first-stage load | PMOS 48/12 um (6 fingers) | a long device has a low threshold here (0.45 V at slow_cold and -40 C for 20/8 um), which keeps the input pair in saturation at 1.08 V |
-| second stage | PMOS 8 x 8/4 um | the current density of the first-stage load |
-| second-stage sink | sg13_hv_nmos 4 x 20/8 um | Early voltage of 23 to 33 V against 3 to 12 V for the thin-oxide NMOS (device study bench), for the amplifier's DC gain |
-| amplifier bias | MP5 and MP9 5/5 um on PGF, each with a 20/1 um cascode, into MN5 (4/10 um) and MN10 (sg13_hv_nmos 20/8 um) | tail 8/10 um (2 fingers), twice MN5's current, for the loop's bandwidth at 120 C (Start-up and settling) |
-| Miller branch | cap_cmim 130 x 130 um (about 26 pF) in series with rppd 0.5/250 um (129 kohm) | phase margin at -40 C against settling at 120 C, see Amplifier |
+| input pair | NMOS 120/12 um (12 fingers) | offset, and a common mode from 0.38 to 0.67 V |
+| first-stage load | PMOS 96/12 um (12 fingers) | a long device has a low threshold here (0.45 V at slow_cold and -40 C for 20/8 um), which keeps the input pair in saturation at 1.08 V |
+| second stage | PMOS 16 x 8/4 um | the current density of the first-stage load |
+| second-stage sink | NMOS 4 x 20/8 um (MN7) under 4 x 20/8 um cascodes (MN8) | the amplifier's DC gain, since the thin-oxide NMOS has an Early voltage of 3 to 12 V (device study bench) |
+| amplifier bias | MP5 and MP9 5/5 um on PGF, each with a 20/1 um cascode, into MN5 (4/10 um) and into the sink's bias, MN11 on MN10 (both 20/8 um) | tail 8/10 um (2 fingers), twice MN5's current, for the loop's bandwidth at 120 C (Start-up and settling) |
+| Miller branch | cap_cmim 150 x 150 um (about 35 pF) in series with rppd 0.5/200 um (about 103 kohm) | phase margin at -40 C against settling at 120 C, see Amplifier |
 | PGF low-pass | rppd 0.5/1923.08 um (1 Mohm) and cap_cmim 36.5 x 36.5 um (about 2 pF) to VDD | keeps the bias devices out of the loop (How it works) |
 | cascode bias | MPB 1.2/8 um diode into RB, rppd 0.5/2500 um | headroom at fast_hot and slow_cold, Mirror and cascodes |
 | gate drivers | VH from MPH 10/2.5 um on PGF into RH rppd 0.5/1187.5 um; inverters of PMOS 0.5/0.5 um and three NMOS 0.3/0.5 um in series | Trim |
@@ -146,37 +146,36 @@ The rsil share neither sharpened nor weakened the correction by more than the se
 
 ### TC after trim
 
-The tc bench is a signoff command bench (benches/tc.tcl). For each corner it writes a deck around the netlist, runs the trim search of the measurement package in one ngspice process, and prints the codes, the box TC on a 5 C grid from -40 to 120 C and the number of sweeps. From `signoff run signoff/bandgap.toml` on the schematic (26 December 2026):
+The tc bench is a signoff command bench (benches/tc.tcl). For each corner it writes a deck around the netlist, runs the trim search of the measurement package in one ngspice process, and prints the codes, the box TC on a 5 C grid from -40 to 120 C and the number of sweeps. From `signoff run signoff/bandgap.toml` in the work tree on 27 December 2026, on the schematic with the thin-oxide sink and the larger amplifier (design review D1, D2 and D4):
 
 | corner | code R2 | code R4 | TC (ppm/C) | sweeps | model error (uV) |
 |---|---|---|---|---|---|
-| tt | 568 | 159 | 2.83 | 8 | 121 |
-| slow_cold | 618 | 17 | 3.52 | 8 | 168 |
-| fast_hot | 530 | 308 | 1.58 | 8 | 187 |
+| tt | 569 | 619 | 0.77 | 8 | 60 |
+| slow_cold | 620 | 68 | 2.58 | 8 | 96 |
+| fast_hot | 560 | 15 | 4.27 | 8 | 108 |
 
-Every corner holds the specification's 20 ppm/C, and the stretch row of 5 ppm/C as well. R4's code at slow_cold is 17 LSB from the bottom rail, and the search reports no rail. The model misses its sweeps by 121 to 187 uV against the 20 uV it is held to, so the search returns the best swept pair. The model errors come mainly from the gates, whose resistance changes with the code and with temperature, and from the leak of R2's open NMOS at 120 C, so that Vref is not linear in the ideal ladder's conductance. Each search ended with the mid codes repeated within 1 uV of the first sweep, so the sample kept its mismatch across alterparam and reset (second review S4).
+Every corner holds the specification's 20 ppm/C, and the stretch row of 5 ppm/C as well, fast_hot by 0.73 ppm/C. R4's code at fast_hot is 15 LSB from the bottom rail and at slow_cold 68, and the search reports no rail. On the thick-oxide sink the codes were 159, 17 and 308. R4's range at every corner and crossing is the subject of the next issue on the scheme's rppd and rsil ratio. The model misses its sweeps by 60 to 108 uV against the 20 uV it is held to, so the search returns the best swept pair. The model errors come mainly from the gates, whose resistance changes with the code and with temperature, and from the leak of R2's open NMOS at 120 C, so that Vref is not linear in the ideal ladder's conductance. Each search ended with the mid codes repeated within 1 uV of the first sweep, so the sample kept its mismatch across alterparam and reset (second review S4).
 
-The cascoded mirror before the start-up was redrawn gave 2.18, 2.91 and 1.69 ppm/C, and the first schematic 0.95, 4.20 and 0.55 ppm/C. With R2's ladder at the node end instead of the tap the cascoded design gave 11.18 ppm/C at slow_cold (Trim).
+The thick-oxide sink gave 2.83, 3.52 and 1.58 ppm/C, the cascoded mirror before the start-up was redrawn 2.18, 2.91 and 1.69 ppm/C, and the first schematic 0.95, 4.20 and 0.55 ppm/C. With the thin-oxide sink's cascodes at 20/1 um the tc bench gave 2.32, 1.86 and 8.24 ppm/C (design review D2). With R2's ladder at the node end instead of the tap the cascoded design gave 11.18 ppm/C at slow_cold (Trim).
 
 ### The R1 fault
 
-tests/faults/r1_scaled.patch draws R1 1.3 times as long. In the same signoff run the search ended at R2 code 0 at every corner, at a rail, with 7 sweeps, and reported 258.7 ppm/C at tt, 239.4 at slow_cold and 264.3 at fast_hot, so the fault fails tc_trimmed as it must.
+tests/faults/r1_scaled.patch draws R1 1.3 times as long (1/415.44 um). In the same signoff run the search ended at R2 code 0 at every corner, at a rail, with 7 sweeps, and reported 252.5 ppm/C at tt, 236.7 at slow_cold and 251.5 at fast_hot, so the fault fails tc_trimmed as it must.
 
 ### Amplifier
 
-The loop and offset figures come from the loop and offset benches, and Loop and offset results gives the method and every point. From `tclsh benches/loop.tcl` on the schematic as it stands, at the mid codes with 10 pF on VREF, at -40, 27 and 120 C:
+The loop and offset figures come from the loop and offset benches, and Loop and offset results gives the method and every point. From `tclsh benches/loop.tcl` on the schematic as it stands, at the mid codes with 10 pF on VREF, at -40, 27 and 120 C (27 December 2026):
 
-| corner | amplifier gain (dB), least | phase margin (deg), least | UGF (kHz) | gain margin (dB), least |
-|---|---|---|---|---|
-| tt | 86.0 | 61.2 | 37.6 to 153.6 | 10.3 |
-| slow_cold | 86.0 | 64.0 | 32.3 to 146.6 | 10.4 |
-| fast_hot (-40 and 27 C) | 86.9 | 57.2 | 81.3 to 163.5 | 10.0 |
-| fast_hot, 120 C, on a netlist copy | 83.7 | 60.6 | 46.1 | 21.5 |
-| crossings ss_bcs_low, ff_wcs, ff_bcs_low | 82.2 | 57.4 | 40.7 to 161.5 | 9.5 |
+| corner | amplifier gain (dB), least | phase margin (deg), least | UGF (kHz) | gain margin (dB), least | A - B over the supply range (uV), largest |
+|---|---|---|---|---|---|
+| tt | 82.4 | 64.6 | 32.5 to 127.2 | 10.1 | 6.50 |
+| slow_cold | 83.2 | 68.3 | 26.5 to 120.0 | 10.3 | 4.15 |
+| fast_hot | 79.7 | 59.8 | 41.2 to 137.2 | 9.9 | 8.55 |
+| crossings ss_bcs_low, ff_wcs, ff_bcs_low | 77.4 | 60.6 | 32.8 to 133.7 | 9.4 | 10.11 |
 
-The tail was doubled and Cc and Rz set again when the start-up was redrawn, for the loop's bandwidth at 120 C that the settling row needs (Start-up and settling); the phase margin fell from 73.9 degrees at least to 57.2 degrees (fast_hot, -40 C), above the bench's 45 but below the 60 degrees we aim for at four points (pending ``nemap:loop_pm_60``). At fast_hot and 120 C the loop deck found no operating point on this netlist, and the figure there is from a copy that differs in the start-up devices and RB (Loop and offset results).
+The loop at fast_hot and 120 C converges on this netlist, which the thick-oxide sink's did not. The phase margin is 59.8 degrees at fast_hot and -40 C, below the 60 degrees we aim for (pending ``nemap:loop_pm_60``), and 57.2 degrees was the least with the thick-oxide sink. The supply moves A - B by at most 10.11 uV (ff_wcs, 27 C), 0.11 uV over the 10 uV of design review L1; at two crossings at -40 C the supply sweep did not finish (pending ``nemap:loop_crossings``).
 
-The input offset over 40 mismatch samples at tt was 0.210 mV sigma against the plan's 0.3 mV (design review F1), with a mean of 0.044 mV (`tclsh benches/offset.tcl -jobs 6`, on the first schematic, whose input pair and load are unchanged; not run again).
+The offset bench now runs at each of the three corners, but on this netlist its operating points fail: at tt Newton from the nodesets fails and the 1 ms transient that follows ends in NaN at the HBTs, for seed 1 and seed 2 alike, and at slow_cold the runs stopped the same way, while at fast_hot 5 of 13 runs gave an offset before the run was stopped for time (`tclsh benches/offset.tcl -corner CORNER`, 27 December 2026). It has not been taken apart, so the amplifier's offset is known here only through its share of the spread at fast_hot, 1.353 mV of VREF over the 40 samples (Untrimmed spread), against 1.884 mV before the pair and load were doubled (pending ``nemap:offset_corners``). On the first schematic the offset at tt was 0.210 mV sigma against the plan's 0.3 mV (design review F1).
 
 ### Testbenches
 
@@ -196,23 +195,23 @@ The settling time is the last entry into 1 % of the target that holds to the end
 
 ### Every row on the schematic
 
-From `signoff run signoff/bandgap.toml` on the schematic, in the CI run of 26 December 2026 on a fresh clone of 8c1683c. The figures are those of the earlier run in the work tree, except line regulation at slow_cold and fast_hot, which moved by up to 0.002 mV/V when the decks' temperature sweeps went to 10 C steps. The margin is the distance to the specification's limit, negative where the row misses. The layout is not drawn, so no row is judged after extraction yet.
+From `signoff run signoff/bandgap.toml` in the work tree on 27 December 2026, on the schematic with the thin-oxide sink and the larger amplifier (design review D1 to D4). The margin is the distance to the specification's limit, negative where the row misses. The layout is not drawn, so no row is judged after extraction yet.
 
 | row | limit | tt | slow_cold | fast_hot | least margin |
 |---|---|---|---|---|---|
-| tc_trimmed (ppm/C) | at most 20 | 2.83 | 3.52 | 1.58 | 16.48 |
-| tc_trimmed_stretch (ppm/C, stretch) | at most 5 | 2.83 | 3.52 | 1.58 | 1.48 |
-| line_regulation (mV/V, worst of four R2 codes) | at most 2 | 0.383 | 0.759 | 0.407 | 1.241 |
-| supply_current (uA, at 1.2 V) | at most 15 | 12.73 | 11.66 | 13.99 | 1.01 |
-| untrimmed_spread (sigma/mean, %, 40 samples) | at most 0.833 | 0.654 | 0.609 | 0.751 | 0.082 |
-| psrr (dB at 1 kHz) | at most -40 | -71.50 | -74.78 | -43.65 | 3.65 |
-| settling (us) | at most 50 | 40.8 | 32.7 | 48.3 | 1.7 |
+| tc_trimmed (ppm/C) | at most 20 | 0.77 | 2.58 | 4.27 | 15.73 |
+| tc_trimmed_stretch (ppm/C, stretch) | at most 5 | 0.77 | 2.58 | 4.27 | 0.73 |
+| line_regulation (mV/V, worst of four R2 codes) | at most 2 | 0.292 | 0.639 | 0.424 | 1.361 |
+| supply_current (uA, at 1.2 V) | at most 15 | 12.74 | 11.66 | 14.27 | 0.73 |
+| untrimmed_spread (sigma/mean, %, 40 samples) | at most 0.833 | 0.573 | 0.516 | 0.679 | 0.154 |
+| psrr (dB at 1 kHz) | at most -40 | -75.23 | -81.85 | -44.38 | 4.38 |
+| settling (us) | at most 50 | 46.0 | 42.3 | 47.2 | 2.8 |
 | startup (1 = started) | at least 1 | 1 | 1 | 1 | met |
 | startup_mismatch (10 samples a corner) | at least 1 | 1 in all 10 | 1 in all 10 | 1 in all 10 | met |
 | model_tracking (mV) | at most 1 | not measured, no model yet | | | |
 | area (um2, stretch) | at most 50000 | not measured, no layout yet | | | |
 
-Every row that the schematic can show now holds. The settling row, which the cascoded mirror had lost, holds with 1.7 us to spare at fast_hot. The doubled tail costs supply current, whose margin at fast_hot is now 1.01 uA, line regulation at slow_cold and R2 code 511 grew from 0.34 to 0.76 mV/V, and PSRR at fast_hot fell from -45.29 to -43.65 dB. The spread at fast_hot has more margin than before (0.082 % against 0.010 %).
+Every row that the schematic can show holds, as it did with the thick-oxide sink. Against that run (CI on a fresh clone of 8c1683c, 26 December 2026) the spread at fast_hot fell from 0.751 to 0.679 %, below the plan's 0.70 %, and settling at fast_hot from 48.3 to 47.2 us, while settling at tt grew from 40.8 to 46.0 us. The supply at fast_hot grew from 13.99 to 14.27 uA, which leaves 0.73 uA (design review D2). The TC after trim at fast_hot grew from 1.58 to 4.27 ppm/C, and the stretch row holds there by 0.73 ppm/C. Line regulation and PSRR moved by little.
 
 The TC after trim, over temperature at each corner, as the tc bench swept it at the chosen codes (`python3 benches/vref_plot.py`, from the same run's trimmed.txt):
 
@@ -220,18 +219,18 @@ The TC after trim, over temperature at each corner, as the tc bench swept it at 
 
 ### Line regulation and PSRR
 
-Line regulation holds 2 mV/V at every corner and code, with the worst at 0.76 mV/V (slow_cold, code 511), from the line bench in the same signoff run:
+Line regulation holds 2 mV/V at every corner and code, with the worst at 0.64 mV/V (slow_cold, code 511), from the line bench in the same signoff run:
 
 | R2 code | tt (mV/V) | slow_cold (mV/V) | fast_hot (mV/V) |
 |---|---|---|---|
-| 0 | 0.300 | 0.178 | 0.407 |
-| 511 | 0.383 | 0.759 | 0.317 |
-| 512 | 0.307 | 0.206 | 0.396 |
-| 1023 | 0.344 | 0.426 | 0.276 |
+| 0 | 0.212 | 0.064 | 0.344 |
+| 511 | 0.292 | 0.639 | 0.406 |
+| 512 | 0.216 | 0.087 | 0.330 |
+| 1023 | 0.246 | 0.297 | 0.424 |
 
-The cascoded mirror before the start-up was redrawn gave 0.21 to 0.49 mV/V at the same points, and the first schematic 5.20 to 67.03 mV/V. The rise at slow_cold and code 511 has not been taken apart.
+The thick-oxide sink gave 0.18 to 0.76 mV/V at the same points, the cascoded mirror before the start-up was redrawn 0.21 to 0.49 mV/V, and the first schematic 5.20 to 67.03 mV/V. The high figure at slow_cold and code 511 has not been taken apart. With the thin-oxide sink's cascodes at 20/1 um fast_hot gave 1.02 to 1.09 mV/V (design review D2).
 
-On the cascoded mirror before the start-up was redrawn, what was left moved VREF up with VDD by 0.05 to 0.12 mV over the sweep. We took it apart at R2 codes 0 and 1023 on copies of the line deck that also wrote A, B and VH, and on copies with VH from an ideal source (MPH and RH replaced), at each corner's temperature:
+On the cascoded mirror with the thick-oxide sink, before the start-up was redrawn, what was left moved VREF up with VDD by 0.05 to 0.12 mV over the sweep. We took it apart at R2 codes 0 and 1023 on copies of the line deck that also wrote A, B and VH, and on copies with VH from an ideal source (MPH and RH replaced), at each corner's temperature:
 
 | corner, R2 code | VREF change (mV) | with VH ideal (mV) | change of A - B (uV) | amplifier's share (mV) | the rest (mV) |
 |---|---|---|---|---|---|
@@ -243,11 +242,11 @@ On the cascoded mirror before the start-up was redrawn, what was left moved VREF
 
 The amplifier's share is the change of A - B times the offset gain 2 R3/R1 + 2 R3/R2, about 5.8 from the sizes, with VREF rising as A - B falls. The mirror gate rises by nearly the full 0.24 V of the sweep, and 0.24 V over about 85 dB of loop gain is 13 uV at the input, which is what we see. The gates' drive (VH rises 2.7 to 5.5 mV over the sweep) matters only at slow_cold and code 1023, where it is 0.015 mV. The rest, the mirror's and the cascodes' output conductance and every other current into the core, is at most 0.026 mV. The fast_hot run at code 1023 was stopped before it finished. The first schematic's decomposition (from the study that led to this change) had the output mirror at 1.2 to 16.3 mV of the same sweep.
 
-PSRR at 1 kHz is -71.50 dB at tt, -74.78 dB at slow_cold and -43.65 dB at fast_hot in the same run, against -70.80, -75.27 and -45.29 dB on the cascoded mirror before the start-up was redrawn and -35.38, -31.33 and -44.67 dB on the first schematic. Its AC operating point comes from Newton at tt and slow_cold and from ngspice's transient at fast_hot, and the deck prints the largest difference from the DC sweep's end point over 41 nodes, among them ST, PGF, VH and the drivers' stacks: 0.17 uV at tt (at VREF), 181 uV at slow_cold (at m5, the source of the tail bias's cascode, a branch of a fraction of a microampere) and 16 uV at fast_hot (at VH). Only fast_hot used the transient (at tt and slow_cold Newton converged from the nodesets), and signoff notes that the fallback may leave a node unsettled. The comparison answers that note for these 41 nodes, not for every node of the netlist. The second method (`tclsh benches/psrr_tone.tcl`, at tt) puts a 10 mV sine at 1 kHz on VDD from 300 us after a power-up from 0 V and reads VREF's and VDD's 1 kHz components coherently over five whole periods, with the time step held to 50 ns. On the schematic as it stands (`tclsh benches/psrr_tone.tcl`, 26 December 2026, after the signoff run above) it gives -71.56 dB against -71.51 dB from the bench's own AC analysis, 0.05 dB apart, with VREF's tone at 2.64 uV and its neighbours at 800 and 1200 Hz 87.9 dB below it. On the cascoded mirror before the start-up was redrawn it gave -70.74 against -70.80 dB.
+PSRR at 1 kHz is -75.23 dB at tt, -81.85 dB at slow_cold and -44.38 dB at fast_hot in the same run, against -71.50, -74.78 and -43.65 dB with the thick-oxide sink, -70.80, -75.27 and -45.29 dB on the cascoded mirror before the start-up was redrawn and -35.38, -31.33 and -44.67 dB on the first schematic. Its AC operating point comes from Newton at tt and slow_cold and from ngspice's transient at fast_hot, and the deck prints the largest difference from the DC sweep's end point over 42 nodes, among them ST, PGF, VH, the sink's cascode gate NBC and the drivers' stacks: 0.19 uV at tt (at VH), 2.6 uV at slow_cold (at NBC) and 15.8 uV at fast_hot (at VH). With the thick-oxide sink the figures were 0.17, 181 and 16 uV over 41 nodes. Only fast_hot used the transient (at tt and slow_cold Newton converged from the nodesets), and signoff notes that the fallback may leave a node unsettled. The comparison answers that note for these 42 nodes, not for every node of the netlist. The second method (`tclsh benches/psrr_tone.tcl`, at tt) puts a 10 mV sine at 1 kHz on VDD from 300 us after a power-up from 0 V and reads VREF's and VDD's 1 kHz components coherently over five whole periods, with the time step held to 50 ns. With the thick-oxide sink (`tclsh benches/psrr_tone.tcl`, 26 December 2026) it gave -71.56 dB against -71.51 dB from the bench's own AC analysis, 0.05 dB apart, with VREF's tone at 2.64 uV and its neighbours at 800 and 1200 Hz 87.9 dB below it. It has not been run on the thin-oxide sink. On the cascoded mirror before the start-up was redrawn it gave -70.74 against -70.80 dB.
 
 ### Supply current
 
-The whole block draws 12.73 uA at tt, 11.66 uA at slow_cold and 13.99 uA at fast_hot, all at 1.2 V (supply bench in the same signoff run), against 15 uA. The cascoded mirror drew 12.30, 11.30 and 13.45 uA before the start-up was redrawn; the doubled tail and RB's branch (VCG over 1.3 Mohm) in place of MNB0's cost 0.4 to 0.5 uA net, and the first schematic drew 11.68 uA at tt.
+The whole block draws 12.74 uA at tt, 11.66 uA at slow_cold and 14.27 uA at fast_hot, all at 1.2 V (supply bench in the same signoff run), against 15 uA. With the thick-oxide sink it drew 12.73, 11.66 and 13.99 uA; we put the 0.28 uA at fast_hot down to the sink's copy error at 120 C (design review D2), without having taken it apart. The cascoded mirror drew 12.30, 11.30 and 13.45 uA before the start-up was redrawn; the doubled tail and RB's branch (VCG over 1.3 Mohm) in place of MNB0's cost 0.4 to 0.5 uA net, and the first schematic drew 11.68 uA at tt.
 
 ### Untrimmed spread
 
@@ -255,21 +254,23 @@ The spread bench in the same signoff run gives sigma/mean of VREF over 40 fixed-
 
 | corner | mean (V) | sigma (mV) | sigma/mean (%) |
 |---|---|---|---|
-| tt | 0.56726 | 3.711 | 0.654 |
-| slow_cold | 0.56892 | 3.462 | 0.609 |
-| fast_hot | 0.56565 | 4.250 | 0.751 |
+| tt | 0.56734 | 3.249 | 0.573 |
+| slow_cold | 0.56907 | 2.935 | 0.516 |
+| fast_hot | 0.56659 | 3.848 | 0.679 |
 
-The limit is 0.833 %, and fast_hot holds it by 0.082 %. Before the start-up and the amplifier's bias were redrawn the cascoded mirror gave 0.716, 0.659 and 0.823 % (4.06, 3.75 and 4.66 mV); the first stage's load, now twice the area, is the change we expect to have lowered it, but the budget by group has not been run again. The first schematic gave 0.612, 0.569 and 0.702 % (4.32, 4.03 and 4.93 mV on 0.70 V). The sigma in millivolts hardly fell although VREF fell by a fifth, so the relative spread grew. The mirror units are the reason we know of: in weak inversion a unit's current error is gm/I times its threshold mismatch, and by our estimate from the bias (not a measurement) gm/I is about three times that of the first schematic's 5/20 um units in moderate inversion. With 40/10 um units the spread at fast_hot was 0.896 %, and the 80/20 um units brought it back below the limit. The budget study by mismatch group (`tclsh benches/spread_budget.tcl`) was run on the first schematic only:
+The limit is 0.833 %, and the plan's target at fast_hot is 0.70 % (design review F1), which fast_hot now holds by 0.021 %. The thick-oxide sink gave 0.654, 0.609 and 0.751 % (3.711, 3.462 and 4.250 mV), the cascoded mirror before the start-up was redrawn 0.716, 0.659 and 0.823 %, and the first schematic 0.612, 0.569 and 0.702 % on 0.70 V. The budget by mismatch group (`tclsh benches/spread_budget.tcl -jobs 3`, at fast_hot, each group's mismatch alone over the same 40 samples) shows where it comes from:
 
-| group | devices | sigma (mV), first schematic | plan's budget (mV) |
-|---|---|---|---|
-| HBTs (Q1, Q2, Q3, QL, QS) | 541 | 4.31 | 4.1 (3.9, 1.0 and 0.8 together) |
-| amplifier | 13 | 2.60 | 2.1 |
-| mirrors | 8 | 1.74 | 1.7 with the resistors |
-| resistors | 29 | 1.50 | |
-| ladder gates, start-up, capacitors | 97 | 0.02 | |
+| group | sigma (mV), thick-oxide sink | sigma (mV), now | first schematic (mV) | plan's budget (mV) |
+|---|---|---|---|---|
+| all | 4.250 | 3.848 | 4.93 | |
+| HBTs (Q1, Q2, Q3, QL, QS) | 3.481 | 3.474 | 4.31 | 4.1 (3.9, 1.0 and 0.8 together) |
+| amplifier | 1.884 | 1.353 | 2.60 | 2.1 |
+| mirrors, cascodes and bias branches | 0.751 | 0.747 | 1.74 | 1.7 with the resistors |
+| resistors | 1.321 | 0.616 | 1.50 | |
+| ladder gates | 0.019 | 0.019 | 0.02 with the start-up and capacitors | |
+| start-up | not run | 0.004 | | |
 
-Its groups now cover the cascodes, the bias branches and the drivers too, but it has not been run on the cascoded mirror (pending ``nemap:spread_budget``).
+The thick-oxide sink's column comes from the run of 26 December 2026 on that netlist, which was stopped before the start-up and capacitor groups; the capacitors carry no current at DC and come out equal in every sample. The HBTs alone take 0.613 % of the mean, which leaves about 0.33 % for every other group if the total is to stay at 0.70 %. So the input pair and its load now have twice the area (120/12 and 96/12 um, with sixteen second-stage devices to keep the current densities), and R1 and R3 are 1 um wide, which halves their mismatch. R1 and R3 took the resistors' share from 1.32 to 0.62 mV, and the amplifier's fell from 1.88 to 1.35 mV. The trials behind these sizes, and the compensation that the larger amplifier needed, are in design review D4.
 
 After trim, the spread no longer matters for the TC. On the first schematic the trim search on the 40 samples at tt found R2 codes from 410 to 570 and R4 codes from 221 to 976, clear of both rails, and a worst TC of 2.46 ppm/C (Trimmed spread at tt, made by `tclsh benches/trimmed_spread.tcl`); that study has not been run on the cascoded mirror.
 
@@ -279,11 +280,11 @@ From the startup bench in the same signoff run. Every core started on the 1 ms r
 
 | corner | target (V) | settling on the 10 us ramp (us) | highest VREF on the 10 us ramp (V) | started on the 1 ms ramp | 10 mismatch samples |
 |---|---|---|---|---|---|
-| tt | 0.5668 | 40.8 | 0.588 | 1 | all started; settling 39.6 to 41.7 us |
-| slow_cold | 0.5684 | 32.7 | 0.571 | 1 | all started; 30.3 to 33.7 us |
-| fast_hot | 0.5652 | 48.3 | 0.636 | 1 | all started; 46.8 to 50.5 us |
+| tt | 0.5668 | 46.0 | 0.577 | 1 | all started; settling 45.4 to 47.6 us |
+| slow_cold | 0.5685 | 42.3 | 0.572 | 1 | all started; 41.3 to 43.4 us |
+| fast_hot | 0.5661 | 47.2 | 0.604 | 1 | all started; 46.4 to 48.9 us |
 
-Settling is judged at the three corners, where fast_hot holds 50 us by 1.7 us. The mismatch samples are judged for the start only; at fast_hot one of the ten took 50.5 us, so the margin does not cover the amplifier's offset and the mirror's mismatch at that corner (pending ``nemap:review_s2_settling``).
+Settling is judged at the three corners, where fast_hot holds 50 us by 2.8 us and tt by 4.0 us. The mismatch samples are judged for the start only, and at fast_hot the slowest of the ten took 48.9 us. With the thick-oxide sink the figures were 40.8, 32.7 and 48.3 us, and one sample at fast_hot took 50.5 us. We expect the larger Miller capacitor (150 um against 130 um) to be what slows the start at tt and slow_cold; that has not been taken apart.
 
 The start-up as drawn now: while ST is high, MS6 (0.15/4 um) pulls the mirror gate down, MS11 (0.15/10 um) feeds the tail bias NB and MS9 (0.15/40 um) pulls the first stage's output up weakly; VCG is set by MPB and RB from the moment VDD rises. The cascoded design's start-up, which this replaces, settled in 74.9 us at tt and 69.2 us at fast_hot, and at slow_cold and in 9 of 30 samples the 1 ms ramp stopped on ngspice's step control. We took it apart on copies of the startup deck (the deck's own steps, 50 ns on the 10 us ramp and 250 ns on the 1 ms ramp), changing one thing at a time:
 
@@ -305,15 +306,15 @@ A run without MS9 and with MS11 stayed at a VREF of 43 to 63 mV at tt and slow_c
 
 At slow_cold the start-up still hunts on the 1 ms ramp. Below a VDD of about 0.75 V the first stage has no headroom, its output falls to its tail and the second stage pulls the mirror gate up, so the core's current falls, ST rises and MS6 takes hold again. In samples 2 to 8 and the nominal run at slow_cold that happened 5 to 9 times between 0.6 and 0.75 V before the loop took over; each of those runs finished and started, but with the first size of MS11 four samples stopped there on ngspice's step control. Hysteresis on ST (MS5 split into two halves of 0.15/80 um, one switched off by STB) made samples 2, 3 and 4 stop earlier, at 0.63 to 0.64 ms, with the first size of MS11. With the adopted size it cut the cycles to 2 to 4 in the same samples, but the settling on the 10 us ramp grew to 45.7 us at tt and 60.1 us at fast_hot, so it is not in the schematic (pending ``nemap:startup_hunting``).
 
-The start-up fault (tests/faults/startup_removed.patch) now removes MS6 alone, the start-up device. In the same signoff run the startup bench gave started = 0 at all three corners with it, and the core never came within 1 % of its target on the 10 us ramp, so the fault fails the startup row as it must. The R1 fault failed tc_trimmed as before (The R1 fault).
+The start-up fault (tests/faults/startup_removed.patch) removes MS6 alone, the start-up device. In the same signoff run the startup bench gave started = 0 at tt and slow_cold with it, where the core never came within 1 % of its target on the 10 us ramp, so the fault fails the startup row as it must. At fast_hot the core started without MS6 and settled in 110.7 us; with the thick-oxide sink it stayed off at all three corners. That core starts from the leakage and the other two start-up outputs alone at 120 C, which was not looked into further. The R1 fault failed tc_trimmed as before (The R1 fault).
 
 ## Open points
 
-- Settling holds 50 us at fast_hot by only 1.7 us, and one of fast_hot's ten mismatch samples took 50.5 us (Start-up and settling).
-- On the 1 ms ramp at slow_cold the start-up takes hold and lets go 5 to 9 times between a VDD of 0.6 and 0.75 V, where the amplifier has no headroom; every run finishes and starts, but larger time steps stop ngspice there (finding S5).
-- The loop bench's operating point at fast_hot and 120 C does not converge on this netlist (the run was stopped after 20 minutes); the figure there comes from a netlist copy that differs only in the start-up devices (Amplifier).
-- The second DC state, with the mirror gate near ground and B far above A, was seen on the first schematic's netlist copies. It has not been looked for on the cascoded mirror. Every power-up that ran through ended in the working state.
-- The amplifier's input pair draws about 1 nA of gate current at fast_hot and 120 C from each core node (first schematic; the pair is unchanged).
-- The closed ladder gates still miss the ladder bench's limits at the slow MOS corners, R2's closed NMOS pass 5.3 nA of gate current into the tap at fast_hot, and R2's open NMOS leak at 120 C (Trim). The ladder bench ran with VH from the 80/20 um MPH, 2 to 3 % above today's.
+- At ff and 120 C the sink MN7 and its bias diode MN10 are not saturated, because the thin-oxide NMOS threshold is close to zero there. The second stage then draws more, and the amplifier's gain at 120 C is 2 to 5 dB below the thick-oxide sink's (design review D2).
+- R4's code at fast_hot is 15 LSB from the bottom rail (TC after trim).
+- The start-up fault leaves a core that starts at fast_hot without MS6 (Start-up and settling).
+- On the 1 ms ramp at slow_cold the start-up took hold and let go 5 to 9 times between a VDD of 0.6 and 0.75 V on the thick-oxide sink's netlist, where the amplifier has no headroom (finding S5). Every run of the startup bench finishes and starts; the cycles have not been counted on this netlist.
+- The second DC state, with the mirror gate near ground and B far above A, was seen on the first schematic's netlist copies. It has not been looked for since. Every power-up that ran through ended in the working state.
+- The amplifier's input pair, now twice the area, draws gate current from each core node at 120 C (about 1 nA for the first schematic's pair, not measured since).
+- The closed ladder gates still miss the ladder bench's limits at the slow MOS corners, R2's closed NMOS pass 5.3 nA of gate current into the tap at fast_hot, and R2's open NMOS leak at 120 C (Trim). Smaller gates cut the gate current but raise the closed resistance (design review D3). The ladder bench ran with VH from the 80/20 um MPH, 2 to 3 % above today's.
 - The trim model misses its tolerance on this circuit, as above.
-- The budget of the untrimmed spread by group has not been measured on the cascoded mirror.

@@ -1,6 +1,6 @@
 # Headroom results
 
-The reference's current mirror is cascoded. Each mirror device (MP1, MP2, MP3A, MP3B, MP4A, MP4B, MP5, MP9) has its cascode (MC1 to MC9) on the common gate vcg, which MPB sets from the current of RB. MPH supplies the trim drivers' rail VH, and the amplifier adds MP6, MP7, the tail MN6, the eight MP8 and the four MN7 of its second stage. Every one of these devices must stay in saturation with at least 50 mV to spare, at the lowest supply and at both ends of the R2 trim.
+The reference's current mirror is cascoded. Each mirror device (MP1, MP2, MP3A, MP3B, MP4A, MP4B, MP5, MP9) has its cascode (MC1 to MC9) on the common gate vcg, which MPB sets from the current of RB. MPH supplies the trim drivers' rail VH, and the amplifier adds MP6, MP7, the tail MN6, the eight MP8 and the four MN7 of its second stage. Every one of these devices must stay in saturation with at least 50 mV to spare, at the lowest supply and at both ends of the R2 trim. The figures below are from the schematic with the thick-oxide sink. Since then the second stage has sixteen MP8, and the sink is four thin-oxide MN7 under four cascodes MN8, which the bench now lists too; the bench has not been run on that schematic, and at ff and 120 C MN7 is expected to miss its 50 mV, because its drain sits at 68 mV with its threshold near zero (Bandgap reference, design review D2).
 
 ## How the bench measures
 

@@ -84,12 +84,12 @@ The sizes come from the reference's schematic. One segment of rppd 0.5 um wide h
 | cell | groups | segment | order | outline | area |
 |---|---|---|---|---|---|
 | res_r2_pair | A, B: 32 each, R2a and R2b | rppd 0.5/40.83 um | ABBA | 56.2 x 49.6 um | 2786 um2 |
-| res_r1_r3 | A: 10 (R1), B: 26 (R3) | rppd 0.5/15.91 um | a row symmetric about its centre | 33.8 x 24.7 um | 834 um2 |
+| res_r1_r3 | A: 10 (R1), B: 26 (R3) | rppd 1/31.54 um | a row symmetric about its centre | 52.8 x 40.3 um | 2127 um2 |
 | res_r4_pair | A, B: 16 rppd each; C, D: 36 rsil each; strings AC and BD | rppd 0.5/47.83 um, rsil 0.5/47.99 um | 9*CDDC 8*ABBA 9*CDDC | 89.5 x 59.0 um | 5283 um2 |
 | res_small_pair | A, B: 2 each | rppd 0.5/10 um | ABBA | 8.2 x 17.6 um | 143 um2 |
 | res_rsil_single | A: 1 | rsil 0.5/10 um | A | 5.7 x 15.0 um | 86 um2 |
 
-Each R2 group holds the schematic's R2ha and R2a (0.5/971.25 and 0.5/343.85 um) as one string of 667.97 kohm, 0.020 % below the two pieces. The schematic puts the trim ladder between those two pieces, at 74 % of the fixed rppd, which is no whole number of the 32 segments, so the reference's layout still needs a tap or two arrays (pending `nemap:r2_array_tap`). R1 and R3 are 10 and 26 segments, a ratio of 2.6 against the schematic's 2.6068 (0.26 % low), which lowers VREF by about 1.5 mV. That is the closest whole ratio of a row symmetric about its centre with fewer than 40 segments (23:60 would give 0.07 % with 83 segments of 6.76 um, whose heads are 4 % of each segment). The R4 pair's rsil is about 5 % of R4 at the mid code, the larger of the two shares that the mix study tried. The schematic's R4 is still all rppd, and the issue of the scheme's rppd and rsil ratio chooses the share.
+Each R2 group holds the schematic's R2ha and R2a (0.5/971.25 and 0.5/343.85 um) as one string of 667.97 kohm, 0.020 % below the two pieces. The schematic puts the trim ladder between those two pieces, at 74 % of the fixed rppd, which is no whole number of the 32 segments, so the reference's layout still needs a tap or two arrays (pending `nemap:r2_array_tap`). R1 and R3 are 10 and 26 segments 1 um wide, as the schematic has drawn them since the amplifier's share of the spread was cut (Bandgap reference, section Untrimmed spread), a ratio of 2.6 against the schematic's 2.6068 (0.26 % low), which lowers VREF by about 1.5 mV. That is the closest whole ratio of a row symmetric about its centre with fewer than 40 segments (23:60 would give 0.07 % with 83 segments of 6.76 um, whose heads are 4 % of each segment). The R4 pair's rsil is about 5 % of R4 at the mid code, the larger of the two shares that the mix study tried. The schematic's R4 is still all rppd, and the issue of the scheme's rppd and rsil ratio chooses the share.
 
 All five cells are clean in the kit's DRC deck, match their generated netlists in LVS with device sizes, extract with wire resistance (parasitics = "rc") and pass the layout check (`signoff run signoff/primitives.toml` and `make check-layout` in the work tree on 26 December 2026).
 
@@ -100,7 +100,7 @@ The res bench (benches/res.sp, written by benches/res_bench.tcl from the cases) 
 | cell | ratio | error at tt | error at slow_cold | error at fast_hot |
 |---|---|---|---|---|
 | res_r2_pair | 1.00002 | 0.0020 % | 0.0019 % | 0.0022 % |
-| res_r1_r3 | 2.59981 | 0.0073 % | 0.0067 % | 0.0080 % |
+| res_r1_r3 | 2.59965 | 0.0136 % | 0.0125 % | 0.0149 % |
 | res_r4_pair | 1.00008 | 0.0079 % | 0.0073 % | 0.0085 % |
 | res_small_pair | 1.00004 | 0.0036 % | 0.0033 % | 0.0040 % |
 
@@ -112,8 +112,8 @@ Magic finds the straps in series with each group, and the bench shows them as th
 |---|---|---|---|---|
 | res_r2_pair | A | 668.971 kohm | 667.968 kohm | 1003 ohm |
 | res_r2_pair | B | 668.985 kohm | 667.968 kohm | 1017 ohm |
-| res_r1_r3 | A (R1) | 82.513 kohm | 82.193 kohm | 320 ohm |
-| res_r1_r3 | B (R3) | 214.517 kohm | 213.702 kohm | 815 ohm |
+| res_r1_r3 | A (R1) | 81.951 kohm | 81.732 kohm | 219 ohm |
+| res_r1_r3 | B (R3) | 213.043 kohm | 212.502 kohm | 541 ohm |
 | res_r4_pair | A, B (rppd) | 391.366, 391.379 kohm | 390.859 kohm | 507, 520 ohm |
 | res_r4_pair | C, D (rsil) | 25.046, 25.066 kohm | 23.905 kohm | 1141, 1161 ohm |
 | res_small_pair | A, B | 10.499 kohm | 10.436 kohm | 62 ohm |
