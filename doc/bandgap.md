@@ -19,7 +19,7 @@ and the output is Vref = 2 R3 I, because the output mirror is two units. R3 was 
 
 We feed R4 into both core nodes rather than into one. A single R4 into node B made B rise above A at low currents, so the amplifier held the core off, and the working point shrank to a few millivolts of A - B at fast_hot. A single R4 into node A gives the curvature term the wrong sign.
 
-The amplifier has two stages. An NMOS pair (gates A and B, 120/12 um, twelve fingers) works into a PMOS mirror (96/12 um, twelve fingers). The second stage is a PMOS common source (sixteen of 8/4 um) with a cascoded NMOS sink: four sg13_lv_nmos of 20/8 um (MN7) under four more of 20/8 um (MN8), and its output is the mirror gate PG. The sink has its own bias: MP9 (5/5 um, cascoded) feeds two diodes in series, MN11 on top of MN10, both 20/8 um. MN10 gives the gate of MN7, and the pair gives the cascode gate NBC, so MN8 and MN11 run at the same current density and MN7's drain sits near MN10's. The cascodes are as long as the sink. With 1 um cascodes MN7's drain sat 43 mV above MN10's at fast_hot, and MN7 then drew more than four times MN10's current (design review D2). A 150 um square MIM capacitor (Cc, about 35 pF) in series with about 103 kohm of rppd (Rz, 0.5/200 um) runs from the first stage's output to the mirror gate. It sets the dominant pole, and Rz moves the Miller zero into the left half-plane. The first stage's tail is biased from the mirror (MP5, 5/5 um and cascoded, into MN5), and the tail device MN6 (8/10 um, two fingers) carries twice MN5's current. The pair and the load are twice the size they had before this change, for the spread (Untrimmed spread), and the second stage has twice the devices, so that the load's and the second stage's current densities still match.
+The amplifier has two stages. An NMOS pair (gates A and B, 120/12 um, twelve fingers) works into a PMOS mirror (96/12 um, twelve fingers). The second stage is a PMOS common source (sixteen of 8/4 um) with a cascoded NMOS sink: four sg13_lv_nmos of 20/8 um (MN7) under four more of 20/8 um (MN8), and its output is the mirror gate PG. The sink has its own bias: MP9 (5/5 um, cascoded) feeds two diodes in series, MN11 on top of MN10, both 20/8 um. MN10 gives the gate of MN7, and the pair gives the cascode gate NBC, so MN8 and MN11 run at the same current density and MN7's drain sits near MN10's. The cascodes are as long as the sink. With 1 um cascodes MN7's drain sat 43 mV above MN10's at fast_hot, and the block drew 0.22 uA more there than with 8 um cascodes (design review D2). A 150 um square MIM capacitor (Cc, about 35 pF) in series with about 103 kohm of rppd (Rz, 0.5/200 um) runs from the first stage's output to the mirror gate. It sets the dominant pole, and Rz moves the Miller zero into the left half-plane. The first stage's tail is biased from the mirror (MP5, 5/5 um and cascoded, into MN5), and the tail device MN6 (8/10 um, two fingers) carries twice MN5's current. The pair and the load are twice the size they had before this change, for the spread (Untrimmed spread), and the second stage has twice the devices, so that the load's and the second stage's current densities still match.
 
 MP5, MP9 and the VH source MPH (10/2.5 um) do not hang on PG itself but on PGF, which follows PG through a low-pass of 1 Mohm of rppd (Rf, 0.5/1923.08 um) and a 36.5 um square MIM capacitor (Cf, about 2 pF) to VDD. MPH was an 80/20 um unit, whose 1600 um2 of gate behind Rf made PGF a pole of about 20 us, so the amplifier's bias and VH crept for tens of microseconds after every start. Without it the amplifier's own bias closes a second path through PG, because a step on PG moves the tail and the sink at once, and in the loop study on netlist copies that path cost most of the phase margin once the mirror was widened. Cf also holds the bias devices' VSG to VDD above about 80 kHz. The capacitor that held PG to VDD in the first schematic is gone, because the cascodes now do that job for the mirror outputs.
 
