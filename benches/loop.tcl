@@ -34,8 +34,8 @@ namespace eval loop_bench {
 
 # Breaks the loop at the amplifier's output: the drains of XMP8 and of the
 # sink's cascode XMN8 and the Miller branch move to pgo, and pg and pgo
-# become ports. The Miller branch ends on pg at XRz (series resistor from ccz) or, without one, at
-# XCc. The options cc, rz and cd resize XCc, set the length of XRz (0.5 um
+# become ports. The Miller branch ends on pg at XRz (series resistor from
+# ccz) or, without one, at XCc. The options cc, rz and cd resize XCc, set the length of XRz (0.5 um
 # rppd, added after XCc when the netlist has none), and resize XCd (0
 # removes it); sizes are in um.
 proc loop_bench::open_loop {lines args} {

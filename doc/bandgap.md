@@ -71,7 +71,7 @@ The output cascodes are the ones that VREF squeezes, because they have it on the
 
 ## Operating point
 
-At the mid codes (10 0000 0000 on both trims), each corner at its own temperature. Made by `tclsh benches/op_points.tcl` on build/spice/bandgap.spice (26 December 2026, after the change of design review D1 and D4).
+At the mid codes (10 0000 0000 on both trims), each corner at its own temperature. Made by `tclsh benches/op_points.tcl` on build/spice/bandgap.spice (27 December 2026, after the change of design review D1 and D4).
 
 | corner | T (C) | VDD (V) | VREF (V) | node A (V) | node C (V) | mirror gate (V) | cascode gate (V) | VH (V) | sink bias (V) | sink cascode gate (V) | A - B (mV) | supply (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
