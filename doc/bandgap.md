@@ -83,7 +83,7 @@ The branch current is about 1.3 uA at tt. The mirror gate sits 0.41 V below VDD 
 
 ## Trim
 
-Each trimmed resistor carries a ladder of ten rppd segments of 1, 2, 4 up to 512 LSB. Each segment is bridged by a transmission gate, and a bit of 1 closes the gate and shorts the segment, so the trim resistance is (1023 - code) LSB.
+Each trimmed resistor carries a ladder of ten rppd segments of 1, 2, 4 up to 512 LSB. Each segment is bridged by a transmission gate, and a bit of 1 closes the gate and shorts the segment, so the trim resistance is (1023 - code) LSB plus the resistance of the closed gates. That leaves the lowest bits lighter than 2^i LSB, most of all in R4, and makes the step at a major carry several LSB. In the ladder bench at tt and 27 C (Trim ladder results, with the earlier VH of 0.79 V) the ladder at code 1023 is 8.6 LSB in R2 and 37.1 LSB in R4 where the law gives 0, and the step from code 511 to 512 is 7.9 LSB in R2 and 27.7 LSB in R4. A trim routine built on 2^i LSB a bit can therefore miss its target, so the codes are found by sweeping VREF (TC after trim).
 
 | ladder | LSB | span | resistor at the mid code | sits |
 |---|---|---|---|---|
@@ -154,7 +154,7 @@ The tc bench is a signoff command bench (benches/tc.tcl). For each corner it wri
 | slow_cold | 620 | 68 | 2.58 | 8 | 96 |
 | fast_hot | 560 | 15 | 4.27 | 8 | 108 |
 
-Every corner holds the specification's 20 ppm/C, and the stretch row of 5 ppm/C as well, fast_hot by 0.73 ppm/C. R4's code at fast_hot is 15 LSB from the bottom rail and at slow_cold 68, and the search reports no rail. On the thick-oxide sink the codes were 159, 17 and 308. R4's range at every corner and crossing is the subject of the next issue on the scheme's rppd and rsil ratio. The model misses its sweeps by 60 to 108 uV against the 20 uV it is held to, so the search returns the best swept pair. The model errors come mainly from the gates, whose resistance changes with the code and with temperature, and from the leak of R2's open NMOS at 120 C, so that Vref is not linear in the ideal ladder's conductance. Each search ended with the mid codes repeated within 1 uV of the first sweep, so the sample kept its mismatch across alterparam and reset (second review S4).
+Every corner holds the specification's 20 ppm/C, and the stretch row of 5 ppm/C as well, fast_hot by 0.73 ppm/C. R4's code at fast_hot is 15 LSB from the bottom rail and at slow_cold 68, and the search reports no rail. On the thick-oxide sink the codes were 159, 17 and 308. R4's range over the corners and crossings has not been studied. The model misses its sweeps by 60 to 108 uV against the 20 uV it is held to, so the search returns the best swept pair. The model errors come mainly from the gates, whose resistance changes with the code and with temperature, and from the leak of R2's open NMOS at 120 C, so that Vref is not linear in the ideal ladder's conductance. Each search ended with the mid codes repeated within 1 uV of the first sweep, so the sample kept its mismatch across alterparam and reset (second review S4).
 
 The thick-oxide sink gave 2.83, 3.52 and 1.58 ppm/C, the cascoded mirror before the start-up was redrawn 2.18, 2.91 and 1.69 ppm/C, and the first schematic 0.95, 4.20 and 0.55 ppm/C. With the thin-oxide sink's cascodes at 20/1 um the tc bench gave 2.32, 1.86 and 8.24 ppm/C (design review D2). With R2's ladder at the node end instead of the tap the cascoded design gave 11.18 ppm/C at slow_cold (Trim).
 
@@ -204,14 +204,14 @@ From `signoff run signoff/bandgap.toml` in the work tree on 27 December 2026, on
 | line_regulation (mV/V, worst of four R2 codes) | at most 2 | 0.292 | 0.639 | 0.424 | 1.361 |
 | supply_current (uA, at 1.2 V) | at most 15 | 12.74 | 11.66 | 14.27 | 0.73 |
 | untrimmed_spread (sigma/mean, %, 40 samples) | at most 0.833 | 0.573 | 0.516 | 0.679 | 0.154 |
-| psrr (dB at 1 kHz) | at most -40 | -75.23 | -81.85 | -44.38 | 4.38 |
-| settling (us) | at most 50 | 46.0 | 42.3 | 47.2 | 2.8 |
+| psrr (dB at 1 kHz) | at most -40 | -75.23 | -81.85 | no valid figure (Line regulation and PSRR) | 35.23 at tt and slow_cold |
+| settling (us) | at most 50 | 46.0 | 42.3 | 47.2 | misses at crossings (Start-up and settling) |
 | startup (1 = started) | at least 1 | 1 | 1 | 1 | met |
 | startup_mismatch (10 samples a corner) | at least 1 | 1 in all 10 | 1 in all 10 | 1 in all 10 | met |
 | model_tracking (mV) | at most 1 | not measured, no model yet | | | |
 | area (um2, stretch) | at most 50000 | not measured, no layout yet | | | |
 
-Every row that the schematic can show holds, as it did with the thick-oxide sink. Against that run (CI on a fresh clone of 8c1683c, 26 December 2026) the spread at fast_hot fell from 0.751 to 0.679 %, below the plan's 0.70 %, and settling at fast_hot from 48.3 to 47.2 us, while settling at tt grew from 40.8 to 46.0 us. The supply at fast_hot grew from 13.99 to 14.27 uA, which leaves 0.73 uA (design review D2). The TC after trim at fast_hot grew from 1.58 to 4.27 ppm/C, and the stretch row holds there by 0.73 ppm/C. Line regulation and PSRR moved by little.
+Every row that the schematic can show holds at the three corners, except psrr at fast_hot, and settling misses at crossings of the specification's ranges (Start-up and settling). Signoff judges psrr at fast_hot met on an AC analysis that does not describe the circuit, so that corner has no valid figure (Line regulation and PSRR). Against the thick-oxide sink's run (CI on a fresh clone of 8c1683c, 26 December 2026) the spread at fast_hot fell from 0.751 to 0.679 %, below the plan's 0.70 %, and settling at fast_hot from 48.3 to 47.2 us, while settling at tt grew from 40.8 to 46.0 us. The supply at fast_hot grew from 13.99 to 14.27 uA, which leaves 0.73 uA (design review D2). The TC after trim at fast_hot grew from 1.58 to 4.27 ppm/C, and the stretch row holds there by 0.73 ppm/C. Line regulation moved by little, and PSRR at tt and slow_cold improved by 3.7 and 7.1 dB.
 
 The TC after trim, over temperature at each corner, as the tc bench swept it at the chosen codes (`python3 benches/vref_plot.py`, from the same run's trimmed.txt):
 
@@ -242,7 +242,7 @@ On the cascoded mirror with the thick-oxide sink, before the start-up was redraw
 
 The amplifier's share is the change of A - B times the offset gain 2 R3/R1 + 2 R3/R2, about 5.8 from the sizes, with VREF rising as A - B falls. The mirror gate rises by nearly the full 0.24 V of the sweep, and 0.24 V over about 85 dB of loop gain is 13 uV at the input, which is what we see. The gates' drive (VH rises 2.7 to 5.5 mV over the sweep) matters only at slow_cold and code 1023, where it is 0.015 mV. The rest, the mirror's and the cascodes' output conductance and every other current into the core, is at most 0.026 mV. The fast_hot run at code 1023 was stopped before it finished. The first schematic's decomposition (from the study that led to this change) had the output mirror at 1.2 to 16.3 mV of the same sweep.
 
-PSRR at 1 kHz is -75.23 dB at tt, -81.85 dB at slow_cold and -44.38 dB at fast_hot in the same run, against -71.50, -74.78 and -43.65 dB with the thick-oxide sink, -70.80, -75.27 and -45.29 dB on the cascoded mirror before the start-up was redrawn and -35.38, -31.33 and -44.67 dB on the first schematic. Its AC operating point comes from Newton at tt and slow_cold and from ngspice's transient at fast_hot, and the deck prints the largest difference from the DC sweep's end point over 42 nodes, among them ST, PGF, VH, the sink's cascode gate NBC and the drivers' stacks: 0.19 uV at tt (at VH), 2.6 uV at slow_cold (at NBC) and 15.8 uV at fast_hot (at VH). With the thick-oxide sink the figures were 0.17, 181 and 16 uV over 41 nodes. Only fast_hot used the transient (at tt and slow_cold Newton converged from the nodesets), and signoff notes that the fallback may leave a node unsettled. The comparison answers that note for these 42 nodes, not for every node of the netlist. The second method (`tclsh benches/psrr_tone.tcl`, at tt) puts a 10 mV sine at 1 kHz on VDD from 300 us after a power-up from 0 V and reads VREF's and VDD's 1 kHz components coherently over five whole periods, with the time step held to 50 ns. With the thick-oxide sink (`tclsh benches/psrr_tone.tcl`, 26 December 2026) it gave -71.56 dB against -71.51 dB from the bench's own AC analysis, 0.05 dB apart, with VREF's tone at 2.64 uV and its neighbours at 800 and 1200 Hz 87.9 dB below it. It has not been run on the thin-oxide sink. On the cascoded mirror before the start-up was redrawn it gave -70.74 against -70.80 dB.
+PSRR at 1 kHz is -75.23 dB at tt and -81.85 dB at slow_cold in the same run, against -71.50 and -74.78 dB with the thick-oxide sink, -70.80 and -75.27 dB on the cascoded mirror before the start-up was redrawn and -35.38 and -31.33 dB on the first schematic. At fast_hot the AC analysis about ngspice's transient operating point gives -44.38 dB and about the same at low frequency, which contradicts the line bench's DC slope there (0.330 mV/V at code 512, about -70 dB), so that figure does not describe the circuit. The earlier schematics' fast_hot figures came from the bench's AC analysis as well and are left out with it. The deck's AC operating point comes from Newton at tt and slow_cold and from ngspice's transient at fast_hot, and the deck prints the largest difference from the DC sweep's end point over 42 nodes, among them ST, PGF, VH, the sink's cascode gate NBC and the drivers' stacks: 0.19 uV at tt (at VH), 2.6 uV at slow_cold (at NBC) and 15.8 uV at fast_hot (at VH). With the thick-oxide sink the figures were 0.17, 181 and 16 uV over 41 nodes. Only fast_hot used the transient (at tt and slow_cold Newton converged from the nodesets), and signoff notes that the fallback may leave a node unsettled. At fast_hot these 42 nodes agree with the sweep and the AC figure is still wrong, so the comparison does not show that an AC analysis about the transient's point is sound. The second method (`tclsh benches/psrr_tone.tcl`, at tt) puts a 10 mV sine at 1 kHz on VDD from 300 us after a power-up from 0 V and reads VREF's and VDD's 1 kHz components coherently over five whole periods, with the time step held to 50 ns. With the thick-oxide sink (`tclsh benches/psrr_tone.tcl`, 26 December 2026) it gave -71.56 dB against -71.51 dB from the bench's own AC analysis, 0.05 dB apart, with VREF's tone at 2.64 uV and its neighbours at 800 and 1200 Hz 87.9 dB below it. It has not been run on the thin-oxide sink. On the cascoded mirror before the start-up was redrawn it gave -70.74 against -70.80 dB.
 
 ### Supply current
 
@@ -276,7 +276,7 @@ After trim, the spread no longer matters for the TC. On the first schematic the 
 
 ### Start-up and settling
 
-From the startup bench in the same signoff run. Every core started on the 1 ms ramp, at every corner and in every mismatch sample, and the settling time on the 10 us ramp holds 50 us at the three corners:
+Every core started on the 1 ms ramp, at every corner and in every mismatch sample. The settling time on the 10 us ramp holds 50 us at the three corners and misses it at crossings of the specification's ranges (fast or slow MOS at 120 C and 1.08 V, slow MOS at -40 C and 1.32 V, fast MOS with slow passives at 120 C). The startup bench in the same signoff run gave:
 
 | corner | target (V) | settling on the 10 us ramp (us) | highest VREF on the 10 us ramp (V) | started on the 1 ms ramp | 10 mismatch samples |
 |---|---|---|---|---|---|
@@ -284,7 +284,7 @@ From the startup bench in the same signoff run. Every core started on the 1 ms r
 | slow_cold | 0.5685 | 42.3 | 0.572 | 1 | all started; 41.3 to 43.4 us |
 | fast_hot | 0.5661 | 47.2 | 0.604 | 1 | all started; 46.4 to 48.9 us |
 
-Settling is judged at the three corners, where fast_hot holds 50 us by 2.8 us and tt by 4.0 us. The mismatch samples are judged for the start only, and at fast_hot the slowest of the ten took 48.9 us. With the thick-oxide sink the figures were 40.8, 32.7 and 48.3 us, and one sample at fast_hot took 50.5 us. We expect the larger Miller capacitor (150 um against 130 um) to be what slows the start at tt and slow_cold; that has not been taken apart.
+Settling is judged at the three corners, where fast_hot holds 50 us by 2.8 us and tt by 4.0 us. The crossings are not in the bench's corner list, so signoff does not see the miss there, and the settling row stays on the pending list until the circuit meets 50 us at the crossings. The mismatch samples are judged for the start only, and at fast_hot the slowest of the ten took 48.9 us. With the thick-oxide sink the figures were 40.8, 32.7 and 48.3 us, and one sample at fast_hot took 50.5 us. We expect the larger Miller capacitor (150 um against 130 um) to be what slows the start at tt and slow_cold; that has not been taken apart.
 
 The start-up as drawn now: while ST is high, MS6 (0.15/4 um) pulls the mirror gate down, MS11 (0.15/10 um) feeds the tail bias NB and MS9 (0.15/40 um) pulls the first stage's output up weakly; VCG is set by MPB and RB from the moment VDD rises. The cascoded design's start-up, which this replaces, settled in 74.9 us at tt and 69.2 us at fast_hot, and at slow_cold and in 9 of 30 samples the 1 ms ramp stopped on ngspice's step control. We took it apart on copies of the startup deck (the deck's own steps, 50 ns on the 10 us ramp and 250 ns on the 1 ms ramp), changing one thing at a time:
 
@@ -312,6 +312,8 @@ The start-up fault (tests/faults/startup_removed.patch) removes MS6 alone, the s
 
 - At ff and 120 C the sink MN7 and its bias diode MN10 are not saturated, because the thin-oxide NMOS threshold is close to zero there. The second stage then draws more, and the amplifier's gain at 120 C is 2 to 5 dB below the thick-oxide sink's (design review D2).
 - R4's code at fast_hot is 15 LSB from the bottom rail (TC after trim).
+- Settling misses 50 us at crossings of the specification's ranges (Start-up and settling).
+- PSRR at fast_hot has no valid figure, because the AC analysis about ngspice's transient operating point does not describe the circuit (Line regulation and PSRR).
 - The start-up fault leaves a core that starts at fast_hot without MS6 (Start-up and settling).
 - On the 1 ms ramp at slow_cold the start-up took hold and let go 5 to 9 times between a VDD of 0.6 and 0.75 V on the thick-oxide sink's netlist, where the amplifier has no headroom (finding S5). Every run of the startup bench finishes and starts; the cycles have not been counted on this netlist.
 - The second DC state, with the mirror gate near ground and B far above A, was seen on the first schematic's netlist copies. It has not been looked for since. Every power-up that ran through ended in the working state.
