@@ -83,7 +83,7 @@ The branch current is about 1.3 uA at tt. The mirror gate sits 0.41 V below VDD 
 
 ## Trim
 
-Each trimmed resistor carries a ladder of ten rppd segments of 1, 2, 4 up to 512 LSB. Each segment is bridged by a transmission gate, and a bit of 1 closes the gate and shorts the segment, so the trim resistance is (1023 - code) LSB plus the resistance of the closed gates. That leaves the lowest bits lighter than 2^i LSB, most of all in R4, and makes the step at a major carry several LSB. In the ladder bench at tt and 27 C (Trim ladder results, with the earlier VH of 0.79 V) the ladder at code 1023 is 8.6 LSB in R2 and 37.1 LSB in R4 where the law gives 0, and the step from code 511 to 512 is 7.9 LSB in R2 and 27.7 LSB in R4. A trim routine built on 2^i LSB a bit can therefore miss its target, so the codes are found by sweeping VREF (TC after trim).
+Each trimmed resistor carries a ladder of ten rppd segments of 1, 2, 4 up to 512 LSB. Each segment is bridged by a transmission gate, and a bit of 1 closes the gate and shorts the segment, so the trim resistance is (1023 - code) LSB plus the resistance of the closed gates. That leaves the lowest bits lighter than 2^i LSB, most of all in R4, and makes the step at a major carry several LSB. In the ladder bench at tt and 27 C (`tclsh benches/ladder.tcl -run schematic`, Trim ladder results, with the earlier VH of 0.79 V) the ladder at code 1023 is 8.6 LSB in R2 and 37.1 LSB in R4 where the law gives 0, and the step from code 511 to 512 is 7.9 LSB in R2 and 27.7 LSB in R4. A trim routine built on 2^i LSB a bit can therefore miss its target, so the codes are found by sweeping VREF (TC after trim).
 
 | ladder | LSB | span | resistor at the mid code | sits |
 |---|---|---|---|---|
@@ -181,7 +181,7 @@ The offset bench now runs at each of the three corners, but on this netlist its 
 
 The line, supply, spread, psrr and startup benches are xschem testbenches (xschem/tb_line.sch and the others), which `make netlists` turns into plain ngspice decks in build/spice. Each places the bandgap symbol as Xdut with 10 pF on VREF, a supply source, and the trim-code source of xschem/trim_code.sch, whose bits follow VDD as a trim register on the same supply would. Signoff supplies the models, corner, seed and cell. Two scripts read what the decks write and print the judged figures: benches/line_post.tcl (our line routine on each sweep) and benches/startup_post.tcl (our settling routine on both ramps).
 
-Newton's method from nodesets fails at 120 C, and at -40 C for some codes at slow_cold, while it holds near 27 C at every corner. So each deck finds its working point near 27 C and carries it to the corner's temperature with a DC temperature sweep in steps of 10 C. The decks stepped by 5 C until CI took 60 min 17 s on two cores (fresh clone of 4fc9b1f), and with 10 C steps it took 47 min 32 s (fresh clone of 8c1683c), where the line bench's fast_hot run took 245 s instead of 516 s. The spread, supply, psrr and startup figures at slow_cold and fast_hot were the same to the printed digits with either step (`signoff sim signoff/bandgap.toml BENCH --corner CORNER`, all samples, 26 December 2026), and the line figures moved by at most 0.002 mV/V, which is 0.5 uV of VREF over the supply range, within the solver's tolerance. The nodesets are the top-level nodes (mirror gate, cascode gate, VH and the drivers' gates relative to the supply) and the self-heating node of every HBT at 0 K. Without the latter the kit model's temperature limiter got NaN in the first Newton step at 120 C and 1.32 V, and gmin and source stepping then failed too. xschem/thermal_nodesets.tcl writes those from the netlist into a code block of each testbench, because signoff drops a deck's own include lines. The AC analysis of the psrr bench cannot start from a sweep, so it uses ngspice's transient operating point, and the deck prints how far that point lies from the sweep's end point (Line regulation and PSRR).
+Newton's method from nodesets fails at 120 C, and at -40 C for some codes at slow_cold, while it holds near 27 C at every corner. So each deck finds its working point near 27 C and carries it to the corner's temperature with a DC temperature sweep in steps of 10 C. The decks stepped by 5 C until CI took 60 min 17 s on two cores (fresh clone of 4fc9b1f), and with 10 C steps it took 47 min 32 s (fresh clone of 8c1683c), where the line bench's fast_hot run took 245 s instead of 516 s. The spread, supply, psrr and startup figures at slow_cold and fast_hot were the same to the printed digits with either step (`signoff sim signoff/bandgap.toml BENCH --corner CORNER`, all samples, 26 December 2026), and the line figures moved by at most 0.002 mV/V, which is 0.5 uV of VREF over the supply range, within the solver's tolerance. The nodesets are the top-level nodes (mirror gate, cascode gate, VH and the drivers' gates relative to the supply) and the self-heating node of every HBT at 0 K. Without the latter the kit model's temperature limiter got NaN in the first Newton step at 120 C and 1.32 V, and gmin and source stepping then failed too. xschem/thermal_nodesets.tcl writes those from the netlist into a code block of each testbench, because signoff drops a deck's own include lines. The AC analysis of the psrr bench cannot start from a sweep, so it takes an operating point of its own, with ngspice's transient as the fallback where Newton fails, and the deck prints how far that point lies from the sweep's end point (Line regulation and PSRR).
 
 | bench | figure | what the deck does |
 |---|---|---|
@@ -211,7 +211,7 @@ From `signoff run signoff/bandgap.toml` in the work tree on 27 December 2026, on
 | model_tracking (mV) | at most 1 | not measured, no model yet | | | |
 | area (um2, stretch) | at most 50000 | not measured, no layout yet | | | |
 
-Every row that the schematic can show holds at the three corners, except psrr at fast_hot, and settling misses at crossings of the specification's ranges (Start-up and settling). Signoff judges psrr at fast_hot met on an AC analysis that does not describe the circuit, so that corner has no valid figure (Line regulation and PSRR). Against the thick-oxide sink's run (CI on a fresh clone of 8c1683c, 26 December 2026) the spread at fast_hot fell from 0.751 to 0.679 %, below the plan's 0.70 %, and settling at fast_hot from 48.3 to 47.2 us, while settling at tt grew from 40.8 to 46.0 us. The supply at fast_hot grew from 13.99 to 14.27 uA, which leaves 0.73 uA (design review D2). The TC after trim at fast_hot grew from 1.58 to 4.27 ppm/C, and the stretch row holds there by 0.73 ppm/C. Line regulation moved by little, and PSRR at tt and slow_cold improved by 3.7 and 7.1 dB.
+Every row that the schematic can show holds at the three corners, except psrr at fast_hot, which has no valid figure (Line regulation and PSRR), and settling misses at crossings of the specification's ranges (Start-up and settling). Against the thick-oxide sink's run (CI on a fresh clone of 8c1683c, 26 December 2026) the spread at fast_hot fell from 0.751 to 0.679 %, below the plan's 0.70 %, and settling at fast_hot from 48.3 to 47.2 us, while settling at tt grew from 40.8 to 46.0 us. The supply at fast_hot grew from 13.99 to 14.27 uA, which leaves 0.73 uA (design review D2). The TC after trim at fast_hot grew from 1.58 to 4.27 ppm/C, and the stretch row holds there by 0.73 ppm/C. Line regulation moved by little, and PSRR at tt and slow_cold improved by 3.7 and 7.1 dB.
 
 The TC after trim, over temperature at each corner, as the tc bench swept it at the chosen codes (`python3 benches/vref_plot.py`, from the same run's trimmed.txt):
 
